@@ -1,0 +1,43 @@
+# Dacrel: `make` runs the line study, `make test` the tests, the fixed build and signoff.
+PYTHON ?= python3
+SIGNOFF ?= signoff
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+.PHONY: all study install test pytest build extract benches signoff layouts tune clean
+
+all: study
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+study: install
+	$(PYTHON) -m dacrel line-study
+
+test: install pytest build signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+# fixed build: extraction, then the benches, which fill the reference cache before signoff copies it
+build: extract benches
+
+extract:
+	$(PYTHON) -m dacrel.geometry extract --out build/geometry/rc_record.csv
+	cmp build/geometry/rc_record.csv layouts/rc_record.csv
+
+benches:
+	mkdir -p build/bench
+	$(PYTHON) -m dacrel.bench line --rows build/bench/line_edges.csv | tee build/bench/line.txt
+
+signoff:
+	$(SIGNOFF) run signoff/dacrel.toml
+
+layouts:
+	$(PYTHON) -m dacrel.geometry draw
+
+tune: install
+	$(PYTHON) -m dacrel tune
+
+clean:
+	rm -rf build

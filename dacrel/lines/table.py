@@ -1,0 +1,20 @@
+"""Axes of the quiet-line crossing table, sized from a sweep of the study's range."""
+
+from functools import lru_cache
+
+import numpy as np
+
+from .delay import build_table
+
+# The sweep in dacrel/study/sweep.py over every geometry, 1 to 5 mm, 50 to
+# 500 ps and the pi loads' range gives the extremes recorded in doc/method.md;
+# each axis reaches past them, and tests/test_table.py holds it so.
+THRESHOLD_AXIS = np.round(np.arange(0.10, 0.9001, 0.05), 2)
+FAST_AXIS = np.round(np.arange(0.0, 0.20001, 0.0125), 4)
+ZERO_AXIS = np.round(np.arange(-0.12, 0.02001, 0.01), 3)
+INPUT_AXIS = np.geomspace(0.004, 2.5, 31)
+
+
+@lru_cache(maxsize=1)
+def default_table():
+    return build_table(THRESHOLD_AXIS, FAST_AXIS, ZERO_AXIS, INPUT_AXIS)

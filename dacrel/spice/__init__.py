@@ -1,0 +1,1 @@
+"""The ngspice reference for a single line."""

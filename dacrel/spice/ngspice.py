@@ -1,0 +1,107 @@
+import functools
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from .errors import SimulationError
+
+NGSPICE = "ngspice"
+DECK_NAME = "deck.sp"
+MEASURE_HEADER = "Measurements for Transient Analysis"
+
+# No harmless line that ngspice 45 prints for our decks contains any of these,
+# so none is allowed. Warnings count as failures too, because ngspice drops an
+# instance line it cannot read with no more than a warning and exits with zero.
+TROUBLE = re.compile(r"error|warning|failed|aborted|too small", re.IGNORECASE)
+
+MEASURE_STATEMENT = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\w+)", re.IGNORECASE)
+MEASURE_RESULT = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+@functools.cache
+def version_line():
+    try:
+        completed = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SimulationError(f"{NGSPICE} is not on the path") from error
+    for line in completed.stdout.splitlines():
+        found = re.search(r"ngspice-\S+.*", line)
+        if found:
+            return found.group(0).strip()
+    raise SimulationError(f"'{NGSPICE} -v' printed no version line")
+
+
+def measure_names(deck_text):
+    names = []
+    for line in deck_text.splitlines():
+        found = MEASURE_STATEMENT.match(line)
+        if found:
+            names.append(found.group(1).lower())
+    if len(set(names)) != len(names):
+        raise SimulationError(f"the deck names a measure twice: {names}")
+    return names
+
+
+def parse_measures(stdout, expected):
+    lines = stdout.splitlines()
+    headers = [index for index, line in enumerate(lines) if line.strip() == MEASURE_HEADER]
+    if len(headers) != 1:
+        raise SimulationError(f"expected one measurement block, found {len(headers)}")
+
+    # measurement block
+    index = headers[0] + 1
+    while index < len(lines) and not lines[index].strip():
+        index += 1
+    measures = {}
+    while index < len(lines) and lines[index].strip():
+        found = MEASURE_RESULT.match(lines[index].strip())
+        if not found:
+            raise SimulationError(f"unparsed measure line: {lines[index]!r}")
+        name, value = found.group(1).lower(), float(found.group(2))
+        if name not in expected or name in measures:
+            raise SimulationError(f"unexpected measure line: {lines[index]!r}")
+        if not math.isfinite(value):
+            raise SimulationError(f"measure {name} is not finite: {lines[index]!r}")
+        measures[name] = value
+        index += 1
+
+    missing = [name for name in expected if name not in measures]
+    if missing:
+        raise SimulationError(f"measures without a value: {', '.join(missing)}")
+    return measures
+
+
+def run_deck(deck_text, run_dir):
+    """Run one deck with ngspice -b in run_dir and return its measures by name."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck_path = run_dir / DECK_NAME
+    deck_path.write_text(deck_text)
+    expected = measure_names(deck_text)
+
+    # -n keeps any .spiceinit, in the run folder or at home, out of the run
+    try:
+        completed = subprocess.run([NGSPICE, "-b", "-n", DECK_NAME], cwd=run_dir,
+                                   capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SimulationError(f"{NGSPICE} is not on the path") from error
+    for raw in run_dir.glob("*.raw"):
+        raw.unlink()
+
+    output = completed.stdout + "\n" + completed.stderr
+    if completed.returncode != 0:
+        raise SimulationError(f"ngspice exited with {completed.returncode} on {deck_path}:\n"
+                              + tail(output))
+    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise SimulationError(f"ngspice reported trouble on {deck_path}:\n" + "\n".join(trouble[:10]))
+    try:
+        return parse_measures(completed.stdout, expected)
+    except SimulationError as error:
+        raise SimulationError(f"{error} ({deck_path})") from None
+
+
+def tail(text, count=15):
+    lines = [line for line in text.splitlines() if line.strip()]
+    return "\n".join(lines[-count:])

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. The table keeps each finding that held, the fix and what covers it. "Now" marks a finding covered by the single-line release, and "later" one whose part is not built yet; its covering test or run lands with that part, and the part stands in ``signoff/pending`` until then.
+
+.. list-table:: First review of the plan
+   :header-rows: 1
+   :widths: 4 30 8 30 24 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+     - when
+   * - 1
+     - A two-pole fit of each H_ij fails at minimum pitch (coupling 97% of the victim's C). At 1 mm with a 150 ohm, 250/250 fF pi load p2 = -4.45e9 1/s, and p2 <= 0 in 28 to 71% of quiet cases.
+     - high
+     - Reduce each mode of R C with one shared load and sum through T. The per-H_ij fit stays as the paper's variant, reported and not gated.
+     - proximity bench on the study draw; modal against vector moments test
+     - later
+   * - 2
+     - A mode that is a lumped load behind a light line gives p2 <= 0 even alone (even mode, 1.62 mm, 94 ohm, 134/216 fF).
+     - medium
+     - The formulas' one-pole limit (k2 = 0), counted per case.
+     - ``tests/test_reduce.py`` (that case's even mode, and a case just past each condition); the line bench prints one_pole_modes
+     - now
+   * - 3
+     - Dropping m3 makes p1 = -m2/0 infinite in every case, so the fault can only crash.
+     - high
+     - Benches exit zero when their simulations ran and print fit_errors, gated at zero. The reduction refuses m3 = 0 as a fit error.
+     - ``[[fault]] fourth_moment`` against ``spec:line_fit_errors``, run by signoff
+     - now
+   * - 4
+     - Aggressors change the driver delay and the receiver slew, which wire triples cannot carry (inv_4 into 1 mm).
+     - high
+     - OpenSTA reads the SPEF for min with coupling x0 and for max with x2; the Liberty transition axis runs to 5 ns.
+     - paths bench, 10% on the fixed path list
+     - later
+   * - 5
+     - ngspice EXP sources fall back after one step without TD2 (EXP(0 1.8 1n 100p) reads -1.7e-13 V at 4 ns).
+     - medium
+     - Every EXP source is written with TD2 and TAU2 past the stop time, and every deck measures its source at the stop time.
+     - ``tests/test_spice.py`` (each source at its final value at the stop time)
+     - now
+   * - 6
+     - Early same-direction aggressors make delays negative or near zero, where a 0.5% stop rule never settles (3 mm moved 23.7 to 10.5 ps from N = 8 to 256).
+     - medium
+     - Stop on the larger of 0.5% and 0.1 ps; past N = 1024 is an error. The Newton bracket reaches before the input crossing, and such cases are their own class.
+     - ``tests/test_spice.py`` (stop rule and cap) now; the Newton test on a negative-delay case later
+     - now and later
+   * - 7
+     - tau_z of a coupling term is a quotient of round-off (b0 of 4.5e-17, 0 or 5.6e-17).
+     - medium
+     - Pole-residue form throughout; tau_z only where m0 is not zero.
+     - ``tests/test_reduce.py`` (b0 exactly zero gives no tau_z); the H21 test later
+     - now and later
+   * - 8
+     - The onset st/Delta(1) has no single Delta(1): model and reference quiet delays differ by 15 ps at 5 mm.
+     - medium
+     - Onsets are turned into seconds once per case from the ngspice quiet delay and stored in the case.
+     - test that model and deck read the same onset
+     - later
+   * - 9
+     - Thresholds of multi-input and two-stage cells (a222oi_1 A1 with B1 = B2 = 1 never reaches gain one; buf_8's pair is 26 mV apart).
+     - medium
+     - Sensitising side state from the function, both mux2i_2 S states recorded, and the 10 to 90% fit where the pair is closer than 10% of the swing.
+     - threshold tests per cell; inv_4 against 0.695/0.875 V
+     - later
+   * - 10
+     - Conditional arcs blow the characterisation budget (11,220 transients, 23 to 40 min a corner on 2 cores).
+     - high
+     - Default arcs at the slowest side state; the full library by ``make lib``; CI rebuilds a sample held by ``[[rebuilt]]``.
+     - CI timing
+     - later
+   * - 11
+     - Grid refinement has no floor where a delay crosses zero (inv_4 cell_fall from -53.7 to 1034 ps).
+     - medium
+     - Refine on the larger of 2% and 1 ps, at most 15 points per axis; a table at the cap is listed.
+     - refinement test with a zero crossing
+     - later
+   * - 12
+     - The crossing table assumed tau2 < tau1 and tau_z > 0 (1 mm, 50 ohm, 50/50 fF gives tau2/tau1 = 7.2; an open line has tau_z = -0.098 tau1).
+     - medium
+     - Axes normalised by the slower pole, sized from a sweep of the whole range, negative tau_z included; a query outside an axis is an error.
+     - ``tests/test_table.py`` (off the grid in every axis and the last interval, just past each axis, sweep inside the axes, poles in both orders)
+     - now
+   * - 13
+     - Fault copies would recompute every reference (about 10 min each on 2 cores).
+     - medium
+     - ``make test`` runs the benches, which fill the cache, before signoff copies the project.
+     - CI timing in the closing note
+     - now
+   * - 14
+     - An editable install would run the original code in a fault copy.
+     - high
+     - The package runs as ``python3 -m dacrel`` from the root and is never installed.
+     - every ``[[fault]]`` fails its row in ``signoff run``
+     - now
+   * - 15
+     - Magic reports the second-neighbour capacitance as zero by construction.
+     - medium
+     - A 2-D field solve gives c13/c12 against the 0.10 limit.
+     - geometry bench; solver against parallel plates
+     - later
+   * - 16
+     - Two poles per mode are short for same-direction aggressors at low thresholds (12 of 199 edges past the bound, worst ratio 5.8).
+     - high
+     - Three poles per mode from m0 to m5 where real and decaying, the paper's formulas otherwise; order counts reported.
+     - proximity bench; the two-pole variants in the study table
+     - later
+
+Not taken: drawing the study only at the paper's 0.7 um spacing. Minimum pitch is what a foundation IP team must time, so it stays in the draw and the gates hold there.
+
+Not confirmed: a reported 71% share of failing H22 fits, which assumed a ground term of 0.025 fF/um. Our extraction gives 0.0073 fF/um for the middle line (``layouts/rc_record.csv``), and the fix is the same.
+
+Second review
+-------------
+
+A second reading of the plan raised three cases. Each was run as the shortest simulation that shows it, with the decks and their driver in ``tests/cases/review/`` (``python3 tests/cases/review/run_review.py``, ngspice 45, tt, 25 C, N = 64 checked at N = 128).
+
+.. list-table:: Second review of the plan
+   :header-rows: 1
+   :widths: 4 34 8 30 18 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+     - when
+   * - 17
+     - The SDF max searches onsets only over -1 to 0.5 of the quiet delay. On 3 mm of minimum-pitch met1 with a 50 fF, 100 ohm, 50 fF load, near-step edges and falling aggressors, the quiet 50% delay is 761.8 ps and the last crossing is 1853 ps at st/Delta(1) = 0.5, 2301 ps at 1.5, 2547 ps at 2 and 3038 ps at 3. The glitch alone bottoms at 1.05 V and never crosses; the pull-back comes from an aggressor that lands while the victim is still rising. A search to 0.5 is 64% short, and a paths bench aligned as the SDF case repeats it.
+     - high
+     - The SDF search must widen its onset range until each extreme lies inside it (or take stated arrival windows), and report nets whose glitch alone crosses the threshold. The study draw stays as it is.
+     - ``review_case_1`` run above; pending row ``miss:sdf_onset_search`` until the SDF writer lands with a test at this case
+     - later
+   * - 18
+     - A macromodel that realises only H_ij draws no current, so the driver switches unloaded and feels no aggressor. With inv_4 driving 1 mm (125 ps ramp), the ladder gives a driver delay of 307 ps quiet and 1065 ps opposite on the rising output, while the macromodel's driver takes 33 ps in every case; driver input to receiver output comes out 38 to 83% short. The plan's 403 and 809 ps were not reproduced for either edge.
+     - high
+     - Reduce the near-end admittance Y_ij(s) from the same recursion and place it in NET.sub; compare playback with the ladder from driver input to receiver output.
+     - ``review_case_2`` run above; pending row ``miss:macromodel_input_admittance`` until NET.sub and its playback land
+     - later
+   * - 19
+     - The cache key held only the deck text and the ngspice version, so a netlist rewritten at the same included path returned stale measurements.
+     - high
+     - The key also holds the content of every file the deck includes, directly or through another file; a missing include is an error.
+     - ``tests/test_spice.py`` (changing an included file runs again)
+     - now

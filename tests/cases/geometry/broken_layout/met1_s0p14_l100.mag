@@ -1,0 +1,18 @@
+magic
+tech sky130A
+timestamp 1
+<< checkpaint >>
+rect -630 -630 10630 700
+<< metal1 >>
+rect 0 56 10000 70
+rect 0 28 4000 42
+rect 6000 28 10000 42
+rect 0 0 10000 14
+<< labels >>
+rlabel metal1 0 0 0 14 0 line1_a
+rlabel metal1 10000 0 10000 14 0 line1_b
+rlabel metal1 0 28 0 42 0 line2_a
+rlabel metal1 10000 28 10000 42 0 line2_b
+rlabel metal1 0 56 0 70 0 line3_a
+rlabel metal1 10000 56 10000 70 0 line3_b
+<< end >>

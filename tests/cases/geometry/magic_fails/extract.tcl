@@ -1,0 +1,2 @@
+puts stderr "extraction stopped on purpose"
+exit 2

@@ -1,0 +1,14 @@
+library ("test_header") {
+    nom_voltage : 1.8000000000;
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.000000000;
+    slew_upper_threshold_pct_rise : 180.0;
+    cell ("x") {
+        output_threshold_pct_fall : 50.0;
+    }
+}

@@ -1,0 +1,2 @@
+* far-end load, held in a nested file
+.include nested/load.inc

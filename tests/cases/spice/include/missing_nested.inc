@@ -1,0 +1,2 @@
+* names a file that is not there
+.include nested/absent.inc

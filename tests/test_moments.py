@@ -1,0 +1,83 @@
+import math
+
+import numpy as np
+import pytest
+
+from dacrel.lines.moments import CapacitorLoad, PiLoad, admittance_moments, line_moments
+
+
+def test_open_line_matches_sech_series():
+    r, c, length = 0.9e6, 0.233e-9, 3e-3
+    x = r * c * length ** 2
+    expected = [1.0, -x / 2, 5 * x ** 2 / 24, -61 * x ** 3 / 720, 1385 * x ** 4 / 40320]
+    moments = line_moments(r, c, length, None, count=5)
+    assert moments == pytest.approx(expected, rel=1e-12)
+
+
+def test_capacitor_load_gives_elmore_term():
+    r, c, length, load = 0.9e6, 0.233e-9, 2e-3, 150e-15
+    moments = line_moments(r, c, length, CapacitorLoad(load), count=2)
+    assert moments[1] == pytest.approx(-(r * c * length ** 2 / 2 + r * length * load), rel=1e-12)
+
+
+def test_pi_load_admittance_moments():
+    load = PiLoad(near_capacitance=60e-15, resistance=120.0, far_capacitance=200e-15)
+    y = admittance_moments(load, 5)
+    # Y(s) = s C1 + s C2 / (1 + s R C2)
+    c2, rl = 200e-15, 120.0
+    assert y[0] == 0.0
+    assert y[1] == pytest.approx(260e-15)
+    assert y[2] == pytest.approx(-rl * c2 ** 2)
+    assert y[3] == pytest.approx(rl ** 2 * c2 ** 3)
+    assert y[4] == pytest.approx(-rl ** 3 * c2 ** 4)
+
+
+def test_pi_load_with_no_resistor_is_the_summed_capacitor():
+    r, c, length = 0.9e6, 0.1e-9, 4e-3
+    pi = line_moments(r, c, length, PiLoad(80e-15, 0.0, 120e-15), count=5)
+    lumped = line_moments(r, c, length, CapacitorLoad(200e-15), count=5)
+    assert pi == pytest.approx(lumped, rel=1e-12)
+
+
+def test_pi_load_second_moment_against_lumped_ladder():
+    # a fine lumped ladder in numpy is a second calculation of m1 and m2
+    r, c, length = 0.9e6, 0.233e-9, 2e-3
+    rl, c1, c2 = 100.0, 80e-15, 150e-15
+    moments = line_moments(r, c, length, PiLoad(c1, rl, c2), count=3)
+
+    sections = 500
+    resistance = r * length / sections
+    nodes = sections + 2
+    conductance = np.zeros((nodes, nodes))
+    capacitance = np.zeros(nodes)
+    for k in range(sections):
+        g = 1.0 / resistance
+        conductance[k:k + 2, k:k + 2] += [[g, -g], [-g, g]]
+        capacitance[k] += c * length / sections / 2
+        capacitance[k + 1] += c * length / sections / 2
+    capacitance[sections] += c1
+    g = 1.0 / rl
+    conductance[sections:, sections:] += [[g, -g], [-g, g]]
+    capacitance[sections + 1] += c2
+
+    # node 0 is the source: solve the rest for moments of (G + sC) v = 0
+    inner = slice(1, nodes)
+    g_inner = conductance[inner, inner]
+    drive = -conductance[inner, 0]
+    v0 = np.linalg.solve(g_inner, drive)
+    v1 = np.linalg.solve(g_inner, -capacitance[inner] * v0)
+    v2 = np.linalg.solve(g_inner, -capacitance[inner] * v1)
+    far = sections - 1
+    assert moments[1] == pytest.approx(v1[far], rel=1e-5)
+    assert moments[2] == pytest.approx(v2[far], rel=1e-5)
+
+
+@pytest.mark.parametrize("r, c, length", [(0.0, 1.0, 1.0), (1.0, -1.0, 1.0), (1.0, 1.0, 0.0)])
+def test_bad_line_is_refused(r, c, length):
+    with pytest.raises(ValueError):
+        line_moments(r, c, length)
+
+
+def test_unknown_load_is_refused():
+    with pytest.raises(TypeError):
+        line_moments(1.0, 1.0, 1.0, load="150f", count=3)
