@@ -22,9 +22,10 @@ pytest:
 # fixed build: extraction, then the benches, which fill the reference cache before signoff copies it
 build: extract benches
 
+# signoff's [[rebuilt]] holds these against the committed layouts and record
 extract:
+	$(PYTHON) -m dacrel.geometry draw --out build/geometry/layouts
 	$(PYTHON) -m dacrel.geometry extract --out build/geometry/rc_record.csv
-	cmp build/geometry/rc_record.csv layouts/rc_record.csv
 
 benches:
 	mkdir -p build/bench

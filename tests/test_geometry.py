@@ -141,19 +141,6 @@ def test_per_unit_length_takes_difference_of_lengths():
 
 # extraction runs
 
-def test_extraction_reproduces_committed_record(tmp_path):
-    out = tmp_path / "rc_record.csv"
-    extract.extract(layout_dir=LAYOUTS, run_dir=tmp_path / "run", out=out)
-    assert out.read_bytes() == RECORD.read_bytes()
-
-
-def test_draw_reproduces_committed_layouts(tmp_path):
-    written = draw.draw(layout_dir=tmp_path / "layouts", run_dir=tmp_path / "run")
-    assert len(written) == len(table.layouts())
-    for path in written:
-        assert path.read_bytes() == (LAYOUTS / path.name).read_bytes(), path.name
-
-
 def test_extraction_of_missing_layout_fails(tmp_path):
     with pytest.raises(ExtractionError, match="met1_s0p14_l100.mag is missing"):
         extract.extract(layout_dir=tmp_path, run_dir=tmp_path / "run", out=tmp_path / "record.csv")

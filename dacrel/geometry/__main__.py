@@ -3,6 +3,7 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from dacrel.geometry import draw, extract, magic, record, tech
 
@@ -10,7 +11,8 @@ from dacrel.geometry import draw, extract, magic, record, tech
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacrel.geometry")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("draw", help="redraw the layouts in layouts/")
+    drawing = commands.add_parser("draw", help="redraw the layouts in layouts/")
+    drawing.add_argument("--out", default=str(draw.LAYOUT_DIR), help="folder to write the layouts in")
     extraction = commands.add_parser("extract", help="extract the layouts and write the RC record")
     extraction.add_argument("--out", default=str(record.RECORD_PATH), help="record to write")
     arguments = parser.parse_args(argv)
@@ -18,7 +20,7 @@ def main(argv=None):
     start = time.monotonic()
     try:
         if arguments.command == "draw":
-            for path in draw.draw():
+            for path in draw.draw(layout_dir=Path(arguments.out)):
                 print(f"wrote {path}")
         else:
             geometries = extract.extract(out=arguments.out)
