@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. The table keeps each finding that held, the fix and what covers it. "Now" marks a finding covered by the single-line release, and "later" one whose part is not built yet; its covering test or run lands with that part, and the part stands in ``signoff/pending`` until then.
+Before design work the plan was broken on concrete cases (Magic extractions, numpy moment calculations and ngspice decks), with only the requirements and the plan to go on. The table keeps each fault that held, its fix and what covers it. "Now" marks a finding covered by the single-line release. "Later" marks one whose part is not built yet. Its covering test or run lands with that part, which stands in ``signoff/pending`` until then.
 
 .. list-table:: First review of the plan
    :header-rows: 1
@@ -117,7 +117,7 @@ Not confirmed: a reported 71% share of failing H22 fits, which assumed a ground 
 Second review
 -------------
 
-A second reading of the plan raised three cases. Each was run as the shortest simulation that shows it, with the decks and their driver in ``tests/cases/review/`` (``python3 tests/cases/review/run_review.py``, ngspice 45, tt, 25 C, N = 64 checked at N = 128).
+A second reading of the plan raised three cases. Cases 17 and 18 were run as the shortest simulation that shows them. Their decks and the driver that writes and runs them are in ``tests/cases/review/`` (``python3 tests/cases/review/run_review.py``, ngspice 45, tt, 25 C, N = 64 checked at N = 128, about 4.5 minutes on 8 cores). The driver is not part of CI. Case 19 is a test.
 
 .. list-table:: Second review of the plan
    :header-rows: 1
@@ -133,13 +133,13 @@ A second reading of the plan raised three cases. Each was run as the shortest si
      - The SDF max searches onsets only over -1 to 0.5 of the quiet delay. On 3 mm of minimum-pitch met1 with a 50 fF, 100 ohm, 50 fF load, near-step edges and falling aggressors, the quiet 50% delay is 761.8 ps and the last crossing is 1853 ps at st/Delta(1) = 0.5, 2301 ps at 1.5, 2547 ps at 2 and 3038 ps at 3. The glitch alone bottoms at 1.05 V and never crosses; the pull-back comes from an aggressor that lands while the victim is still rising. A search to 0.5 is 64% short, and a paths bench aligned as the SDF case repeats it.
      - high
      - The SDF search must widen its onset range until each extreme lies inside it (or take stated arrival windows), and report nets whose glitch alone crosses the threshold. The study draw stays as it is.
-     - ``review_case_1`` run above; pending row ``miss:sdf_onset_search`` until the SDF writer lands with a test at this case
+     - ``run_review.py`` case 1 (sdf_range decks); pending row ``miss:sdf_onset_search`` until the SDF writer lands with a test at this case
      - later
    * - 18
      - A macromodel that realises only H_ij draws no current, so the driver switches unloaded and feels no aggressor. With inv_4 driving 1 mm (125 ps ramp), the ladder gives a driver delay of 307 ps quiet and 1065 ps opposite on the rising output, while the macromodel's driver takes 33 ps in every case; driver input to receiver output comes out 38 to 83% short. The plan's 403 and 809 ps were not reproduced for either edge.
      - high
      - Reduce the near-end admittance Y_ij(s) from the same recursion and place it in NET.sub; compare playback with the ladder from driver input to receiver output.
-     - ``review_case_2`` run above; pending row ``miss:macromodel_input_admittance`` until NET.sub and its playback land
+     - ``run_review.py`` case 2 (macromodel decks); pending row ``miss:macromodel_input_admittance`` until NET.sub and its playback land
      - later
    * - 19
      - The cache key held only the deck text and the ngspice version, so a netlist rewritten at the same included path returned stale measurements.
