@@ -39,8 +39,8 @@ def line_study(arguments):
         "",
         f"Made by `python3 -m dacrel line-study` at commit {_commit()}, on the study draw "
         f"(seed {STUDY_SEED}, {STUDY_COUNT} cases), reading `{P2_READING}` of equation 3.16.",
-        f"The gated threshold is {threshold:.0%} of the supply, from the kit's tt Liberty header; "
-        "the stress figures are at 30% and 70%.",
+        f"The gated threshold is {threshold:.0%} of the supply, read from the kit's tt Liberty header. "
+        "The stress figures are at 30% and 70%.",
         "Every edge is in line_edges.csv beside this file.",
         "",
         *_table(figures),

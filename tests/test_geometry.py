@@ -92,6 +92,16 @@ def test_outer_ground_term_matches_hand_estimate():
     assert not checks.within_factor(geometry.c_ground_ff_per_um[0] + geometry.c12_ff_per_um, estimate)
 
 
+def test_minimum_pitch_coupling_against_facing_sidewalls():
+    # facing sidewalls as a parallel plate, eps T / S; the fringe only adds to it
+    geometry = load_record(RECORD)["met1_s0p14"]
+    _, thickness = tech.layer_height_um("met1")
+    plate = 3.9 * 8.854e-3 * thickness / geometry.spacing_um
+    assert plate == pytest.approx(0.0888, abs=0.001)
+    for coupling in (geometry.c12_ff_per_um, geometry.c23_ff_per_um):
+        assert plate < coupling < 1.5 * plate
+
+
 def test_factor_check_limits():
     assert checks.within_factor(0.04 * 1.99, 0.04)
     assert not checks.within_factor(0.04 * 2.01, 0.04)
