@@ -43,3 +43,11 @@ def test_no_scored_edge_gives_no_figure():
     result = figures([None], [], ["c"], 0)
     assert math.isnan(result["worst_error_ratio"])
     assert result["fit_errors"] == 1
+
+
+def test_edge_fraction_and_a_bad_edge():
+    from dacrel.lines.quiet import edge_fraction
+    assert edge_fraction(0.3, "rise") == 0.3
+    assert edge_fraction(0.3, "fall") == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        edge_fraction(0.3, "rising")

@@ -1,24 +1,11 @@
 """The quiet-line model: one wire with its coupling grounded (the paper, Section 3.1)."""
 
-from dataclasses import dataclass
-
 from .moments import PiLoad, line_moments
 from .reduce import P2_READING, direct_two_pole
-from .waveforms import exponential_time_constant
-from .delay import quiet_crossing
 
 OHM_PER_UM = 1e6
 FARAD_PER_FF_PER_UM = 1e-9
 METRE_PER_UM = 1e-6
-SECOND_PER_PS = 1e-12
-
-
-@dataclass(frozen=True)
-class LineEdgeResult:
-    threshold: float
-    edge: str
-    delay_s: float
-    guess_s: float
 
 
 def pi_load(load_ohm, near_ff, far_ff):
@@ -32,19 +19,9 @@ def quiet_line_model(r_ohm_per_um, c_ff_per_um, length_um, load, reading=P2_READ
 
 
 def edge_fraction(threshold, edge):
-    """Share of the swing covered when a `edge` crosses `threshold` (a fraction of vdd)."""
+    """Share of the swing covered when a `edge` edge crosses `threshold` (a fraction of vdd)."""
     if edge == "rise":
         return threshold
     if edge == "fall":
         return 1.0 - threshold
     raise ValueError(f"edge {edge!r} is neither rise nor fall")
-
-
-def quiet_line_delays(model, transition_ps, thresholds, edges, table):
-    tau_in = exponential_time_constant(transition_ps * SECOND_PER_PS)
-    results = []
-    for edge in edges:
-        for threshold in thresholds:
-            crossing = quiet_crossing(table, model, tau_in, edge_fraction(threshold, edge))
-            results.append(LineEdgeResult(threshold, edge, crossing.delay, crossing.guess))
-    return results
