@@ -9,7 +9,7 @@ SHELL := /bin/bash
 all: study
 
 install:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 study: install
 	$(PYTHON) -m dacrel line-study

@@ -41,3 +41,16 @@ def test_unequal_thresholds_have_no_single_wire_threshold():
     header = liberty_header(f"{CASES}/header_unequal.lib")
     with pytest.raises(KitError, match="differ"):
         delay_threshold(header)
+
+
+@pytest.mark.parametrize("value, good", [(99.999, True), (100.0, False), (0.001, True), (0.0, False)])
+def test_percentage_just_inside_and_past(tmp_path, value, good):
+    text = open(f"{CASES}/header_unequal.lib").read().replace(
+        "output_threshold_pct_rise : 40.0", f"output_threshold_pct_rise : {value}")
+    path = tmp_path / "header.lib"
+    path.write_text(text)
+    if good:
+        assert liberty_header(path)["output_threshold_pct_rise"] == value
+    else:
+        with pytest.raises(KitError, match="percentage"):
+            liberty_header(path)
