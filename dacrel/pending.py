@@ -31,7 +31,7 @@ def read_rows(path):
 def is_accuracy_row(key):
     fields = key.split(":")
     name, check = fields[0], fields[1]
-    ours = fnmatchcase(PROJECT, name) or fnmatchcase(f"{PROJECT}-variant", name) or name.startswith(f"{PROJECT}-")
+    ours = fnmatchcase(PROJECT, name) or name.startswith(f"{PROJECT}-")
     return ours and any(fnmatchcase(gate, check) for gate in ACCURACY_CHECKS)
 
 

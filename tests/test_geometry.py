@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from dacrel.geometry import checks, draw, extract, magic, table, tech
+from dacrel.geometry import checks, extract, magic, table, tech
 from dacrel.geometry.extract import ExtractionError, parse_ext
 from dacrel.geometry.record import Geometry, RecordError, load_record, write_record
 

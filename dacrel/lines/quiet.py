@@ -19,7 +19,7 @@ def quiet_line_model(r_ohm_per_um, c_ff_per_um, length_um, load, reading=P2_READ
 
 
 def edge_fraction(threshold, edge):
-    """Share of the swing covered when a `edge` edge crosses `threshold` (a fraction of vdd)."""
+    """Share of the swing covered when a rising or falling edge crosses `threshold` (a fraction of vdd)."""
     if edge == "rise":
         return threshold
     if edge == "fall":
