@@ -29,7 +29,10 @@ extract:
 
 benches:
 	mkdir -p build/bench
+	$(PYTHON) -m dacrel.cells thresholds --cell inv_4 | tee build/bench/thresholds.txt
+	$(PYTHON) -m dacrel.bench geometry | tee build/bench/geometry.txt
 	$(PYTHON) -m dacrel.bench line --rows build/bench/line_edges.csv | tee build/bench/line.txt
+	$(PYTHON) -m dacrel.bench proximity --rows build/bench/proximity_edges.csv | tee build/bench/proximity.txt
 
 signoff:
 	$(SIGNOFF) run signoff/dacrel.toml

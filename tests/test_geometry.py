@@ -1,4 +1,5 @@
 import dataclasses
+import shutil
 from pathlib import Path
 
 import pytest
@@ -79,11 +80,14 @@ def outer_ground_estimate_ff_per_um(width, height, thickness):
     return permittivity * (1.15 * width / height + 0.5 * 2.80 * (thickness / height) ** 0.222)
 
 
-def test_outer_ground_term_matches_hand_estimate():
-    geometry = load_record(RECORD)["met1_s0p14"]
-    height, thickness = tech.layer_height_um("met1")
+@pytest.mark.parametrize("name, hand", [
+    ("met1_s0p14", 0.040), ("met1_s0p42", 0.040), ("met2_s0p14", 0.036), ("met2_s0p42", 0.036),
+])
+def test_outer_ground_term_matches_hand_estimate(name, hand):
+    geometry = load_record(RECORD)[name]
+    height, thickness = tech.layer_height_um(geometry.layer)
     estimate = outer_ground_estimate_ff_per_um(geometry.width_um, height, thickness)
-    assert estimate == pytest.approx(0.040, abs=0.001)
+    assert estimate == pytest.approx(hand, abs=0.001)
 
     for line in (0, 2):
         assert checks.within_factor(geometry.c_ground_ff_per_um[line], estimate)
@@ -92,10 +96,11 @@ def test_outer_ground_term_matches_hand_estimate():
     assert not checks.within_factor(geometry.c_ground_ff_per_um[0] + geometry.c12_ff_per_um, estimate)
 
 
-def test_minimum_pitch_coupling_against_facing_sidewalls():
+@pytest.mark.parametrize("name", ["met1_s0p14", "met2_s0p14"])
+def test_minimum_pitch_coupling_against_facing_sidewalls(name):
     # facing sidewalls as a parallel plate, eps T / S; the fringe only adds to it
-    geometry = load_record(RECORD)["met1_s0p14"]
-    _, thickness = tech.layer_height_um("met1")
+    geometry = load_record(RECORD)[name]
+    _, thickness = tech.layer_height_um(geometry.layer)
     plate = 3.9 * 8.854e-3 * thickness / geometry.spacing_um
     assert plate == pytest.approx(0.0888, abs=0.001)
     for coupling in (geometry.c12_ff_per_um, geometry.c23_ff_per_um):
@@ -109,6 +114,34 @@ def test_factor_check_limits():
     assert not checks.within_factor(0.04 / 2.01, 0.04)
     with pytest.raises(ValueError):
         checks.within_factor(0.04, 0.0)
+
+
+# drawn layouts against the kit's design rules
+
+def drc_counts(layout_dir, layouts, run_dir):
+    run_dir = magic.clear(run_dir, layouts, (".mag",))
+    for layout in layouts:
+        shutil.copyfile(Path(layout_dir) / f"{layout.name}.mag", run_dir / f"{layout.name}.mag")
+    output = magic.run_magic(CASES / "drc_count.tcl", run_dir, layouts)
+    counts = {}
+    for line in output.splitlines():
+        if line.startswith("drc_count "):
+            _, name, count = line.split()
+            counts[name] = int(count)
+    assert sorted(counts) == sorted(layout.name for layout in layouts)
+    return counts
+
+
+def test_committed_layouts_pass_full_drc(tmp_path):
+    # met1.1, met1.2, met2.1 and met2.2 are all 0.14 um in the kit's drc(full) style
+    counts = drc_counts(LAYOUTS, table.layouts(), tmp_path)
+    assert counts == {layout.name: 0 for layout in table.layouts()}
+
+
+def test_narrow_met2_line_fails_drc(tmp_path):
+    layout = table.Layout("met2", 0.14, 0.14, 100)
+    counts = drc_counts(CASES / "narrow_met2", [layout], tmp_path)
+    assert counts[layout.name] > 0
 
 
 # .ext parsing

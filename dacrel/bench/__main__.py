@@ -1,18 +1,17 @@
 """python3 -m dacrel.bench NAME: print a bench's figures as `name = number`."""
 
 import argparse
+import importlib
 import sys
 
-from . import line
-
-BENCHES = {"line": line.main}
+BENCHES = ("geometry", "line", "proximity")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacrel.bench")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=BENCHES)
     arguments, rest = parser.parse_known_args(argv)
-    return BENCHES[arguments.bench](rest)
+    return importlib.import_module(f"dacrel.bench.{arguments.bench}").main(rest)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,9 @@
 RESISTANCE_LIMIT_PCT = 2.0
 GROUND_FACTOR = 2.0
 
+# the field solve's second opinion on Magic's coupling and ground terms
+FIELD_FACTOR = 1.5
+
 
 def resistance_error_pct(geometry, sheet_ohm):
     """Worst line's error against sheet resistance over width, signed, in percent."""

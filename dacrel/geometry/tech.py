@@ -47,13 +47,31 @@ def sheet_resistance_ohm(layer, path=None, style=EXTRACT_STYLE, variant=EXTRACT_
 def layer_height_um(layer, path=None, style=EXTRACT_STYLE, variant=EXTRACT_VARIANT):
     """Height of the layer's bottom above the substrate and its thickness (um)."""
     tech = _Tech(path)
-    lines = tech.style_lines(style, variant)
-    units = [line[1:] for line in lines if line[0] == "units"]
-    if units != [["microns"]]:
-        raise TechError(f"extract style {style}({variant}) in {tech.path} does not declare units microns")
+    lines = tech.micron_lines(style, variant)
     values = [line for line in lines if line[0] == "height"]
     height, thickness = tech.single_value(values, layer, "height", style, variant)
-    return float(height), float(thickness)
+    return _float(height, tech, "height"), _float(thickness, tech, "height")
+
+
+def area_cap_af_per_um2(layer, path=None, style=EXTRACT_STYLE, variant=EXTRACT_VARIANT):
+    """Area capacitance of the layer to the substrate (aF/um^2), from its defaultareacap line."""
+    tech = _Tech(path)
+    lines = tech.micron_lines(style, variant)
+    values = [line for line in lines if line[0] == "defaultareacap"]
+    fields = tech.single_value(values, layer, "defaultareacap", style, variant)
+
+    # The longer form names a shielding layer in between, which a plain metal never has.
+    if len(fields) != 2:
+        raise TechError(f"defaultareacap line for {layer} in {tech.path} is not of the form "
+                        f"'types plane value': {' '.join(fields)}")
+    return _float(fields[1], tech, "defaultareacap")
+
+
+def _float(text, tech, keyword):
+    try:
+        return float(text)
+    except ValueError:
+        raise TechError(f"{keyword} value {text!r} in {tech.path} is not a number") from None
 
 
 class _Tech:
@@ -121,6 +139,14 @@ class _Tech:
                 lines.append(words)
         if not lines:
             raise TechError(f"no extract style {style} in {self.path}")
+        return lines
+
+    def micron_lines(self, style, variant):
+        """Lines of one extract style, which must give lengths in microns."""
+        lines = self.style_lines(style, variant)
+        units = [line[1:] for line in lines if line[0] == "units"]
+        if units != [["microns"]]:
+            raise TechError(f"extract style {style}({variant}) in {self.path} does not declare units microns")
         return lines
 
     def single_value(self, lines, layer, keyword, style, variant):

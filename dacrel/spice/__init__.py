@@ -1,1 +1,1 @@
-"""The ngspice reference for a single line."""
+"""The ngspice reference: single-line and three-line ladders, the result cache and the worker pool."""

@@ -1,6 +1,7 @@
 """Seeded draws of study cases over the paper's ranges, adapted to sky130."""
 
-from dataclasses import asdict, dataclass
+import math
+from dataclasses import asdict, dataclass, replace
 
 import numpy as np
 
@@ -29,9 +30,24 @@ class Case:
     load_ohm: float
     near_load_ff: float
     far_load_ff: float
+    quiet_delay_s: float = None
+    onsets_s: tuple = None
 
     def row(self):
         return asdict(self)
+
+
+def aligned(case, quiet_delay_s):
+    """The case with its onsets in seconds, st/Delta(1) times the ngspice quiet delay.
+
+    Model and reference both read onsets_s, so neither ever moves the other's alignment.
+    """
+    if not (isinstance(quiet_delay_s, float) and math.isfinite(quiet_delay_s) and quiet_delay_s > 0.0):
+        raise ValueError(f"{case.name}: quiet delay {quiet_delay_s!r} must be a positive number of seconds")
+    if case.onsets_s is not None:
+        raise ValueError(f"{case.name} is aligned already")
+    return replace(case, quiet_delay_s=quiet_delay_s,
+                   onsets_s=tuple(fraction * quiet_delay_s for fraction in case.separation))
 
 
 def draw(seed, count, geometries):

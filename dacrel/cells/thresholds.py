@@ -1,0 +1,364 @@
+"""Unity-gain input thresholds of the kit's cells, from an ngspice DC sweep of one input."""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit import KIT, LIBRARY, KitError, kit_path
+from ..spice.cache import cache_key, read_entry, write_entry
+from ..spice.errors import SimulationError, SpiceError
+from ..spice.ngspice import DECK_NAME, NGSPICE, TROUBLE, tail
+
+DECKS = Path(__file__).parent / "decks"
+SWEEP_TEMPLATE = DECKS / "dc_sweep.sp"
+GAIN_TEMPLATE = DECKS / "small_signal_gain.sp"
+
+SWEEP_STEP = 0.001
+SWEEP_FILE = "dc_sweep.txt"
+SWEEP_HEADER = ["v-sweep", "v(out)"]
+
+# wrdata prints nine significant digits, so a swept value reads back within
+# 1e-8 V of its grid point
+GRID_TOLERANCE = 1e-7
+
+GROUND_PORTS = ("VGND", "VNB")
+SUPPLY_PORTS = ("VPWR", "VPB")
+
+TRANSFER_LINE = re.compile(r"^transfer_function\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+class ThresholdError(SpiceError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    inputs: tuple
+    output: str
+
+
+CELLS = {
+    "buf_8": Cell(("A",), "X"),
+    "inv_4": Cell(("A",), "Y"),
+    "nand3_2": Cell(("A", "B", "C"), "Y"),
+    "a222oi_1": Cell(("A1", "A2", "B1", "B2", "C1", "C2"), "Y"),
+    "mux2i_2": Cell(("A0", "A1", "S"), "Y"),
+    "clkinv_1": Cell(("A",), "Y"),
+}
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    v_il: float
+    v_ih: float
+    cell: str
+    pin: str
+    side_state: tuple
+    corner: str
+
+
+# kit files
+
+def netlist_path(kit=KIT, library=LIBRARY):
+    path = kit_path(kit) / "libs.ref" / library / "spice" / f"{library}.spice"
+    if not path.is_file():
+        raise KitError(f"no cell netlist {path}")
+    return path
+
+
+def models_path(kit=KIT):
+    path = kit_path(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"no combined device models {path}")
+    return path
+
+
+def model_sections(path):
+    sections = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        found = re.match(r"^\s*\.lib\s+(\S+)\s*$", line, re.IGNORECASE)
+        if found:
+            sections.append(found.group(1))
+    return sections
+
+
+def subckt_ports(netlist, subckt):
+    """Port names of one subcircuit of the kit's netlist, in order."""
+    lines = Path(netlist).read_text(errors="replace").splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == subckt:
+            ports = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise KitError(f"{netlist} has no subcircuit {subckt}")
+
+
+# cell and side state
+
+def cell_spec(cell):
+    if cell not in CELLS:
+        raise ValueError(f"{cell!r} is not one of the cells {', '.join(CELLS)}")
+    return CELLS[cell]
+
+
+def side_levels(cell, pin, side_state=None):
+    """The side state as sorted (pin, level) pairs, covering every input but the swept one."""
+    spec = cell_spec(cell)
+    if pin not in spec.inputs:
+        raise ValueError(f"{cell} has no input {pin!r}; its inputs are {', '.join(spec.inputs)}")
+    given = dict(side_state or {})
+    others = sorted(name for name in spec.inputs if name != pin)
+    if sorted(given) != others:
+        raise ValueError(f"{cell} {pin} needs a level on exactly {others or 'no other input'}, "
+                         f"got {sorted(given)}")
+    for name, level in given.items():
+        if isinstance(level, bool) or level not in (0, 1):
+            raise ValueError(f"{cell} {pin}: side input {name} must be 0 or 1, got {level!r}")
+    return tuple((name, int(given[name])) for name in others)
+
+
+def instance_ports(cell, pin, side, kit_ports):
+    """Nodes for the kit's port list: supplies, the swept input, the output and the side levels."""
+    spec = cell_spec(cell)
+    levels = dict(side)
+    expected = set(spec.inputs) | {spec.output} | set(GROUND_PORTS) | set(SUPPLY_PORTS)
+    if sorted(kit_ports) != sorted(expected):
+        raise KitError(f"the kit's {cell} has ports {kit_ports}, not the table's {sorted(expected)}")
+    nodes = []
+    for port in kit_ports:
+        if port in GROUND_PORTS:
+            nodes.append("0")
+        elif port in SUPPLY_PORTS:
+            nodes.append("vdd")
+        elif port == pin:
+            nodes.append("in")
+        elif port == spec.output:
+            nodes.append("out")
+        else:
+            nodes.append("vdd" if levels[port] else "0")
+    return nodes
+
+
+# decks
+
+def number(value):
+    return f"{value:.12g}"
+
+
+def point_count(vdd, step=SWEEP_STEP):
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    intervals = vdd / step
+    if abs(intervals - round(intervals)) > 1e-9 * intervals:
+        raise ValueError(f"vdd {vdd} V is not a whole number of {step} V steps")
+    return round(intervals) + 1
+
+
+def sweep_inputs(vdd, step=SWEEP_STEP):
+    return [k * step for k in range(point_count(vdd, step))]
+
+
+def render(template, cell, pin, side, corner, vdd, temp, kit, library, **fields):
+    subckt = f"{library}__{cell}"
+    netlist = netlist_path(kit, library)
+    models = models_path(kit)
+    sections = model_sections(models)
+    if corner not in sections:
+        raise KitError(f"{models} has no section {corner!r}; it has {', '.join(sections)}")
+    ports = instance_ports(cell, pin, side, subckt_ports(netlist, subckt))
+    return template.read_text().format(subckt=subckt, pin=pin, corner=corner, vdd=number(vdd),
+                                       temp=number(temp), models=models, netlist=netlist,
+                                       ports=" ".join(ports), **fields)
+
+
+def render_sweep_deck(cell, pin, side_state=None, corner="tt", vdd=1.8, temp=25, kit=KIT, library=LIBRARY):
+    side = side_levels(cell, pin, side_state)
+    point_count(vdd)
+    return render(SWEEP_TEMPLATE, cell, pin, side, corner, vdd, temp, kit, library,
+                  step=number(SWEEP_STEP), sweep_file=SWEEP_FILE)
+
+
+# ngspice
+
+def run_ngspice(deck_text, run_dir):
+    """stdout of ngspice -b on one deck, after the exit code and every line of output are checked."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck_path = run_dir / DECK_NAME
+    deck_path.write_text(deck_text)
+    try:
+        completed = subprocess.run([NGSPICE, "-b", "-n", DECK_NAME], cwd=run_dir,
+                                   capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SimulationError(f"{NGSPICE} is not on the path") from error
+    finally:
+        for raw in run_dir.glob("*.raw"):
+            raw.unlink()
+
+    output = completed.stdout + "\n" + completed.stderr
+    if completed.returncode != 0:
+        raise SimulationError(f"ngspice exited with {completed.returncode} on {deck_path}:\n" + tail(output))
+    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise SimulationError(f"ngspice reported trouble on {deck_path}:\n" + "\n".join(trouble[:10]))
+    return completed.stdout
+
+
+def read_sweep(path, vdd, step=SWEEP_STEP):
+    """Output voltages of a wrdata sweep file, checked against the sweep's grid."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ThresholdError(f"sweep file {path} is unreadable: {error}") from None
+    if not lines or lines[0].split() != SWEEP_HEADER:
+        raise ThresholdError(f"{path} does not start with the header {' '.join(SWEEP_HEADER)}")
+
+    inputs = sweep_inputs(vdd, step)
+    outputs = []
+    for line_number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise ThresholdError(f"{path} line {line_number}: unparsed row {line!r}")
+        if len(outputs) == len(inputs):
+            raise ThresholdError(f"{path} has more rows than the {len(inputs)} points of the sweep")
+        expected = inputs[len(outputs)]
+        if abs(values[0] - expected) > GRID_TOLERANCE:
+            raise ThresholdError(f"{path} line {line_number}: input {values[0]} V, "
+                                 f"where the sweep has {expected:.6g} V")
+        outputs.append(values[1])
+    if len(outputs) != len(inputs):
+        raise ThresholdError(f"{path} has {len(outputs)} rows, the sweep has {len(inputs)} points")
+    return outputs
+
+
+def run_sweep(deck_text, run_dir, vdd, step=SWEEP_STEP):
+    # The sweep file is raw data and is removed once read, also after a failure.
+    sweep = Path(run_dir) / SWEEP_FILE
+    sweep.unlink(missing_ok=True)
+    try:
+        run_ngspice(deck_text, run_dir)
+        return read_sweep(sweep, vdd, step)
+    finally:
+        sweep.unlink(missing_ok=True)
+
+
+def output_names(count):
+    return [f"vout_{k:05d}" for k in range(count)]
+
+
+def cached_sweep(deck_text, vdd, run_dir, cache_dir="build/cache", step=SWEEP_STEP):
+    """(outputs, hit): the swept output voltages, from the result cache when the deck's key is there."""
+    # The cache holds the curve rather than the thresholds, so the search below
+    # always runs on it and a change to the search is never hidden by a hit.
+    cache_dir = Path(cache_dir)
+    key = cache_key(deck_text)
+    names = output_names(point_count(vdd, step))
+    folder = cache_dir / key
+    if folder.exists():
+        values = read_entry(folder, key, names)
+        return [values[name] for name in names], True
+
+    outputs = run_sweep(deck_text, run_dir, vdd, step)
+    write_entry(cache_dir, key, deck_text, dict(zip(names, outputs)))
+    return outputs, False
+
+
+# unity-gain search
+
+def unity_gain_crossings(inputs, outputs):
+    """(V_il, V_ih): where |dV_out/dV_in| by central difference passes one, interpolated linearly."""
+    if len(inputs) != len(outputs):
+        raise ThresholdError(f"{len(inputs)} input points against {len(outputs)} output points")
+    if len(inputs) < 3:
+        raise ThresholdError(f"a central difference needs at least three points, got {len(inputs)}")
+    if not all(math.isfinite(value) for value in [*inputs, *outputs]):
+        raise ThresholdError("the sweep holds a value that is not finite")
+    if any(following <= previous for previous, following in zip(inputs, inputs[1:])):
+        raise ThresholdError("the swept input does not rise at every point")
+
+    points = inputs[1:-1]
+    magnitudes = [abs((outputs[k + 1] - outputs[k - 1]) / (inputs[k + 1] - inputs[k - 1]))
+                  for k in range(1, len(inputs) - 1)]
+    above = [magnitude >= 1 for magnitude in magnitudes]
+    if not any(above):
+        largest = max(range(len(magnitudes)), key=magnitudes.__getitem__)
+        raise ThresholdError(f"|gain| never reaches one; its largest is {magnitudes[largest]:.4g} "
+                             f"at {points[largest]:.4f} V")
+
+    edges = [k for k in range(len(above) - 1) if above[k] != above[k + 1]]
+    crossings = [points[k] + (1 - magnitudes[k]) / (magnitudes[k + 1] - magnitudes[k])
+                 * (points[k + 1] - points[k]) for k in edges]
+    where = ", ".join(f"{x:.4f}" for x in crossings)
+    if len(edges) > 2:
+        raise ThresholdError(f"|gain| crosses one {len(edges)} times (at {where} V), more than twice")
+    if above[0]:
+        raise ThresholdError(f"|gain| is {magnitudes[0]:.4g} at the start of the sweep ({points[0]:.4f} V), "
+                             "already at or above one")
+    if above[-1]:
+        raise ThresholdError(f"|gain| is {magnitudes[-1]:.4g} at the end of the sweep ({points[-1]:.4f} V), "
+                             "still at or above one")
+    low, high = crossings
+    if not low < high:
+        raise ThresholdError(f"|gain| touches one at a single point ({low:.4f} V)")
+    return low, high
+
+
+def unity_gain_thresholds(cell, pin, side_state=None, corner="tt", vdd=1.8, temp=25, cache_dir="build/cache",
+                          run_dir="build/run/cells", kit=KIT, library=LIBRARY):
+    """V_il and V_ih of one input of a cell, the other inputs held at side_state ({pin: 0 or 1})."""
+    side = side_levels(cell, pin, side_state)
+    deck = render_sweep_deck(cell, pin, side, corner, vdd, temp, kit, library)
+    outputs, _ = cached_sweep(deck, vdd, run_dir, cache_dir)
+    try:
+        v_il, v_ih = unity_gain_crossings(sweep_inputs(vdd), outputs)
+    except ThresholdError as error:
+        raise ThresholdError(f"{cell} {pin} {describe_side(side)} at {corner}: {error}") from None
+    return Thresholds(v_il, v_ih, cell, pin, side, corner)
+
+
+def describe_side(side):
+    return ",".join(f"{name}={level}" for name, level in side) or "(no side inputs)"
+
+
+# second simulation
+
+def parse_transfer_functions(stdout, count):
+    values = []
+    for line in stdout.splitlines():
+        text = line.strip()
+        if not text.lower().startswith("transfer_function"):
+            continue
+        found = TRANSFER_LINE.match(text)
+        if not found:
+            raise ThresholdError(f"unparsed transfer function line {line!r}")
+        values.append(float(found.group(1)))
+    if len(values) != count:
+        raise ThresholdError(f"ngspice printed {len(values)} transfer functions for {count} input voltages")
+    return values
+
+
+def small_signal_gains(cell, pin, voltages, side_state=None, corner="tt", vdd=1.8, temp=25,
+                       run_dir="build/run/cells", kit=KIT, library=LIBRARY):
+    """dV(out)/dV(pin) from ngspice's .tf at each input voltage, with no finite difference."""
+    side = side_levels(cell, pin, side_state)
+    if not voltages:
+        raise ValueError("no input voltages")
+    for voltage in voltages:
+        if not (math.isfinite(voltage) and 0 <= voltage <= vdd):
+            raise ValueError(f"input voltage {voltage} is outside 0 to {vdd} V")
+    points = "\n".join(f"alter Vin dc={number(voltage)}\ntf v(out) Vin\nprint transfer_function"
+                       for voltage in voltages)
+    deck = render(GAIN_TEMPLATE, cell, pin, side, corner, vdd, temp, kit, library, points=points)
+    return parse_transfer_functions(run_ngspice(deck, run_dir), len(voltages))

@@ -1,0 +1,17 @@
+magic
+tech sky130A
+timestamp 1
+<< checkpaint >>
+rect -630 -630 10630 700
+<< metal2 >>
+rect 0 56 10000 70
+rect 0 28 10000 40
+rect 0 0 10000 14
+<< labels >>
+rlabel metal2 0 0 0 14 0 line1_a
+rlabel metal2 10000 0 10000 14 0 line1_b
+rlabel metal2 0 28 0 42 0 line2_a
+rlabel metal2 10000 28 10000 42 0 line2_b
+rlabel metal2 0 56 0 70 0 line3_a
+rlabel metal2 10000 56 10000 70 0 line3_b
+<< end >>
