@@ -1,11 +1,11 @@
-"""python3 -m dacrel: the line study and the reading tune."""
+"""python3 -m dacrel: the line study and the tuning runs."""
 
 import argparse
 import subprocess
 import sys
 from pathlib import Path
 
-from .bench import line
+from .bench import line, proximity
 from .lines.reduce import P2_READING, READINGS
 from .study.cases import STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED
 
@@ -61,7 +61,10 @@ def tune(arguments):
         print(f"reading {reading}, tuning draw (seed {TUNING_SEED}, {TUNING_COUNT} cases)")
         for name, value in line.figures(cases, rows, fit_errors, one_pole).items():
             print(f"  {name} = {value:.6g}" if isinstance(value, float) else f"  {name} = {value}")
-    return 0
+
+    # the reduction rule per mode, beside the paper's two-pole variants
+    print(f"proximity model and its variants, tuning draw (seed {TUNING_SEED}, {TUNING_COUNT} cases)")
+    return proximity.main(["--draw", "tuning"] + (["--workers", str(arguments.workers)] if arguments.workers else []))
 
 
 def main(argv=None):
@@ -70,7 +73,8 @@ def main(argv=None):
     study = commands.add_parser("line-study", help="the line study on the study draw, with its report")
     study.add_argument("--out", default="build/study")
     study.add_argument("--workers", type=int, default=None)
-    tuning = commands.add_parser("tune", help="both readings of equation 3.16 on the tuning draw")
+    tuning = commands.add_parser("tune", help="both readings of equation 3.16 and the reduction rules on the "
+                                              "tuning draw")
     tuning.add_argument("--workers", type=int, default=None)
     arguments = parser.parse_args(argv)
     Path("build").mkdir(exist_ok=True)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was broken on concrete cases (Magic extractions, numpy moment calculations and ngspice decks), with only the requirements and the plan to go on. The table keeps each fault that held, its fix and what covers it. "Now" marks a finding covered by the single-line release. "Later" marks one whose part is not built yet. Its covering test or run lands with that part, which stands in ``signoff/pending`` until then.
+Before design work the plan was broken on concrete cases (Magic extractions, numpy moment calculations and ngspice decks), with only the requirements and the plan to go on. The table keeps each fault that held, its fix and what covers it. "Now" marks a finding covered by what has landed (the single line, then the coupled lines). "Later" marks one whose part is not built yet. Its covering test or run lands with that part, which stands in ``signoff/pending`` until then.
 
 .. list-table:: First review of the plan
    :header-rows: 1
@@ -17,8 +17,8 @@ Before design work the plan was broken on concrete cases (Magic extractions, num
      - A two-pole fit of each H_ij fails at minimum pitch (coupling 97% of the victim's C). At 1 mm with a 150 ohm, 250/250 fF pi load p2 = -4.45e9 1/s, and p2 <= 0 in 28 to 71% of quiet cases.
      - high
      - Reduce each mode of R C with one shared load and sum through T. The per-H_ij fit stays as the paper's variant, reported and not gated.
-     - proximity bench on the study draw; modal against vector moments test
-     - later
+     - ``tests/test_coupled.py`` (modal sum against the vector recursion, m0 to m5 of every H_ij); proximity bench on the study draw, where the per-H_ij variant gives worst ratios of 4.29, 4.51 and 2.07 (quiet, same, opposite) against 0.241, 0.768 and 0.147 per mode
+     - now
    * - 2
      - A mode that is a lumped load behind a light line gives p2 <= 0 even alone (even mode, 1.62 mm, 94 ohm, 134/216 fF).
      - medium
@@ -47,26 +47,26 @@ Before design work the plan was broken on concrete cases (Magic extractions, num
      - Early same-direction aggressors make delays negative or near zero, where a 0.5% stop rule never settles (3 mm moved 23.7 to 10.5 ps from N = 8 to 256).
      - medium
      - Stop on the larger of 0.5% and 0.1 ps; past N = 1024 is an error. The Newton bracket reaches before the input crossing, and such cases are their own class.
-     - ``tests/test_spice.py`` (stop rule and cap) now; the Newton test on a negative-delay case later
-     - now and later
+     - ``tests/test_spice.py`` (stop rule and cap); ``tests/test_proximity.py`` (5 mm, 50 ps aggressors at st = -1 gives -1203 ps at inv_4's V_il); ``tests/test_coupled_ladder.py`` (the ladder settles on early cases). At 50% the review's case is not negative in the ladder (+589 ps), kept as ``miss:negative_delay_at_half``
+     - now
    * - 7
      - tau_z of a coupling term is a quotient of round-off (b0 of 4.5e-17, 0 or 5.6e-17).
      - medium
      - Pole-residue form throughout; tau_z only where m0 is not zero.
-     - ``tests/test_reduce.py`` (b0 exactly zero gives no tau_z); the H21 test later
-     - now and later
+     - ``tests/test_reduce.py`` (b0 exactly zero gives no tau_z); ``tests/test_coupled.py`` (H21 from the vector recursion has m0 = 0, finite residues and no tau_z)
+     - now
    * - 8
      - The onset st/Delta(1) has no single Delta(1): model and reference quiet delays differ by 15 ps at 5 mm.
      - medium
      - Onsets are turned into seconds once per case from the ngspice quiet delay and stored in the case.
-     - test that model and deck read the same onset
-     - later
+     - ``tests/test_proximity_bench.py`` (the aggressor delays in the rendered deck equal the model's onsets); ``tests/test_coupled_ladder.py`` (the onsets that ngspice ran, read from the sources' own crossings)
+     - now
    * - 9
      - Thresholds of multi-input and two-stage cells (a222oi_1 A1 with B1 = B2 = 1 never reaches gain one; buf_8's pair is 26 mV apart).
      - medium
      - Sensitising side state from the function, both mux2i_2 S states recorded, and the 10 to 90% fit where the pair is closer than 10% of the swing.
-     - threshold tests per cell; inv_4 against 0.695/0.875 V
-     - later
+     - ``tests/test_thresholds.py`` (inv_4 at 0.6959/0.8757 V against 0.695/0.875 V and against ngspice's .tf gain within 1 mV); the other five cells later
+     - now and later
    * - 10
      - Conditional arcs blow the characterisation budget (11,220 transients, 23 to 40 min a corner on 2 cores).
      - high
@@ -101,14 +101,14 @@ Before design work the plan was broken on concrete cases (Magic extractions, num
      - Magic reports the second-neighbour capacitance as zero by construction.
      - medium
      - A 2-D field solve gives c13/c12 against the 0.10 limit.
-     - geometry bench; solver against parallel plates
-     - later
+     - geometry bench; ``tests/test_field.py`` (wide plates within 2% of eps W/h). The solve gives c13/c12 of 0.105 to 0.187, past the limit, so the geometry gate is not yet included (``step1:second_neighbour``)
+     - now
    * - 16
      - Two poles per mode are short for same-direction aggressors at low thresholds (12 of 199 edges past the bound, worst ratio 5.8).
      - high
      - Three poles per mode from m0 to m5 where real and decaying, the paper's formulas otherwise; order counts reported.
-     - proximity bench; the two-pole variants in the study table
-     - later
+     - proximity bench on the study draw (same-direction worst ratio 0.768 with three poles, 2.08 with two poles per mode); ``tests/test_coupled.py`` (complex and growing poles fall to two)
+     - now
 
 Not taken: drawing the study only at the paper's 0.7 um spacing. Minimum pitch is what a foundation IP team must time, so it stays in the draw and the gates hold there.
 

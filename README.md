@@ -1,8 +1,8 @@
 # Dacrel
 
-Dacrel (Delay Across Coupled RC Lines) is a study kit for timing a victim net that runs between two switching neighbours on sky130. It draws three parallel wires in Magic and extracts their per-unit-length R and capacitances, computes the exact moments of the distributed line, reduces them to two poles and one zero, and solves the threshold crossing with a precomputed table and Newton. Every model delay is compared with an ngspice run of a segmented ladder built from the same extraction. The method is the one in "Signal Delay in Coupled, Distributed RC Lines in the Presence of Temporal Proximity" (Chandramouli, Kayssi and Sakallah).
+Dacrel (Delay Across Coupled RC Lines) is a study kit for timing a victim net that runs between two switching neighbours on sky130. It draws three parallel wires in Magic and extracts their per-unit-length R and capacitances, computes the exact moments of the coupled distributed lines mode by mode, reduces each mode to poles and residues, and solves the victim's threshold crossing with a precomputed table and Newton. Every model delay is compared with an ngspice run of a segmented ladder built from the same extraction. The method is the one in "Signal Delay in Coupled, Distributed RC Lines in the Presence of Temporal Proximity" (Chandramouli, Kayssi and Sakallah).
 
-This release holds the quiet single line (steps 1 to 4 on met1). The coupled lines, the cells, Liberty, SPEF and SDF are listed in `signoff/pending` until they land.
+This release holds steps 1 to 4 on met1 and met2: the geometry with its field solve, the quiet single line, and the proximity model of the coupled lines against three-line ladders, with inv_4's unity-gain thresholds from a DC sweep. The other cells, Liberty, SPEF, SDF and the study's report are listed in `signoff/pending` until they land.
 
 ## Commands
 
@@ -11,9 +11,9 @@ Both commands do all set-up on a fresh machine, from the project root.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages, then runs the line study on the study draw and writes `build/study/line_report.md` and `build/study/line_edges.csv` |
-| `make test` | installs, runs pytest, the fixed build (extraction and the line bench, which fill the ngspice cache) and `signoff run signoff/dacrel.toml` |
+| `make test` | installs, runs pytest, the fixed build (extraction, inv_4's thresholds and the geometry, line and proximity benches, which fill the ngspice cache) and `signoff run signoff/dacrel.toml` |
 
-Other targets: `make layouts` redraws the committed Magic layouts, `make tune` runs both readings of equation 3.16 on the tuning draw, and `make clean` removes `build/`.
+Other targets: `make layouts` redraws the committed Magic layouts, `make tune` runs both readings of equation 3.16 and the reduction rules of the coupled model on the tuning draw, and `make clean` removes `build/`. The benches run alone as `python3 -m dacrel.bench geometry|line|proximity`.
 
 The package is run as `python3 -m dacrel ...` from the root and is never installed, so a copy of the project runs its own code.
 
@@ -24,7 +24,7 @@ The package is run as `python3 -m dacrel ...` from the root and is never install
 | Python 3.11 with the packages pinned in `requirements.txt` | everything in `dacrel/` |
 | ngspice 45 | the reference ladders, batch mode, one thread a run |
 | Magic 8.3 | drawing and extraction |
-| sky130A under `$PDK_ROOT` | the Magic technology file and the sky130_fd_sc_hd Liberty header |
+| sky130A under `$PDK_ROOT` | the Magic technology file, the sky130_fd_sc_hd Liberty header (threshold attributes only), SPICE netlists and the combined device models |
 | `signoff` | the project's sign-off |
 
 `signoff` is the machine's tested sign-off command, and the project needs it. `make test` runs it whole on what was just built. Only a last line of `SIGNOFF PASS` is signed off. What is not built or not met yet stands in `signoff/pending`, which `.ci/run` prints.
@@ -33,11 +33,12 @@ The package is run as `python3 -m dacrel ...` from the root and is never install
 
 | path | content |
 |---|---|
-| `dacrel/geometry` | Magic draw and extraction scripts, the record reader |
-| `dacrel/lines` | moments, reduction, waveforms, crossing table and Newton |
-| `dacrel/spice` | deck templates, the segment-doubling ladder, the result cache |
+| `dacrel/geometry` | Magic draw and extraction scripts, the record reader, the 2-D field solve |
+| `dacrel/lines` | single and coupled moments, reduction, waveforms, crossing table and Newton |
+| `dacrel/cells` | unity-gain thresholds of the kit's cells from DC sweeps |
+| `dacrel/spice` | deck templates, the single and three-line segment-doubling ladders, the result cache |
 | `dacrel/study` | seeded case draws and the table-sizing sweep |
 | `dacrel/bench` | benches that print `name = number` for signoff |
 | `layouts/` | committed layouts and `rc_record.csv`, written by `python3 -m dacrel.geometry` |
-| `doc/` | the method, the design review table |
+| `doc/` | the method, the geometry, the design review table |
 | `tests/` | pytest, `tests/cases` (inputs we wrote), `tests/faults` (planted faults for signoff) |

@@ -78,9 +78,11 @@ The solver is checked on a wide plate. Two plates 20 and 40 um wide, 0.2 um abov
 | met2_s0p14 | 0.1298 | 1.142 | 0.0342 | 0.825 | 0.0151 | 3.15 | 0.0151 | 0.116 |
 | met2_s0p42 | 0.0554 | 0.797 | 0.0374 | 0.856 | 0.0218 | 2.30 | 0.0103 | 0.187 |
 
-The couplings agree with Magic within a factor of 1.26 and the outer ground terms within 1.22, inside the factor of 1.5 of the second opinion. The middle line's ground term does not. The field solve gives 1.78 to 3.15 times Magic's value, and the four cases in `tests/test_field.py` fail and are listed as misses. We have not run anything that separates the cause. Magic takes the middle line's ground term as its area capacitance plus a fringe that the neighbours mostly shield, while the solve lets the narrow line's field spread under its neighbours to the plane.
+The couplings agree with Magic within a factor of 1.26 and the outer ground terms within 1.22, inside the factor of 1.5 of the second opinion. The middle line's ground term does not. The field solve gives 1.78 to 3.15 times Magic's value, and the four cases in `tests/test_field.py` fail and are listed as misses (`miss:field_middle_ground`). Magic takes the middle line's ground term as its area capacitance plus a fringe that the neighbours mostly shield, while the solve lets the narrow line's field spread under its neighbours to the plane.
 
-The second-neighbour coupling is 10 to 19% of the nearest coupling, and largest at the relaxed spacing, where the middle line shields least. The bench's `second_neighbour_ratio` is 0.187 (met2_s0p42), above the specification's limit of 0.10, so the record's c13 of zero leaves out a coupling that the field solve finds on every drawn geometry.
+A boundary-element solve checks the finite-difference one at minimum-pitch met1 (`tests/test_field_second_opinion.py`). It puts line charges on flat panels around each conductor, takes the plane as an image and leaves the space above and to the sides open, so it shares nothing with the grid but the cross-section. It gives c12 = 0.1290 fF/um, c13/c12 = 0.1051, c1g = 0.0392 and c2g = 0.0176 fF/um, against 0.1302, 0.1047, 0.0395 and 0.0177 from the grid, and the test holds them within 2 to 3%. The middle line's larger ground term and the second-neighbour coupling are therefore properties of the cross-section, not of the grid.
+
+The second-neighbour coupling is 10 to 19% of the nearest coupling, and largest at the relaxed spacing, where the middle line shields least. The bench's `second_neighbour_ratio` is 0.187 (met2_s0p42), above the specification's limit of 0.10, so the record's c13 of zero leaves out a coupling that the field solve finds on every drawn geometry. The gate on that figure (`signoff/gates/geometry.toml`) is therefore not included in `signoff/dacrel.toml`, and `step1:second_neighbour` in `signoff/pending` carries the figure. The cause is the cross-section itself. Our lines sit 1.38 um (met1) and 2.01 um (met2) over the substrate at a pitch of 0.28 to 0.56 um, so much of the field of an outer line passes over the victim to the far line before it reaches the plane. The paper's lines (0.7 um wide at 0.7 um spacing, 0.5 to 2 um over the plane) had the plane far closer for their pitch.
 
 ## Geometry bench
 

@@ -1,19 +1,21 @@
 # Method
 
-This note describes how the quiet single line is timed, from the extracted record to a delay, and how each choice was made. The coupled lines follow the same path per mode and are added in a later step. The method is the one in "Signal Delay in Coupled, Distributed RC Lines in the Presence of Temporal Proximity" (Chandramouli, Kayssi and Sakallah), cited here as the paper.
+This note describes how a victim line is timed, from the extracted record to a delay, and how each choice was made. The quiet single line comes first, and the coupled lines then follow the same path mode by mode. The method is the one in "Signal Delay in Coupled, Distributed RC Lines in the Presence of Temporal Proximity" (Chandramouli, Kayssi and Sakallah), cited here as the paper.
 
 ## Geometry
 
-Three parallel met1 lines are drawn by `dacrel/geometry/draw.tcl`, one layout per file, at 0.14 um width, 0.14 um and 0.42 um spacing, and 100 um and 200 um length. One fixed script (`dacrel/geometry/extract.tcl`) extracts every layout. Per-unit-length values are the difference of the two lengths over 100 um, which cancels the end fringes. `python3 -m dacrel.geometry extract` writes `layouts/rc_record.csv`.
+Three parallel lines are drawn in Magic on met1 and met2, at 0.14 um width, 0.14 um and 0.42 um spacing, and 100 um and 200 um length, and one fixed script extracts them. Per-unit-length values are the difference of the two lengths over 100 um, which cancels the end fringes. doc/geometry.md covers the drawing, the extraction, the hand checks and the field solve.
 
 | geometry | r (ohm/um) | c1g = c3g (fF/um) | c2g (fF/um) | c12 = c23 (fF/um) | c13 (fF/um) |
 |---|---|---|---|---|---|
 | met1_s0p14 | 0.900 | 0.0460 | 0.00733 | 0.1128 | 0 |
 | met1_s0p42 | 0.900 | 0.0497 | 0.0146 | 0.0657 | 0 |
+| met2_s0p14 | 0.900 | 0.0414 | 0.00480 | 0.1136 | 0 |
+| met2_s0p42 | 0.900 | 0.0437 | 0.00947 | 0.0694 | 0 |
 
-Magic rounds each node's resistance to whole ohms (89 ohm at 100 um and 179 ohm at 200 um), so r comes out at 0.900 ohm/um against 0.893 ohm/um for 125 mohm/sq over 0.14 um. The 0.8% difference is inside the 2% that `tests/test_geometry.py` holds, and the ladder and the model read the same record, so it moves no comparison. Magic couples only facing edges, so c13 is its zero, not a measurement; the field solve of a later step answers it.
+Magic rounds each node's resistance to whole ohms, so r comes out at 0.900 ohm/um against 0.893 ohm/um for 125 mohm/sq over 0.14 um. The ladder and the model read the same record, so this moves no comparison. Magic couples only facing edges, so c13 is its zero, not a measurement. The field solve gives c13/c12 of 0.105 to 0.187, which is listed in `signoff/pending`.
 
-The quiet-line model is one wire with the grounded capacitance c = c2g + c12 + c23 (0.233 fF/um at minimum pitch).
+The quiet-line model is one wire with the grounded capacitance c = c2g + c12 + c23 (0.233 fF/um on met1 at minimum pitch).
 
 ## Moments
 
@@ -73,7 +75,7 @@ The crossing is found from a table and one Newton step (the paper, Section 3.1).
 | tau_z/tau_slow | -0.12 to 0.02 | 15, even |
 | tau_in/tau_slow | 0.004 to 2.5 | 31, geometric |
 
-The axes were sized from `dacrel/study/sweep.py`, which runs both readings over both geometries, 1 to 5 mm, 50 to 500 ps and the pi loads' whole range (972 models). It gave tau_fast/tau_slow from 0 to 0.148, tau_z/tau_slow from -0.094 to 0 and tau_in/tau_slow from 0.0054 to 1.65, with 22 models at the one-pole limit. `tests/test_table.py` reruns the sweep and fails if an extreme leaves the axes.
+The axes were sized from `dacrel/study/sweep.py`, which runs both readings over the geometries of the record, 1 to 5 mm, 50 to 500 ps and the pi loads' whole range. On the two met1 geometries (972 models) it gave tau_fast/tau_slow from 0 to 0.148, tau_z/tau_slow from -0.094 to 0 and tau_in/tau_slow from 0.0054 to 1.65, with 22 models at the one-pole limit. With met2 added (1944 models) the extremes are the same to three digits and 44 models sit at the one-pole limit. `tests/test_table.py` reruns the sweep and fails if an extreme leaves the axes.
 
 The table's guess lies within 0.1% of the bracketed root across the sweep, and one Newton step takes it within one part in 10^6, which `tests/test_table.py` checks at three points.
 
@@ -82,3 +84,68 @@ The table's guess lies within 0.1% of the bracketed root across the sweep, and o
 The reference is an ngspice ladder of N pi sections rendered from the record and the case, never from the model. N starts at 8 and doubles until every measured delay changes by less than the larger of 0.5% and 0.1 ps. Past 1024 sections the case is an error. The source is an EXP written with its second edge far past the stop time, and every deck measures the source at the stop time so a source that fell back is caught. Results are cached by the SHA-256 of the deck, the ngspice version line and the content of every included file.
 
 A second calculation checks the ladder and the model at one point. A numerical inverse Laplace transform of the exact distributed line (hyperbolic functions, pi load and exponential input) gives 2223.51 ps at 50% for 4.511 mm of minimum-pitch met1 with a 100 ohm, 100/100 fF load and a 60 ps input. The settled ladder (N = 16) gives 2223.29 ps and the model 2223.40 ps.
+
+## Coupled lines
+
+The victim is line 2, between two aggressors. The three lines obey d2V/dx2 = s R C V with R = r I (equal widths give equal r) and the Maxwell matrix
+
+    C = [[c1g + c12 + c13, -c12, -c13], [-c12, c2g + c12 + c23, -c23], [-c13, -c23, c3g + c13 + c23]]
+
+built from the record (the paper, Section 3.2). Because R is a multiple of the identity, the eigenvectors of C diagonalise R C, so T is orthogonal and T^-1 = T^T. Each mode k is a single line with per-unit-length capacitance lambda_k/r, and its moments come from the single-line recursion with the shared pi load. The load is a multiple of the identity, so it commutes with T and the modes stay independent through both ends. Unequal r would couple the modes at the far end, and `line_resistance` refuses it. The transfer from line j to line i is then H_ij = sum_k T_ik (T^-1)_kj H_k.
+
+At minimum pitch on met1 the modes have 0.032, 0.159 and 0.360 fF/um. The fastest is close to the three lines moving together, which charges little but the ground terms, and the slowest is the victim moving against both neighbours, which charges the whole coupling.
+
+The paper's vector recursion is also built (`vector_transfer_moments`). It carries V_k(x) as a polynomial with 3x3 matrix coefficients, column j being the response to a unit source on line j, and meets the far end with the same current balance as the single line. It gives m0 of a coupling term as an exact zero, which the paper's per-H_ij variant needs. `tests/test_coupled.py` holds the two recursions to 1e-12 on m0 to m5 of every H_ij, for pi, capacitor and open loads and with c13 zero and not, and holds three identical lines with identical inputs to the single line with its ground capacitance only.
+
+### Reduction per mode
+
+Each mode is reduced on its own, never the mixture in H22. The rule reads only the mode's moments:
+
+1. Fit three poles from m0 to m5 (the [2/3] Pade approximant: the cubic denominator cancels m3 to m5, and the residues then match m0 to m2). Keep the fit when all three poles are real, decaying and distinct.
+2. Otherwise take the paper's direct two-pole formulas, with the `pole_product` reading of equation 3.16.
+3. Below that, the one-pole limit, as for the single line.
+
+A FitError from the last order tried is a fit error of the case. Time is scaled by -m1/m0 before the Pade system is solved, so the small system stays well conditioned with moments near 1e-45 s^5. A pole is taken as real when its imaginary part is under 1e-9 of its modulus.
+
+The three-pole fit fails where a short line sits behind a heavy load: there the common mode's Pade fit has a pole that grows (1 mm, 90 ohm, 120/210 fF) or a complex pair, and the two-pole formulas take over. The count of modes at each order is printed by the bench.
+
+### Choice on the tuning draw
+
+The rule was fixed on the tuning draw (seed 1, 40 cases, quiet, same and opposite, rising and falling) against the three-line ladders, by `python3 -m dacrel.bench proximity --draw tuning` on the code of commit 6dc3abf. The figures are worst error ratios at the gated thresholds (inv_4's V_il rising, V_ih falling, and 50%).
+
+| reduction | quiet | same | opposite | 30% and 70% | modes at 3, 2, 1 poles |
+|---|---|---|---|---|---|
+| three poles where real and decaying, two otherwise | 0.082 | 0.339 | 0.030 | 0.733 | 98, 16, 6 |
+| two poles per mode (the paper's formulas) | 0.262 | 1.95 | 0.068 | 8.06 | 0, 112, 8 |
+| two poles per H_2j (the paper's own variant) | 4.66 | 4.37 | 2.31 | 8.69 | 0, 80, 40 (of H_2j) |
+
+Only the first meets the bound in every scenario, so `ORDERS = (3, 2)` in `dacrel/lines/reduce.py`. The two variants stay in the bench under their own names, and no row gates them. The per-H_ij variant fails because H22 mixes the slow common mode with the fast modes, and a two-pole fit of the mixture lands far from either, with errors up to 407 ps. The study draw was not used for this choice.
+
+## Onsets and inputs
+
+Each aggressor's onset is drawn as st/Delta(1), from -1 to 0.5, negative when the aggressor starts first. The bench runs the quiet three-line ladders first and turns st/Delta(1) into seconds with the rising victim's quiet ngspice delay at 50%, once per case (`aligned` in `dacrel/study/cases.py`). The model and the deck then read the same `onsets_s` of the same case, and `tests/test_proximity_bench.py` parses the aggressor delays out of the rendered deck and compares them with the model's inputs.
+
+Every input is an exponential with tau = t_r/ln 9 from its own 10 to 90% time. A rising victim's waveform is the sum over lines j and modes k of swing_j T_2k (T^-1)_kj times the closed-form response of mode k to line j's edge, shifted to its onset. Quiet aggressors have no swing, same-direction ones +1 and opposite ones -1. A falling victim is the mirror image of a rising one at the threshold 1 - x, which the ladders confirm (`tests/test_coupled_ladder.py`).
+
+## Coupled delay
+
+The crossing is found by Newton from the quiet-line guess (the table and one step of the single-line model, the paper's Delta(1)), inside a bracket that starts at the earliest onset, before the victim's input crosses, and ends ten slowest time constants past the last onset and input. Where a step would leave the bracket, or the slope is not positive, the step bisects instead. Each evaluation narrows the bracket by the sign of the error, and the solve stops when a step moves less than 1e-17 s. At most 50 evaluations are allowed, and more is a fit error.
+
+The output time is the last crossing, because an opposite aggressor can pull the victim back. The waveform is therefore sampled once at 20,000 points across the bracket. If any sample after the Newton root lies at or below the threshold, the solve is repeated between the last such sample and the next one. All thresholds of a case and scenario share the samples. `tests/test_proximity.py` covers a glitch that crosses one half three times, guesses before and after the last crossing, a negative delay, the iteration count just at and one below what a solve needs, and a victim that never reaches its threshold.
+
+A second calculation checks the model at one point per scenario. `tests/test_exact_coupled.py` inverts the exact modal transfer functions (hyperbolic functions, pi load, exponential inputs with their onsets) with the fixed Talbot contour for 3 mm of minimum-pitch met1, a 100 ohm 100/100 fF load, a 200 ps victim and 100 ps aggressors, where the quiet delay is 1030.3 ps.
+
+| scenario | onset st/Delta(1) | threshold | model (ps) | exact (ps) |
+|---|---|---|---|---|
+| quiet | | 0.5 | 1030.34 | 1030.31 |
+| same | -0.3 | 0.5 | 391.74 | 391.86 |
+| opposite | 0.2 | 0.5 | 1975.19 | 1975.19 |
+| same | -0.6 | 0.386 | 195.50 | 194.82 |
+
+## Three-line reference
+
+The three-line ladder splits each line into N pi sections, with the ground capacitance at the section ends and the coupling between matching nodes of neighbouring lines (halved at the end nodes, as the ground terms are). It is rendered from the record's per-unit-length terms, never from the model's Maxwell matrix. Every line meets the same pi load. Quiet aggressors are DC sources at 0 V, and switching ones are EXP sources with TD2 and TAU2 past the stop time. ngspice treats an EXP delay of zero as one time step, so every source starts one step in, and each deck measures every source at the stop time. The stop time takes the slowest mode from a Gershgorin bound on the capacitance matrix. N doubles from 8 as for the single line.
+
+## Proximity bench
+
+`python3 -m dacrel.bench proximity` runs the study draw (seed 2, 100 cases) in three scenarios and both edges, 600 ladders, and scores 1200 gated edges per method: the rising victim at inv_4's V_il (0.6959 V, 0.3866 of the supply), the falling one at V_ih (0.8757 V), and both at the header's 50%. The thresholds come from `python3 -m dacrel.cells thresholds`, a DC sweep of inv_4 at tt in 1 mV steps. 30% and 70% are printed as a stress figure that no row gates. Edges whose far end crosses before the victim's input (negative ngspice delay) are counted as `early_edges`, with their own worst ratio.
