@@ -17,7 +17,7 @@ Before design work the plan was broken on concrete cases (Magic extractions, num
      - A two-pole fit of each H_ij fails at minimum pitch (coupling 97% of the victim's C). At 1 mm with a 150 ohm, 250/250 fF pi load p2 = -4.45e9 1/s, and p2 <= 0 in 28 to 71% of quiet cases.
      - high
      - Reduce each mode of R C with one shared load and sum through T. The per-H_ij fit stays as the paper's variant, reported and not gated.
-     - ``tests/test_coupled.py`` (modal sum against the vector recursion, m0 to m5 of every H_ij); proximity bench on the study draw, where the per-H_ij variant gives worst ratios of 4.29, 4.51 and 2.07 (quiet, same, opposite) against 0.241, 0.768 and 0.147 per mode
+     - ``tests/test_coupled.py`` (modal sum against the vector recursion, m0 to m5 of every H_ij); proximity bench on the study draw, where the per-H_ij variant gives worst ratios of 2.01, 4.51 and 1.82 (quiet, same, opposite) against 0.140, 0.514 and 0.089 per mode
      - now
    * - 2
      - A mode that is a lumped load behind a light line gives p2 <= 0 even alone (even mode, 1.62 mm, 94 ohm, 134/216 fF).
@@ -107,7 +107,7 @@ Before design work the plan was broken on concrete cases (Magic extractions, num
      - Two poles per mode are short for same-direction aggressors at low thresholds (12 of 199 edges past the bound, worst ratio 5.8).
      - high
      - Three poles per mode from m0 to m5 where real and decaying, the paper's formulas otherwise; order counts reported.
-     - proximity bench on the study draw (same-direction worst ratio 0.768 with three poles, 2.08 with two poles per mode); ``tests/test_coupled.py`` (complex and growing poles fall to two)
+     - proximity bench on the study draw (same-direction worst ratio 0.514 with three poles, 2.07 with two poles per mode); ``tests/test_coupled.py`` (complex and growing poles fall to two)
      - now
 
 Not taken: drawing the study only at the paper's 0.7 um spacing. Minimum pitch is what a foundation IP team must time, so it stays in the draw and the gates hold there.
@@ -146,4 +146,80 @@ A second reading of the plan raised three cases. Cases 17 and 18 were run as the
      - high
      - The key also holds the content of every file the deck includes, directly or through another file; a missing include is an error.
      - ``tests/test_spice.py`` (changing an included file runs again)
+     - now
+
+Review of the coupled lines
+---------------------------
+
+The coupled-line work changed the architecture in places, so it was reviewed the same way once it ran: concrete cases worked through the code, the study's ranges drawn again with seeds 3 to 12 (a probe, not a gate), and ngspice ladders for every case scored. The probe's scripts stayed outside the project. Rows 26 to 29 were found while building.
+
+.. list-table:: Review of the coupled lines
+   :header-rows: 1
+   :widths: 4 34 8 30 18 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+     - when
+   * - 20
+     - The one-pole limit was taken wherever m2^2 <= m1 m3, although p2 was a positive decay rate there (a heavy pi load's own pole). 1.34 mm of met1 at 0.42 um, 126 ohm, 64/242 fF (seed 3, case 37): same-direction 273.2 ps against 258.1 ps in ngspice, ratio 1.17; 8 gated edges past the bound over seeds 3 to 12, all of this kind.
+     - high
+     - The limit is taken only for p2 <= 0 or where m2^2 and m1 m3 agree to 1e-9. The crossing table's fast and zero axes were widened for the positive zeros. With two poles that case gives 258.2 ps.
+     - ``tests/test_reduce.py`` (positive residues keep two poles; the degenerate limit just either side); ``make tune`` figures in doc/method.md
+     - now
+   * - 21
+     - Same-direction aggressors whose glitch alone peaks just under V_il: the victim crosses on the flat shoulder, where the three-pole modes leak about 3e-4 of the swing too early. 4.35 mm of met2 at minimum pitch: -34.5 ps against -24.4 ps, ratio 5.05. Four- and five-pole fits gave no change.
+     - medium
+     - None found. The class is rare in the draws (no gated edge of seeds 1 to 12), and kept as a listed miss.
+     - ``tests/test_proximity_review.py`` (expected to fail); pending row ``miss:flat_shoulder_crossing``
+     - now
+   * - 22
+     - Where the glitch alone crosses a threshold, model and ladder can land on different sides of a tangency (-445.4 against -6.0 ps), and a ladder 2 um longer never settled, which aborted the whole bench.
+     - medium
+     - Such a net is a functional noise failure, as for the SDF. The bench runs a glitch ladder per case and edge (victim held, peak settled to 0.5 mV) and counts, without simulating or scoring, every same-direction edge whose threshold the glitch reaches.
+     - ``tests/test_proximity_review.py`` (that case is classified); ``tests/test_coupled_ladder.py`` (glitch decks, peak against the model within 2 mV, threshold just either side); bench figure ``noise_failures``
+     - now
+   * - 23
+     - Round-off at the root put a Newton step on a bracket end, and bisection took 32 more evaluations (study case 62, opposite, V_il: 37 of the 50 allowed).
+     - low
+     - A step under the time tolerance is taken before the bracket test.
+     - ``tests/test_proximity.py`` (that case in 10 evaluations or fewer)
+     - now
+   * - 24
+     - The sampled confirmation can miss a dip narrower than the sample spacing: 3 mm of minimum-pitch met1, opposite aggressors at st/Delta(1) = 3.28, a valley 0.58 ps wide against 0.84 ps between samples, 4.7e-8 below one half; the model returned 772.8 ps against its own last crossing at 3121.3 ps.
+     - low
+     - None for the study, whose onsets end at 0.5. The SDF onset search reaches such onsets and must sample finer there.
+     - pending row ``miss:sdf_onset_search``
+     - later
+   * - 25
+     - The crossing table has no entry for a quiet guess past its input axis (500 um of met1 at 0.42 um, 500 ps, 50 ohm, 50/50 fF: tau_in/tau_slow = 3.96), and the coupled solve then fails although Newton does not need the guess.
+     - low
+     - None. The case lies outside the study's lengths, and a query off the table stays an error.
+     - none
+     - none
+   * - 26
+     - ngspice reads an EXP delay of zero as one time step, so a source at t = 0 starts late against the others (11.5 ps of onset and 2.6 ps of delay on a 5 mm case at N = 32).
+     - medium
+     - Every source of the three-line deck starts one step in. The single-line deck keeps its source at zero, which moves its input and output times together and leaves its delays alone.
+     - ``tests/test_coupled_ladder.py`` (the onsets that ngspice ran, within 0.1 ps)
+     - now
+   * - 27
+     - The second neighbour is not small on sky130: the field solve gives c13/c12 of 0.105 to 0.187 over the four geometries, against the specification's 0.10, and a boundary-element solve agrees within 1% at minimum-pitch met1. Adding the field's c13 to both model and ladder, on 30 cases of the study draw, moved the worst ratios by 0.001 and the ngspice delays by 0.05 ps at most.
+     - medium
+     - The geometry gate is not included until the bound is decided; a bound of 0.20, twice the specification's, is asked for with this reason.
+     - geometry bench; ``tests/test_field_second_opinion.py``; pending rows ``step1:second_neighbour`` and ``miss:record_c13``
+     - now
+   * - 28
+     - The field solve's middle-line ground term is 1.78 to 3.15 times Magic's, past the factor of 1.5 of the second opinion.
+     - low
+     - None. Model and ladder read Magic's record, so comparisons hold. The boundary-element solve gives the field's value.
+     - ``tests/test_field.py`` (expected to fail); pending row ``miss:field_middle_ground``
+     - now
+   * - 29
+     - The first review's negative-delay case (5 mm, 50 ps same-direction aggressors at st = -1) is not negative at 50% in the ladder (+589.2 ps; the glitch alone peaks at 0.706 V). With a 50 ohm, 50/50 fF load and a 300 ps victim it is negative at inv_4's V_il (-1203 ps in the model).
+     - low
+     - The Newton and ladder tests use V_il; the 50% case stays in as a listed miss.
+     - ``tests/test_coupled_ladder.py`` (expected to fail); ``tests/test_proximity.py``; pending row ``miss:negative_delay_at_half``
      - now

@@ -7,8 +7,9 @@ import pytest
 
 from dacrel.geometry.record import load_record
 from dacrel.spice import coupled
-from dacrel.spice.coupled import (CoupledCase, check_final_values, coupled_delays, lead_time, line_time,
-                                  render_coupled_deck, run_coupled_cases, stop_time, time_origin)
+from dacrel.spice.coupled import (CoupledCase, GlitchResult, check_final_values, coupled_delays, glitch_peak,
+                                  lead_time, line_time, render_coupled_deck, run_coupled_cases, run_glitch_cases,
+                                  stop_time, time_origin)
 from dacrel.spice.errors import ConvergenceError, SimulationError
 from dacrel.spice.ladder import LineCase, line_delays
 from dacrel.spice.ngspice import run_deck
@@ -476,3 +477,57 @@ def test_quiet_still_checks_unused_aggressor_fields(scenario):
         case(scenario=scenario, aggressor_ps=(50.0,))
     with pytest.raises(ValueError, match="onsets_s"):
         case(scenario=scenario, onsets_s=(0.0, None))
+
+
+# glitch on a held victim
+
+def glitch_case(edge, **changes):
+    fields = dict(name=f"glitch-{edge}", r_ohm_per_um=(0.9, 0.9, 0.9), c_ground_ff_per_um=(0.046, 0.0073, 0.046),
+                  c12_ff_per_um=0.1128, c23_ff_per_um=0.1128, c13_ff_per_um=0.0, length_um=3000.0,
+                  load=("pi", 100.0, 100.0, 100.0), victim_transition_ps=200.0,
+                  aggressor_transition_ps=(100.0, 100.0), scenario="glitch", onsets_s=(-3e-10, 1e-10), edge=edge)
+    fields.update(changes)
+    return CoupledCase(**fields)
+
+
+@pytest.mark.parametrize("edge, rail, extreme, aggressor", [("rise", "0", "max", "EXP(0 1.8"),
+                                                            ("fall", "1.8", "min", "EXP(1.8 0")])
+def test_glitch_deck_holds_the_victim_at_its_starting_rail(edge, rail, extreme, aggressor):
+    deck = render_coupled_deck(glitch_case(edge), 4)
+    assert f"V2 in2 0 DC {rail}\n" in deck
+    assert deck.count(f"in1 0 {aggressor}") == 1 and deck.count(f"in3 0 {aggressor}") == 1
+    assert f".meas tran vpeak {extreme} v(out2)" in deck
+    assert "tin_" not in deck and "tout_" not in deck
+
+
+def test_glitch_peaks_mirror_and_match_the_model(tmp_path):
+    # a second calculation: the proximity model's own waveform with the victim held
+    from dacrel.geometry.record import Geometry
+    from dacrel.lines.proximity import Edge, proximity_model
+    from dacrel.lines.quiet import pi_load
+    from dacrel.lines.waveforms import exponential_time_constant
+
+    arguments = dict(cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=2)
+    rise, fall = run_glitch_cases([glitch_case("rise"), glitch_case("fall")], **arguments)
+    assert rise.peak_v + fall.peak_v == pytest.approx(1.8, abs=1e-3)
+    assert rise.history[rise.sections] == rise.peak_v
+
+    geometry = Geometry("g", "met1", 0.14, 0.14, (0.9, 0.9, 0.9), (0.046, 0.0073, 0.046), 0.1128, 0.1128, 0.0)
+    model = proximity_model(geometry, 3000.0, pi_load(100.0, 100.0, 100.0))
+    tau = exponential_time_constant(100e-12)
+    inputs = (Edge(-3e-10, tau, 1.0), Edge(0.0, tau, 0.0), Edge(1e-10, tau, 1.0))
+    times = numpy.linspace(-3e-10, 2e-8, 200001)
+    assert 1.8 * model.waveform(inputs, times)[0].max() == pytest.approx(rise.peak_v, abs=2e-3)
+
+
+@pytest.mark.parametrize("edge, peak, threshold, crosses", [
+    ("rise", 0.9005, 0.5, True), ("rise", 0.8995, 0.5, False),
+    ("fall", 0.8995, 0.5, True), ("fall", 0.9005, 0.5, False),
+])
+def test_glitch_crossing_just_either_side_of_a_threshold(edge, peak, threshold, crosses):
+    assert GlitchResult(peak, 16, {16: peak}).crosses(threshold, 1.8, edge) is crosses
+
+
+def test_glitch_peak_refuses_another_scenario():
+    with pytest.raises(ValueError, match="glitch scenario"):
+        glitch_peak(glitch_case("rise", scenario="same"))

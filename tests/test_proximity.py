@@ -115,3 +115,19 @@ def test_garbled_inputs_fail():
         CoupledWaveform(GLITCH, GLITCH_INPUTS[:2])
     with pytest.raises(ValueError, match="inside"):
         CoupledWaveform(GLITCH, GLITCH_INPUTS).crossing(1.0, 1e-10)
+
+
+def test_round_off_at_the_root_does_not_restart_bisection(table):
+    # s2c062 of the study draw, opposite-direction, rising at inv_4's V_il, with
+    # the onsets its quiet ladder gave (2284.227 ps quiet delay)
+    geometry = Geometry("met2_s0p14", "met2", 0.14, 0.14, (0.9, 0.9, 0.9), (0.041387, 0.00480384, 0.041387),
+                        0.113637, 0.113637, 0.0)
+    load = pi_load(84.627, 149.247, 99.816)
+    victim = exponential_time_constant(391.308e-12)
+    aggressors = (exponential_time_constant(348.259e-12), exponential_time_constant(176.96e-12))
+    model = proximity_model(geometry, 4716.769, load)
+    waveform = CoupledWaveform(model, edges("opposite", victim, aggressors, (3.739279599e-10, 9.136908e-12)))
+    fraction = 0.386624
+    crossing = waveform.crossing(fraction, quiet_guess(table, geometry, 4716.769, load, victim, fraction))
+    assert crossing.iterations <= 10
+    assert crossing.time == pytest.approx(last_crossing(waveform, fraction), abs=1e-16)

@@ -52,7 +52,8 @@ def test_gated_thresholds_follow_the_edge():
 
 def test_falling_victim_is_the_mirror_of_the_rising_one():
     case = aligned(CASE, 812.5e-12)
-    delays, orders = model_delays(case, MET1, "proximity", default_table(), (0.3, 0.5, 0.7))
+    fractions = {scenario: (0.3, 0.5, 0.7) for scenario in ("quiet", "same", "opposite")}
+    delays, orders = model_delays(case, MET1, "proximity", default_table(), fractions)
     assert len(orders) == 3 and set(orders) <= {1, 2, 3}
     for scenario in ("quiet", "same", "opposite"):
         assert delays[(scenario, 0.3)] < delays[(scenario, 0.5)] < delays[(scenario, 0.7)]
@@ -61,7 +62,7 @@ def test_falling_victim_is_the_mirror_of_the_rising_one():
 
 def test_unknown_method_fails():
     with pytest.raises(ValueError, match="method"):
-        model_delays(aligned(CASE, 812.5e-12), MET1, "elmore", default_table(), (0.5,))
+        model_delays(aligned(CASE, 812.5e-12), MET1, "elmore", default_table(), {"quiet": (0.5,)})
 
 
 def row(scenario, ratio, method="proximity", gated=True, early=False, error_ps=1.0):
@@ -106,3 +107,10 @@ def test_fit_errors_are_counted_per_method():
     assert values["fit_errors"] == 1
     assert values["per_hij_fit_errors"] == 2
     assert values["two_pole_mode_fit_errors"] == 0
+
+
+def test_noise_failures_count_gated_edges_only():
+    noise = [("c", "rise", 0.386624, True), ("c", "rise", 0.3, False), ("d", "fall", 0.5, True)]
+    values = figures([CASE], [], {m: [] for m in proximity.METHODS}, {m: [] for m in proximity.METHODS},
+                     DRIVER, noise)
+    assert values["noise_failures"] == 2

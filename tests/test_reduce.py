@@ -3,7 +3,7 @@ import math
 import pytest
 from scipy.optimize import brentq
 
-from dacrel.lines.reduce import (POLE_PRODUCT, POLE_SEPARATION, SECOND_MOMENT, FitError,
+from dacrel.lines.reduce import (DEGENERATE, POLE_PRODUCT, POLE_SEPARATION, SECOND_MOMENT, FitError,
                                  PoleResidue, direct_two_pole, second_pole)
 
 OPEN_LINE = [1.0, -1 / 2, 5 / 24, -61 / 720]
@@ -38,9 +38,17 @@ def test_known_two_pole_function_is_recovered():
     assert model.moments(3) == pytest.approx(known.moments(3), rel=1e-10)
 
 
-def test_positive_residues_take_the_one_pole_limit():
-    known = PoleResidue((2.0e9, 300.0e9), (1.6e9, 120.0e9))
-    assert direct_two_pole(known.moments(4)).one_pole_limit
+@pytest.mark.parametrize("reading", [SECOND_MOMENT, POLE_PRODUCT])
+def test_positive_residues_keep_two_poles(reading):
+    # a heavy pi load's own R_L C_L2 pole: m2^2 < m1 m3, yet p2 is a real decay rate
+    known = PoleResidue((2.0e9, 30.0e9), (1.6e9, 12.0e9))
+    moments = known.moments(4)
+    assert moments[2] ** 2 < moments[1] * moments[3]
+    model = direct_two_pole(moments, reading)
+    assert not model.one_pole_limit
+    assert model.poles[0] == pytest.approx(-moments[2] / moments[3])
+    assert model.poles[1] > 0.0 and min(model.residues) > 0.0
+    assert model.moments(2) == pytest.approx(moments[:2], rel=1e-12)
 
 
 def test_single_pole_function_is_recovered_exactly():
@@ -57,10 +65,11 @@ def _with_m3(m3):
 
 @pytest.mark.parametrize("reading", [SECOND_MOMENT, POLE_PRODUCT])
 def test_just_past_the_one_pole_condition(reading):
-    # m2^2 = m1 m3 at m3 = m2^2 / m1
+    # m2^2 = m1 m3 at m3 = m2^2 / m1; within DEGENERATE of it the moments hold one pole
     edge = (5 / 24) ** 2 / -0.5
-    assert not direct_two_pole(_with_m3(edge * 0.999), reading).one_pole_limit
-    assert direct_two_pole(_with_m3(edge * 1.001), reading).one_pole_limit
+    assert direct_two_pole(_with_m3(edge * (1 - 0.5 * DEGENERATE)), reading).one_pole_limit
+    assert direct_two_pole(_with_m3(edge * (1 + 0.5 * DEGENERATE)), reading).one_pole_limit
+    assert not direct_two_pole(_with_m3(edge * (1 - 2 * DEGENERATE)), reading).one_pole_limit
 
 
 def test_just_past_p2_zero():

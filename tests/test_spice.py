@@ -118,6 +118,17 @@ def test_unparsed_measure_line_raises():
         parse_measures(stdout, ["tout_50", "tin_50"])
 
 
+def test_extreme_measure_with_its_time_is_read():
+    stdout = "\n  Measurements for Transient Analysis\n\nvpeak               =  1.241019e+00 at=  1.167675e-09\n\n"
+    assert parse_measures(stdout, ["vpeak"]) == {"vpeak": 1.241019}
+
+
+def test_garbled_time_after_an_extreme_raises():
+    stdout = "\n  Measurements for Transient Analysis\n\nvpeak = 1.241019e+00 at= soon\n\n"
+    with pytest.raises(SimulationError, match="unparsed measure line"):
+        parse_measures(stdout, ["vpeak"])
+
+
 def test_missing_measure_raises():
     stdout = "\n  Measurements for Transient Analysis\n\ntout_50 = 1.2e-10\n\n"
     with pytest.raises(SimulationError, match="tin_50"):

@@ -16,7 +16,7 @@ from ..lines.quiet import edge_fraction, pi_load
 from ..lines.reduce import FitError, P2_READING
 from ..lines.table import default_table
 from ..lines.waveforms import exponential_time_constant
-from ..spice.coupled import CoupledCase, run_coupled_cases
+from ..spice.coupled import CoupledCase, run_coupled_cases, run_glitch_cases
 from ..study.cases import STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED, aligned, draw
 from .line import VDD, error_ratio
 
@@ -85,15 +85,27 @@ def model_edges(case, scenario):
 
 
 def reference_delays(jobs, record, thresholds, workers):
-    """Ladder results by (case, scenario, edge)."""
-    cases = [coupled_case(case, record[case.geometry], scenario, edge, thresholds[edge])
-             for case, scenario, edge in jobs]
+    """Ladder results by (case, scenario, edge); jobs are (case, scenario, edge, thresholds)."""
+    cases = [coupled_case(case, record[case.geometry], scenario, edge, chosen)
+             for case, scenario, edge, chosen in jobs]
     results = run_coupled_cases(cases, workers=workers)
-    return {(case.name, scenario, edge): result for (case, scenario, edge), result in zip(jobs, results)}
+    return {(case.name, scenario, edge): result for (case, scenario, edge, _), result in zip(jobs, results)}
+
+
+def noise_failures(cases, record, thresholds, workers):
+    """{(case, edge): thresholds that the same-direction glitch alone reaches, with the victim held}."""
+    jobs = [coupled_case(case, record[case.geometry], "glitch", edge, thresholds[edge])
+            for case in cases for edge in EDGES]
+    peaks = run_glitch_cases(jobs, workers=workers)
+    keys = [(case.name, edge) for case in cases for edge in EDGES]
+    return {key: {x for x in thresholds[key[1]] if peak.crosses(x, VDD, key[1])} for key, peak in zip(keys, peaks)}
 
 
 def model_delays(case, geometry, method, table, fractions, reading=P2_READING):
-    """{(scenario, fraction): delay} of one method, and the mode orders it used."""
+    """{(scenario, fraction): delay} of one method, and the mode orders it used.
+
+    fractions maps each scenario to the shares of the swing at which it is scored.
+    """
     load = pi_load(case.load_ohm, case.near_load_ff, case.far_load_ff)
     if method == "proximity":
         model = proximity_model(geometry, case.length_um, load, reading=reading)
@@ -108,7 +120,7 @@ def model_delays(case, geometry, method, table, fractions, reading=P2_READING):
     delays = {}
     for scenario in SCENARIOS:
         waveform = CoupledWaveform(model, model_edges(case, scenario))
-        for fraction in fractions:
+        for fraction in fractions[scenario]:
             guess = quiet_guess(table, geometry, case.length_um, load, victim, fraction, reading)
             delays[(scenario, fraction)] = waveform.crossing(fraction, guess).delay
     return delays, model.orders
@@ -124,20 +136,37 @@ def run(seed, count, workers=None, record_path=None, log=sys.stderr):
 
     # quiet ladders first, because their delay turns st/Delta(1) into seconds
     started = time.monotonic()
-    quiet = [(case, "quiet", edge) for case in cases for edge in EDGES]
+    quiet = [(case, "quiet", edge, thresholds[edge]) for case in cases for edge in EDGES]
     references = reference_delays(quiet, record, thresholds, workers)
     cases = [aligned(case, float(references[(case.name, "quiet", "rise")].delays_s[header_threshold]))
              for case in cases]
-    switching = [(case, scenario, edge) for case in cases for scenario in ("same", "opposite") for edge in EDGES]
+
+    # A net whose same-direction glitch alone reaches a threshold has no delay
+    # there (a functional noise failure), so that edge is counted, not scored.
+    noise = noise_failures(cases, record, thresholds, workers)
+    scored = {}
+    for case in cases:
+        for edge in EDGES:
+            scored[(case.name, "quiet", edge)] = thresholds[edge]
+            scored[(case.name, "opposite", edge)] = thresholds[edge]
+            scored[(case.name, "same", edge)] = tuple(x for x in thresholds[edge] if x not in noise[(case.name, edge)])
+    switching = [(case, scenario, edge, scored[(case.name, scenario, edge)])
+                 for case in cases for scenario in ("same", "opposite") for edge in EDGES
+                 if scored[(case.name, scenario, edge)]]
     references.update(reference_delays(switching, record, thresholds, workers))
-    print(f"proximity: {len(references)} ladders done in {time.monotonic() - started:.1f} s", file=log)
+    print(f"proximity: {len(references) + len(noise)} ladders done in {time.monotonic() - started:.1f} s",
+          file=log)
+    for (name, edge), found in sorted(noise.items()):
+        if found:
+            print(f"proximity: {name} {edge} is a noise failure at {sorted(found)}", file=log)
 
     rows = []
     fit_errors = {method: [] for method in METHODS}
     orders = {method: [] for method in METHODS}
     for case in cases:
         geometry = record[case.geometry]
-        fractions = sorted({edge_fraction(x, edge) for edge in EDGES for x in thresholds[edge]})
+        fractions = {scenario: sorted({edge_fraction(x, edge) for edge in EDGES
+                                       for x in scored[(case.name, scenario, edge)]}) for scenario in SCENARIOS}
         for method in METHODS:
             try:
                 delays, used = model_delays(case, geometry, method, table, fractions)
@@ -148,23 +177,26 @@ def run(seed, count, workers=None, record_path=None, log=sys.stderr):
             orders[method].extend(used)
             for scenario in SCENARIOS:
                 for edge in EDGES:
-                    reference = references[(case.name, scenario, edge)]
-                    for index, x in enumerate(thresholds[edge]):
+                    for x in scored[(case.name, scenario, edge)]:
+                        reference = references[(case.name, scenario, edge)]
                         model_s = delays[(scenario, edge_fraction(x, edge))]
                         ngspice_s = reference.delays_s[x]
                         rows.append(EdgeRow(case.name, case.geometry, case.length_um, scenario, edge, x,
-                                            index < 2, method, model_s * 1e12, ngspice_s * 1e12,
+                                            x in thresholds[edge][:2], method, model_s * 1e12, ngspice_s * 1e12,
                                             (model_s - ngspice_s) * 1e12, error_ratio(model_s, ngspice_s),
                                             ngspice_s < 0.0, reference.sections))
-    return cases, rows, fit_errors, orders, driver
+    noise_edges = sorted((name, edge, x, x in thresholds[edge][:2]) for (name, edge), found in noise.items()
+                         for x in found)
+    return cases, rows, fit_errors, orders, driver, noise_edges
 
 
 def _worst(rows, key="ratio"):
     return max((abs(getattr(row, key)) for row in rows), default=float("nan"))
 
 
-def figures(cases, rows, fit_errors, orders, driver):
-    values = {"cases": len(cases), "v_il": driver.v_il, "v_ih": driver.v_ih}
+def figures(cases, rows, fit_errors, orders, driver, noise_edges=()):
+    values = {"cases": len(cases), "v_il": driver.v_il, "v_ih": driver.v_ih,
+              "noise_failures": sum(1 for *_, gated in noise_edges if gated)}
     for method in METHODS:
         prefix = "" if method == GATED_METHOD else f"{method}_"
         scored = [row for row in rows if row.method == method]
@@ -205,9 +237,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     seed, count = (STUDY_SEED, STUDY_COUNT) if arguments.draw == "study" else (TUNING_SEED, TUNING_COUNT)
-    cases, rows, fit_errors, orders, driver = run(seed, count, arguments.workers)
+    cases, rows, fit_errors, orders, driver, noise_edges = run(seed, count, arguments.workers)
     if arguments.rows:
         write_rows(rows, arguments.rows)
-    for name, value in figures(cases, rows, fit_errors, orders, driver).items():
+    for name, value in figures(cases, rows, fit_errors, orders, driver, noise_edges).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

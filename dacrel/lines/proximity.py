@@ -120,9 +120,13 @@ def _safeguarded_newton(model, inputs, fraction, low, high, guess, budget):
         else:
             high = time
 
-        # Newton where it stays inside the bracket, bisection otherwise
+        # Newton where it stays inside the bracket, bisection otherwise. A step
+        # under the tolerance is taken first, because near the root it can land
+        # on a bracket end by round-off and would otherwise restart bisection.
         slope = float(slope)
         step = time - error / slope if slope > 0.0 else None
+        if step is not None and abs(step - time) <= TIME_TOLERANCE_S:
+            return step, iteration
         if step is None or not low < step < high:
             step = 0.5 * (low + high)
         if abs(step - time) <= TIME_TOLERANCE_S or high - low <= TIME_TOLERANCE_S:

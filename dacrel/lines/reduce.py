@@ -15,6 +15,9 @@ P2_READING = POLE_PRODUCT
 # Poles closer than this (relative) leave residues that are quotients of round-off
 POLE_SEPARATION = 1e-9
 
+# m2^2 and m1 m3 closer than this (relative) leave p2 a quotient of round-off
+DEGENERATE = 1e-9
+
 
 class FitError(ValueError):
     """The moments give no model: p1 <= 0, p1 equal to p2, or a moment unusable."""
@@ -100,9 +103,10 @@ def direct_two_pole(moments, reading=P2_READING):
     if not (math.isfinite(p1) and p1 > 0.0):
         raise FitError(f"first pole p1 = {p1:.4g} is not a positive decay rate")
 
-    # lumped load behind a light line: the second pole means nothing
+    # The one-pole limit: a lumped load behind a light line, or moments that
+    # carry no second pole at all (m2^2 = m1 m3 to round-off, as one pole gives).
     one_pole = PoleResidue((p1,), (m0 * p1,), one_pole_limit=True, blocks_dc=m0 == 0.0)
-    if m2 * m2 <= m1 * m3:
+    if abs(m2 * m2 - m1 * m3) <= DEGENERATE * m2 * m2:
         return one_pole
     p2 = second_pole(m0, m1, m2, m3, p1, reading)
     if not math.isfinite(p2):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from .cache import cached_run
 from .errors import ConvergenceError, SimulationError
-from .ladder import (EDGES, FEMTO, FINAL_VALUE_TOLERANCE, LN9, RAMP_SPAN, SECOND_EDGE_FACTOR,
+from .ladder import (EDGES, FEMTO, FINAL_VALUE_TOLERANCE, FIRST_SECTIONS, LAST_SECTIONS, LN9, RAMP_SPAN,
+                     SECOND_EDGE_FACTOR,
                      SETTLE_INPUT_TAUS, SETTLE_LINE_TIMES, SIMULATED_PAST_STOP, STEPS_PER_STOP,
                      crossings, double_until_settled, load_values, number, threshold_label)
 from .pool import Job, run_jobs
@@ -14,7 +15,7 @@ from .pool import Job, run_jobs
 TEMPLATE = Path(__file__).parent / "decks" / "coupled_ladder.sp"
 
 SHAPES = ("exp", "ramp")
-SCENARIOS = ("quiet", "same", "opposite")
+SCENARIOS = ("quiet", "same", "opposite", "glitch")
 LINES = (1, 2, 3)
 VICTIM = 2
 AGGRESSORS = (1, 3)
@@ -111,19 +112,28 @@ def victim_levels(case):
 
 
 def edges(case):
-    """{line: (onset_s, transition_ps, (start, final))} of every switching source."""
+    """{line: (onset_s, transition_ps, (start, final))} of every switching source.
+
+    In the glitch scenario the victim is held at the rail it starts from and
+    the aggressors switch in its edge's direction.
+    """
     victim = victim_levels(case)
-    found = {VICTIM: (0.0, case.victim_transition_ps, victim)}
+    found = {} if case.scenario == "glitch" else {VICTIM: (0.0, case.victim_transition_ps, victim)}
     if case.scenario != "quiet":
-        levels = victim if case.scenario == "same" else victim[::-1]
+        levels = victim[::-1] if case.scenario == "opposite" else victim
         for index, line in enumerate(AGGRESSORS):
             found[line] = (case.onsets_s[index], case.aggressor_transition_ps[index], levels)
     return dict(sorted(found.items()))
 
 
+def earliest_start(case):
+    """The earliest onset, the victim's own edge (at zero) counted even where it is held."""
+    return min([0.0] + [onset for onset, _, _ in edges(case).values()])
+
+
 def time_origin(case):
     """Start of the victim's edge in deck time."""
-    return lead_time(case) - min(onset for onset, _, _ in edges(case).values())
+    return lead_time(case) - earliest_start(case)
 
 
 def lead_time(case):
@@ -154,7 +164,7 @@ def line_time(case):
 
 def settled_span(case):
     """A hand estimate of the time from the earliest source's start until everything has settled."""
-    earliest = min(onset for onset, _, _ in edges(case).values())
+    earliest = earliest_start(case)
     inputs = max(onset - earliest + input_settling(case, transition)
                  for onset, transition, _ in edges(case).values())
     return inputs + SETTLE_LINE_TIMES * line_time(case)
@@ -186,6 +196,8 @@ def sources_text(case, stop):
         if line in switching:
             onset, transition, levels = switching[line]
             lines.append(f"V{line} in{line} 0 {source_text(case, origin + onset, transition, levels, stop)}")
+        elif line == VICTIM:
+            lines.append(f"V{line} in{line} 0 DC {number(victim_levels(case)[0])}")
         else:
             lines.append(f"V{line} in{line} 0 DC 0")
     return "\n".join(lines)
@@ -247,7 +259,10 @@ def loads_text(case):
 
 def measures_text(case):
     lines = []
-    for x in case.thresholds:
+    if case.scenario == "glitch":
+        extreme = "max" if case.edge == "rise" else "min"
+        lines.append(f".meas tran vpeak {extreme} v(out{VICTIM})")
+    for x in () if case.scenario == "glitch" else case.thresholds:
         label = threshold_label(x)
         level = number(x * case.vdd)
         lines.append(f".meas tran tin_{label} when v(in{VICTIM})={level} cross=last")
@@ -306,6 +321,53 @@ def coupled_delays(case, cache_dir="build/cache", run_dir="build/run/main"):
     return CoupledResult(delays_s=history[sections], sections=sections, history=history,
                          input_times_s=inputs, output_times_s=outputs,
                          early={x: outputs[x] < inputs[x] for x in case.thresholds})
+
+
+# The glitch peak is settled to this, well inside the 26 mV between a
+# cell's threshold and the nearest stress threshold.
+PEAK_CHANGE_V = 0.5e-3
+
+
+@dataclass(frozen=True)
+class GlitchResult:
+    """Far-end extreme of a held victim, towards its edge: the highest for rise, the lowest for fall."""
+    peak_v: float
+    sections: int
+    history: dict
+
+    def crosses(self, threshold, vdd, edge):
+        """True when the glitch alone carries the victim to `threshold` (a fraction of vdd) or past it."""
+        level = threshold * vdd
+        return self.peak_v >= level if edge == "rise" else self.peak_v <= level
+
+
+def glitch_peak(case, cache_dir="build/cache", run_dir="build/run/main", first=FIRST_SECTIONS,
+                last=LAST_SECTIONS):
+    """Peak of the glitch on a held victim, from ladders doubled until it moves by under 0.5 mV."""
+    if case.scenario != "glitch":
+        raise ValueError(f"{case.name}: a glitch peak needs the glitch scenario, not {case.scenario!r}")
+
+    def peak_at(sections):
+        measures = cached_run(render_coupled_deck(case, sections), run_dir, cache_dir).measures
+        check_final_values(case, measures)
+        return measures["vpeak"]
+
+    sections = first
+    history = {sections: peak_at(sections)}
+    while 2 * sections <= last:
+        sections *= 2
+        history[sections] = peak_at(sections)
+        if abs(history[sections] - history[sections // 2]) <= PEAK_CHANGE_V:
+            return GlitchResult(history[sections], sections, history)
+    raise ConvergenceError(f"{case.name}: the glitch peak had not settled by N = {sections}: "
+                           f"{history[sections // 2]:.6f} V at N = {sections // 2}, "
+                           f"{history[sections]:.6f} V at N = {sections}")
+
+
+def run_glitch_cases(cases, workers=None, cache_dir="build/cache", run_root="build/run"):
+    """glitch_peak of every case on a pool of workers, in input order."""
+    jobs = [Job(case.name, glitch_peak, {"case": case, "cache_dir": cache_dir}) for case in cases]
+    return run_jobs(jobs, workers=workers, run_root=run_root)
 
 
 def run_coupled_cases(cases, workers=None, cache_dir="build/cache", run_root="build/run"):

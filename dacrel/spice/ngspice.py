@@ -16,7 +16,10 @@ MEASURE_HEADER = "Measurements for Transient Analysis"
 TROUBLE = re.compile(r"error|warning|failed|aborted|too small", re.IGNORECASE)
 
 MEASURE_STATEMENT = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\w+)", re.IGNORECASE)
-MEASURE_RESULT = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# a max or min measure also prints the time at which it was found
+MEASURE_RESULT = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?$")
 
 
 @functools.cache

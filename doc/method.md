@@ -47,18 +47,22 @@ This reading holds the surviving determinant as its numerator. For an open line 
 
 ### Choice on the tuning draw
 
-Both readings were run on the tuning draw (seed 1, 40 cases, rising and falling) against the single-line ladders, by `make tune` (`python3 -m dacrel tune`). The choice was made on the worst error ratio at the gated 50% threshold, with the stress thresholds as the tie-break.
+Both readings were run on the tuning draw (seed 1, 40 cases, rising and falling) against the single-line ladders, by `make tune` (`python3 -m dacrel tune`). The choice was made on the worst error ratio at the gated 50% threshold, with the stress thresholds as the tie-break. The first run drew from the two met1 geometries. The second drew from all four, after met2 was added and the one-pole rule below was changed, and the choice stands.
 
-| reading | worst ratio, 50% | worst error, 50% (ps) | median error, 50% (ps) | worst ratio, 30% and 70% | worst error, 30% and 70% (ps) | fit errors | one-pole modes |
-|---|---|---|---|---|---|---|---|
-| matches m2 | 0.072 | 9.18 | 2.95 | 0.160 | 13.09 | 0 | 0 |
-| keeps the pole product | 0.0053 | 0.35 | 0.077 | 0.121 | 9.94 | 0 | 0 |
+| reading | draw | worst ratio, 50% | worst error, 50% (ps) | median error, 50% (ps) | worst ratio, 30% and 70% | worst error, 30% and 70% (ps) | fit errors | one-pole modes |
+|---|---|---|---|---|---|---|---|---|
+| matches m2 | met1 | 0.072 | 9.18 | 2.95 | 0.160 | 13.09 | 0 | 0 |
+| keeps the pole product | met1 | 0.0053 | 0.35 | 0.077 | 0.121 | 9.94 | 0 | 0 |
+| matches m2 | met1 and met2 | 0.074 | 8.70 | 2.26 | 0.163 | 12.45 | 0 | 0 |
+| keeps the pole product | met1 and met2 | 0.0042 | 0.30 | 0.074 | 0.127 | 9.30 | 0 | 0 |
 
 The second reading is better on every figure, so `P2_READING` in `dacrel/lines/reduce.py` is `pole_product`. The first reading stays in the code for the study. The study draw (seed 2) was not used for this choice.
 
 ### One-pole limit and fit errors
 
-When m2^2 <= m1 m3 or p2 <= 0, the mode behaves as a lumped load behind a light line and its second pole has no physical meaning. It then takes the one-pole limit k2 = 0, p1 = -m2/m3, k1 = m0 p1, and the bench counts it. Note that any sum of decaying exponentials with positive residues satisfies m2^2 <= m1 m3 (Cauchy and Schwarz), so a distributed line reaches two poles only through its fast residue of opposite sign. A zero m3, p1 <= 0, or poles closer than one part in 10^9 give no model, which is a fit error. It is counted and gated at zero, and no other model stands in for it.
+When p2 <= 0 the mode behaves as a lumped load behind a light line and its second pole has no physical meaning. It then takes the one-pole limit k2 = 0, p1 = -m2/m3, k1 = m0 p1, and the bench counts it. The same limit is taken where m2^2 and m1 m3 agree to one part in 10^9, because a single pole gives m2^2 = m1 m3 and p2 is then a quotient of round-off.
+
+The first release also took the one-pole limit wherever m2^2 < m1 m3. Any sum of decaying exponentials with positive residues satisfies that (Cauchy and Schwarz), and a heavy pi load gives such a response, its own R_L C_L2 pole beside the line's. The review of the coupled lines showed the cost. On a 1.34 mm met1 line at 0.42 um spacing with a 126 ohm, 64/242 fF load (case 37 of a seed-3 draw), the common mode's moments give m2^2 < m1 m3 and p2 = 4.1e10 1/s against exact poles of 2.4e9 and 1.2e11 1/s. The one-pole limit put the same-direction delay at 273.2 ps against 258.1 ps in ngspice (ratio 1.17), and two poles gave 258.2 ps. The limit is therefore kept only for p2 <= 0. On the tuning draw the gated figures of both the line and the proximity model are unchanged by this, and the proximity model's stress figure falls from 0.733 to 0.450. The crossing table's fast and zero axes were widened for the positive zeros that such models bring (see below). A zero m3, p1 <= 0, or poles closer than one part in 10^9 give no model, which is a fit error. It is counted and gated at zero, and no other model stands in for it.
 
 ## Input and delay
 
@@ -71,11 +75,11 @@ The crossing is found from a table and one Newton step (the paper, Section 3.1).
 | axis | range | points |
 |---|---|---|
 | threshold fraction | 0.10 to 0.90 | 17, even |
-| tau_fast/tau_slow | 0 to 0.20 | 17, even |
-| tau_z/tau_slow | -0.12 to 0.02 | 15, even |
+| tau_fast/tau_slow | 0 to 0.30 | 21, step 0.0125 to 0.20, then 0.025 |
+| tau_z/tau_slow | -0.12 to 0.32 | 30, step 0.01 to 0.02, then 0.02 |
 | tau_in/tau_slow | 0.004 to 2.5 | 31, geometric |
 
-The axes were sized from `dacrel/study/sweep.py`, which runs both readings over the geometries of the record, 1 to 5 mm, 50 to 500 ps and the pi loads' whole range. On the two met1 geometries (972 models) it gave tau_fast/tau_slow from 0 to 0.148, tau_z/tau_slow from -0.094 to 0 and tau_in/tau_slow from 0.0054 to 1.65, with 22 models at the one-pole limit. With met2 added (1944 models) the extremes are the same to three digits and 44 models sit at the one-pole limit. `tests/test_table.py` reruns the sweep and fails if an extreme leaves the axes.
+The axes were sized from `dacrel/study/sweep.py`, which runs the chosen reading over the geometries of the record, 1 to 5 mm, 50 to 500 ps and the pi loads' whole range (972 models on the four geometries). It gives tau_fast/tau_slow from 0 to 0.277, tau_z/tau_slow from -0.075 to 0.296 and tau_in/tau_slow from 0.0054 to 1.65, with 20 models at the one-pole limit. The other reading reaches 0.63 and 1.0 on the first two axes, past the table, so `make tune` would count such a model as a fit error of that reading. None occurred on the tuning draw. `tests/test_table.py` reruns the sweep and fails if an extreme leaves the axes.
 
 The table's guess lies within 0.1% of the bracketed root across the sweep, and one Newton step takes it within one part in 10^6, which `tests/test_table.py` checks at three points.
 
@@ -111,15 +115,16 @@ The three-pole fit fails where a short line sits behind a heavy load: there the 
 
 ### Choice on the tuning draw
 
-The rule was fixed on the tuning draw (seed 1, 40 cases, quiet, same and opposite, rising and falling) against the three-line ladders, by `python3 -m dacrel.bench proximity --draw tuning` on the code of commit 6dc3abf. The figures are worst error ratios at the gated thresholds (inv_4's V_il rising, V_ih falling, and 50%).
+The rule was fixed on the tuning draw (seed 1, 40 cases, quiet, same and opposite, rising and falling) against the three-line ladders, by `make tune` (`python3 -m dacrel tune`). The figures are worst error ratios at the gated thresholds (inv_4's V_il rising, V_ih falling, and 50%).
 
 | reduction | quiet | same | opposite | 30% and 70% | modes at 3, 2, 1 poles |
 |---|---|---|---|---|---|
-| three poles where real and decaying, two otherwise | 0.082 | 0.339 | 0.030 | 0.733 | 98, 16, 6 |
-| two poles per mode (the paper's formulas) | 0.262 | 1.95 | 0.068 | 8.06 | 0, 112, 8 |
-| two poles per H_2j (the paper's own variant) | 4.66 | 4.37 | 2.31 | 8.69 | 0, 80, 40 (of H_2j) |
+| three poles where real and decaying, two otherwise | 0.082 | 0.339 | 0.030 | 0.450 | 98, 17, 5 |
+| the same, with the first release's one-pole rule | 0.082 | 0.339 | 0.030 | 0.733 | 98, 16, 6 |
+| two poles per mode (the paper's formulas) | 0.262 | 1.93 | 0.025 | 3.27 | 0, 115, 5 |
+| two poles per H_2j (the paper's own variant) | 1.96 | 4.37 | 1.24 | 5.84 | 0, 89, 31 (of H_2j) |
 
-Only the first meets the bound in every scenario, so `ORDERS = (3, 2)` in `dacrel/lines/reduce.py`. The two variants stay in the bench under their own names, and no row gates them. The per-H_ij variant fails because H22 mixes the slow common mode with the fast modes, and a two-pole fit of the mixture lands far from either, with errors up to 407 ps. The study draw was not used for this choice.
+Only the first two meet the bound in every scenario, so `ORDERS = (3, 2)` in `dacrel/lines/reduce.py`. The two variants stay in the bench under their own names, and no row gates them. The per-H_ij variant fails because H22 mixes the fast common mode with the slow modes, and a two-pole fit of the mixture lands far from either, with errors up to 166 ps on this draw. The study draw was not used for any of these choices.
 
 ## Onsets and inputs
 
@@ -129,7 +134,7 @@ Every input is an exponential with tau = t_r/ln 9 from its own 10 to 90% time. A
 
 ## Coupled delay
 
-The crossing is found by Newton from the quiet-line guess (the table and one step of the single-line model, the paper's Delta(1)), inside a bracket that starts at the earliest onset, before the victim's input crosses, and ends ten slowest time constants past the last onset and input. Where a step would leave the bracket, or the slope is not positive, the step bisects instead. Each evaluation narrows the bracket by the sign of the error, and the solve stops when a step moves less than 1e-17 s. At most 50 evaluations are allowed, and more is a fit error.
+The crossing is found by Newton from the quiet-line guess (the table and one step of the single-line model, the paper's Delta(1)), inside a bracket that starts at the earliest onset, before the victim's input crosses, and ends ten slowest time constants past the last onset and input. Where a step would leave the bracket, or the slope is not positive, the step bisects instead. Each evaluation narrows the bracket by the sign of the error, and the solve stops when a step moves less than 1e-17 s. A Newton step that short is taken before the bracket is tested, because near the root round-off can put it on a bracket end, and a bisection from there cost 32 evaluations on one study case. At most 50 evaluations are allowed, and more is a fit error.
 
 The output time is the last crossing, because an opposite aggressor can pull the victim back. The waveform is therefore sampled once at 20,000 points across the bracket. If any sample after the Newton root lies at or below the threshold, the solve is repeated between the last such sample and the next one. All thresholds of a case and scenario share the samples. `tests/test_proximity.py` covers a glitch that crosses one half three times, guesses before and after the last crossing, a negative delay, the iteration count just at and one below what a solve needs, and a victim that never reaches its threshold.
 
@@ -149,3 +154,15 @@ The three-line ladder splits each line into N pi sections, with the ground capac
 ## Proximity bench
 
 `python3 -m dacrel.bench proximity` runs the study draw (seed 2, 100 cases) in three scenarios and both edges, 600 ladders, and scores 1200 gated edges per method: the rising victim at inv_4's V_il (0.6959 V, 0.3866 of the supply), the falling one at V_ih (0.8757 V), and both at the header's 50%. The thresholds come from `python3 -m dacrel.cells thresholds`, a DC sweep of inv_4 at tt in 1 mV steps. 30% and 70% are printed as a stress figure that no row gates. Edges whose far end crosses before the victim's input (negative ngspice delay) are counted as `early_edges`, with their own worst ratio.
+
+A net whose same-direction glitch alone reaches a threshold has no delay there, only a functional noise failure, as the SDF rule of the architecture says. Near that point the last crossing is ill-conditioned: in the review's case on 4.4 mm of met2 the model's waveform turned 0.3 mV above V_il and ngspice's dipped below it, giving -445 and -6 ps, and a ladder 2 um longer never settled. The bench therefore runs a glitch ladder for every case and edge, with the victim held at its starting rail and the aggressors switching in its direction, settled to 0.5 mV of its peak. Where the peak reaches a threshold, that same-direction edge is counted in `noise_failures` and neither simulated nor scored. The ladder's peak agrees with the model's own glitch within 0.2 mV on a 3 mm case (`tests/test_coupled_ladder.py`).
+
+The results on the study draw, from the CI run of the commit that closes issue 3, are below. Ratios are the worst over the gated edges.
+
+| method | quiet | same | opposite | fit errors | 30% and 70% |
+|---|---|---|---|---|---|
+| proximity model | 0.140 | 0.514 | 0.089 | 0 | 0.598 |
+| two poles per mode | 0.227 | 2.07 | 0.083 | 0 | 3.39 |
+| two poles per H_2j | 2.01 | 4.51 | 1.82 | 0 | 6.65 |
+
+The proximity model used three poles on 227 modes, two on 57 and the one-pole limit on 16 of the 300. No gated edge was early and no net was a noise failure.
