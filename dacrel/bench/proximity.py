@@ -84,7 +84,7 @@ def model_edges(case, scenario):
     return edges(scenario, victim, aggressors, onsets)
 
 
-def reference_delays(jobs, record, thresholds, workers):
+def reference_delays(jobs, record, workers):
     """Ladder results by (case, scenario, edge); jobs are (case, scenario, edge, thresholds)."""
     cases = [coupled_case(case, record[case.geometry], scenario, edge, chosen)
              for case, scenario, edge, chosen in jobs]
@@ -137,7 +137,7 @@ def run(seed, count, workers=None, record_path=None, log=sys.stderr):
     # quiet ladders first, because their delay turns st/Delta(1) into seconds
     started = time.monotonic()
     quiet = [(case, "quiet", edge, thresholds[edge]) for case in cases for edge in EDGES]
-    references = reference_delays(quiet, record, thresholds, workers)
+    references = reference_delays(quiet, record, workers)
     cases = [aligned(case, float(references[(case.name, "quiet", "rise")].delays_s[header_threshold]))
              for case in cases]
 
@@ -153,7 +153,7 @@ def run(seed, count, workers=None, record_path=None, log=sys.stderr):
     switching = [(case, scenario, edge, scored[(case.name, scenario, edge)])
                  for case in cases for scenario in ("same", "opposite") for edge in EDGES
                  if scored[(case.name, scenario, edge)]]
-    references.update(reference_delays(switching, record, thresholds, workers))
+    references.update(reference_delays(switching, record, workers))
     print(f"proximity: {len(references) + len(noise)} ladders done in {time.monotonic() - started:.1f} s",
           file=log)
     for (name, edge), found in sorted(noise.items()):
