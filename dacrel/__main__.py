@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .bench import line, proximity
+from .bench.rows import write_rows
 from .lines.reduce import P2_READING, READINGS
 from .study.cases import STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED
 
@@ -32,7 +33,7 @@ def line_study(arguments):
     out = Path(arguments.out)
     cases, rows, fit_errors, one_pole, threshold = line.run(STUDY_SEED, STUDY_COUNT, P2_READING,
                                                             arguments.workers)
-    line.write_rows(rows, out / "line_edges.csv")
+    write_rows(rows, out / "line_edges.csv", line.EdgeRow)
     figures = line.figures(cases, rows, fit_errors, one_pole)
     report = [
         "# Line study",

@@ -10,7 +10,7 @@ from dacrel.lines.proximity import CoupledWaveform, edges, proximity_model, quie
 from dacrel.lines.quiet import pi_load
 from dacrel.lines.table import default_table
 from dacrel.lines.waveforms import exponential_time_constant
-from test_exact_line import talbot
+from test_exact_line import exact_transfer, talbot
 
 # minimum-pitch met1 as Magic extracted it
 MET1 = Geometry("met1_s0p14", "met1", 0.14, 0.14, (0.9, 0.9, 0.9), (0.0460402, 0.00733129, 0.0460402),
@@ -24,17 +24,10 @@ def exact_victim(geometry, length_um, load, inputs, t):
     resistance = line_resistance(geometry)
     values, forward, inverse = modes(resistance, maxwell_matrix(geometry))
     length = length_um * 1e-6
-    load_ohm, near, far = load[0], load[1] * 1e-15, load[2] * 1e-15
+    load = (load[0], load[1] * 1e-15, load[2] * 1e-15)
 
     def mode_transfer(capacitance, tau):
-        def transform(s):
-            gamma = np.sqrt(s * resistance * capacitance) * length
-            impedance = np.sqrt(resistance / (s * capacitance))
-            admittance = s * near + s * far / (1.0 + s * load_ohm * far)
-            decay = np.exp(-2.0 * gamma)
-            transfer = 2.0 * np.exp(-gamma) / ((1.0 + decay) + impedance * admittance * (1.0 - decay))
-            return transfer / (s * (1.0 + s * tau))
-        return transform
+        return lambda s: exact_transfer(s, resistance, capacitance, length, load) / (s * (1.0 + s * tau))
 
     total = 0.0
     for j, edge in enumerate(inputs):

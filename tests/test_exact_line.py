@@ -24,19 +24,19 @@ def talbot(transform, t, terms=24):
     return scale / terms * total
 
 
+def exact_transfer(s, r, c, length, load):
+    """Far-end transfer of the distributed line into a pi load (ohm, farad, farad)."""
+    load_ohm, near, far = load
+    gamma = np.sqrt(s * r * c) * length
+    impedance = np.sqrt(r / (s * c))
+    admittance = s * near + s * far / (1.0 + s * load_ohm * far)
+    decay = np.exp(-2.0 * gamma)
+    return 2.0 * np.exp(-gamma) / ((1.0 + decay) + impedance * admittance * (1.0 - decay))
+
+
 def exact_response(r, c, length, load, tau, t):
     """Far-end response of the distributed line with a pi load to 1 - exp(-t/tau)."""
-    load_ohm, near, far = load
-
-    def transform(s):
-        gamma = np.sqrt(s * r * c) * length
-        impedance = np.sqrt(r / (s * c))
-        admittance = s * near + s * far / (1.0 + s * load_ohm * far)
-        decay = np.exp(-2.0 * gamma)
-        transfer = 2.0 * np.exp(-gamma) / ((1.0 + decay) + impedance * admittance * (1.0 - decay))
-        return transfer / (s * (1.0 + s * tau))
-
-    return talbot(transform, t)
+    return talbot(lambda s: exact_transfer(s, r, c, length, load) / (s * (1.0 + s * tau)), t)
 
 
 def exact_delay(r, c, length, load, tau, fraction):

@@ -7,7 +7,7 @@ from dacrel.geometry.record import load_record
 from dacrel.lines.delay import (CrossingTable, TableRangeError, bracketed_crossing, build_table,
                                 newton_step, normalised_model, quiet_crossing)
 from dacrel.lines.quiet import pi_load, quiet_line_model
-from dacrel.lines.reduce import P2_READING, FitError, PoleResidue
+from dacrel.lines.reduce import FitError, PoleResidue
 from dacrel.lines.table import (FAST_AXIS, INPUT_AXIS, THRESHOLD_AXIS, ZERO_AXIS, default_table)
 from dacrel.lines.waveforms import exponential_time_constant
 from dacrel.study.sweep import quiet_ratio_sweep
@@ -104,7 +104,6 @@ def test_newton_with_a_flat_slope_fails():
 
 
 def test_axes_cover_the_swept_study_range():
-    # sized for the study's reading; `make tune` counts the other reading's misses as fit errors
     ranges, models, _ = quiet_ratio_sweep(load_record())
     assert models > 0
     for name, axis in (("fast_ratio", FAST_AXIS), ("zero_ratio", ZERO_AXIS), ("input_ratio", INPUT_AXIS)):

@@ -1,13 +1,11 @@
 """The line bench: the quiet-line model against single-line ngspice ladders."""
 
 import argparse
-import csv
 import math
 import statistics
 import sys
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
 from ..geometry.record import load_record
 from ..kit import delay_threshold, liberty_header, liberty_path
@@ -18,6 +16,7 @@ from ..lines.table import default_table
 from ..lines.waveforms import exponential_time_constant
 from ..spice.ladder import LineCase, run_line_cases
 from ..study.cases import STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED, draw
+from .rows import write_rows
 
 EDGES = ("rise", "fall")
 STRESS_THRESHOLDS = (0.3, 0.7)
@@ -123,16 +122,6 @@ def figures(cases, rows, fit_errors, one_pole):
     }
 
 
-def write_rows(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(list(EdgeRow.__dataclass_fields__))
-        for row in rows:
-            writer.writerow([getattr(row, name) for name in EdgeRow.__dataclass_fields__])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacrel.bench line")
     parser.add_argument("--draw", choices=("study", "tuning"), default="study")
@@ -144,7 +133,7 @@ def main(argv=None):
     seed, count = (STUDY_SEED, STUDY_COUNT) if arguments.draw == "study" else (TUNING_SEED, TUNING_COUNT)
     cases, rows, fit_errors, one_pole, _ = run(seed, count, arguments.reading, arguments.workers)
     if arguments.rows:
-        write_rows(rows, arguments.rows)
+        write_rows(rows, arguments.rows, EdgeRow)
     for name, value in figures(cases, rows, fit_errors, one_pole).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

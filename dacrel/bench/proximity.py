@@ -1,12 +1,10 @@
 """The proximity bench: the coupled-line models against three-line ngspice ladders."""
 
 import argparse
-import csv
 import statistics
 import sys
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
 from ..cells.thresholds import unity_gain_thresholds
 from ..geometry.record import load_record
@@ -19,6 +17,7 @@ from ..lines.waveforms import exponential_time_constant
 from ..spice.coupled import CoupledCase, run_coupled_cases, run_glitch_cases
 from ..study.cases import STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED, aligned, draw
 from .line import VDD, error_ratio
+from .rows import write_rows
 
 EDGES = ("rise", "fall")
 STRESS_THRESHOLDS = (0.3, 0.7)
@@ -219,16 +218,6 @@ def figures(cases, rows, fit_errors, orders, driver, noise_edges=()):
     return values
 
 
-def write_rows(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(list(EdgeRow.__dataclass_fields__))
-        for row in rows:
-            writer.writerow([getattr(row, name) for name in EdgeRow.__dataclass_fields__])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacrel.bench proximity")
     parser.add_argument("--draw", choices=("study", "tuning"), default="study")
@@ -239,7 +228,7 @@ def main(argv=None):
     seed, count = (STUDY_SEED, STUDY_COUNT) if arguments.draw == "study" else (TUNING_SEED, TUNING_COUNT)
     cases, rows, fit_errors, orders, driver, noise_edges = run(seed, count, arguments.workers)
     if arguments.rows:
-        write_rows(rows, arguments.rows)
+        write_rows(rows, arguments.rows, EdgeRow)
     for name, value in figures(cases, rows, fit_errors, orders, driver, noise_edges).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

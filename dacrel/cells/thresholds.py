@@ -2,14 +2,13 @@
 
 import math
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit import KIT, LIBRARY, KitError, kit_path
 from ..spice.cache import cache_key, read_entry, write_entry
-from ..spice.errors import SimulationError, SpiceError
-from ..spice.ngspice import DECK_NAME, NGSPICE, TROUBLE, tail
+from ..spice.errors import SpiceError
+from ..spice.ngspice import run_ngspice
 
 DECKS = Path(__file__).parent / "decks"
 SWEEP_TEMPLATE = DECKS / "dc_sweep.sp"
@@ -182,32 +181,6 @@ def render_sweep_deck(cell, pin, side_state=None, corner="tt", vdd=1.8, temp=25,
     point_count(vdd)
     return render(SWEEP_TEMPLATE, cell, pin, side, corner, vdd, temp, kit, library,
                   step=number(SWEEP_STEP), sweep_file=SWEEP_FILE)
-
-
-# ngspice
-
-def run_ngspice(deck_text, run_dir):
-    """stdout of ngspice -b on one deck, after the exit code and every line of output are checked."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    deck_path = run_dir / DECK_NAME
-    deck_path.write_text(deck_text)
-    try:
-        completed = subprocess.run([NGSPICE, "-b", "-n", DECK_NAME], cwd=run_dir,
-                                   capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise SimulationError(f"{NGSPICE} is not on the path") from error
-    finally:
-        for raw in run_dir.glob("*.raw"):
-            raw.unlink()
-
-    output = completed.stdout + "\n" + completed.stderr
-    if completed.returncode != 0:
-        raise SimulationError(f"ngspice exited with {completed.returncode} on {deck_path}:\n" + tail(output))
-    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
-    if trouble:
-        raise SimulationError(f"ngspice reported trouble on {deck_path}:\n" + "\n".join(trouble[:10]))
-    return completed.stdout
 
 
 def read_sweep(path, vdd, step=SWEEP_STEP):

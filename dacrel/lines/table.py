@@ -12,8 +12,8 @@ from .delay import build_table
 # zeros and the wider pole ratios come from heavy pi loads, where both residues
 # are positive, so those stretches are coarser.
 THRESHOLD_AXIS = np.round(np.arange(0.10, 0.9001, 0.05), 2)
-FAST_AXIS = np.round(np.concatenate([np.arange(0.0, 0.20001, 0.0125), np.arange(0.225, 0.30001, 0.025)]), 4)
-ZERO_AXIS = np.round(np.concatenate([np.arange(-0.12, 0.02001, 0.01), np.arange(0.04, 0.32001, 0.02)]), 3)
+FAST_AXIS = np.round(np.concatenate([np.arange(0.0, 0.20001, 0.0125), np.arange(0.225, 0.65001, 0.025)]), 4)
+ZERO_AXIS = np.round(np.concatenate([np.arange(-0.12, 0.02001, 0.01), np.arange(0.04, 1.04001, 0.04)]), 3)
 INPUT_AXIS = np.geomspace(0.004, 2.5, 31)
 
 

@@ -7,9 +7,9 @@ from pathlib import Path
 from .cache import cached_run
 from .errors import ConvergenceError, SimulationError
 from .ladder import (EDGES, FEMTO, FINAL_VALUE_TOLERANCE, FIRST_SECTIONS, LAST_SECTIONS, LN9, RAMP_SPAN,
-                     SECOND_EDGE_FACTOR,
-                     SETTLE_INPUT_TAUS, SETTLE_LINE_TIMES, SIMULATED_PAST_STOP, STEPS_PER_STOP,
-                     crossings, double_until_settled, load_values, number, threshold_label)
+                     SECOND_EDGE_FACTOR, SETTLE_INPUT_TAUS, SETTLE_LINE_TIMES, SIMULATED_PAST_STOP,
+                     STEPS_PER_STOP, check_thresholds, crossings, double_until_settled, load_values, number,
+                     threshold_label)
 from .pool import Job, run_jobs
 
 TEMPLATE = Path(__file__).parent / "decks" / "coupled_ladder.sp"
@@ -67,15 +67,7 @@ class CoupledCase:
         if self.edge not in EDGES:
             raise ValueError(f"{self.name}: edge must be one of {EDGES}, got {self.edge!r}")
         load_values(self)
-
-        if not isinstance(self.thresholds, tuple) or not self.thresholds:
-            raise ValueError(f"{self.name}: thresholds must be a non-empty tuple, got {self.thresholds!r}")
-        for x in self.thresholds:
-            if not is_number(x) or not (0 < x < 1):
-                raise ValueError(f"{self.name}: threshold {x!r} is not a fraction of vdd inside (0, 1)")
-        labels = [threshold_label(x) for x in self.thresholds]
-        if len(set(labels)) != len(labels):
-            raise ValueError(f"{self.name}: thresholds {self.thresholds} repeat")
+        check_thresholds(self.name, self.thresholds)
 
 
 @dataclass(frozen=True)

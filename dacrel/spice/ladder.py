@@ -65,14 +65,7 @@ class LineCase:
         elif not (math.isfinite(self.transition_ps) and self.transition_ps > 0):
             raise ValueError(f"{self.name}: transition_ps must be positive, got {self.transition_ps}")
         load_values(self)
-        if not self.thresholds:
-            raise ValueError(f"{self.name}: no thresholds")
-        for x in self.thresholds:
-            if not (0 < x < 1):
-                raise ValueError(f"{self.name}: threshold {x} is not a fraction of vdd inside (0, 1)")
-        labels = [threshold_label(x) for x in self.thresholds]
-        if len(set(labels)) != len(labels):
-            raise ValueError(f"{self.name}: thresholds {self.thresholds} repeat")
+        check_thresholds(self.name, self.thresholds)
 
 
 @dataclass(frozen=True)
@@ -100,6 +93,18 @@ def load_values(case):
             raise ValueError(f"{case.name}: load values must be finite and not negative, got {load!r}")
     near_load, load_resistance, far_load = values
     return near_load * FEMTO, float(load_resistance), far_load * FEMTO
+
+
+def check_thresholds(name, thresholds):
+    """A non-empty tuple of distinct fractions of vdd inside (0, 1), one measure label each."""
+    if not isinstance(thresholds, tuple) or not thresholds:
+        raise ValueError(f"{name}: thresholds must be a non-empty tuple, got {thresholds!r}")
+    for x in thresholds:
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not 0 < x < 1:
+            raise ValueError(f"{name}: threshold {x!r} is not a fraction of vdd inside (0, 1)")
+    labels = [threshold_label(x) for x in thresholds]
+    if len(set(labels)) != len(labels):
+        raise ValueError(f"{name}: thresholds {thresholds} repeat")
 
 
 def threshold_label(x):

@@ -75,13 +75,12 @@ def parse_measures(stdout, expected):
     return measures
 
 
-def run_deck(deck_text, run_dir):
-    """Run one deck with ngspice -b in run_dir and return its measures by name."""
+def run_ngspice(deck_text, run_dir):
+    """stdout of ngspice -b on one deck in run_dir, after the exit code and every output line are checked."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck_path = run_dir / DECK_NAME
     deck_path.write_text(deck_text)
-    expected = measure_names(deck_text)
 
     # -n keeps any .spiceinit, in the run folder or at home, out of the run
     try:
@@ -89,8 +88,9 @@ def run_deck(deck_text, run_dir):
                                    capture_output=True, text=True)
     except FileNotFoundError as error:
         raise SimulationError(f"{NGSPICE} is not on the path") from error
-    for raw in run_dir.glob("*.raw"):
-        raw.unlink()
+    finally:
+        for raw in run_dir.glob("*.raw"):
+            raw.unlink()
 
     output = completed.stdout + "\n" + completed.stderr
     if completed.returncode != 0:
@@ -99,10 +99,16 @@ def run_deck(deck_text, run_dir):
     trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
     if trouble:
         raise SimulationError(f"ngspice reported trouble on {deck_path}:\n" + "\n".join(trouble[:10]))
+    return completed.stdout
+
+
+def run_deck(deck_text, run_dir):
+    """Run one deck with ngspice -b in run_dir and return its measures by name."""
+    stdout = run_ngspice(deck_text, run_dir)
     try:
-        return parse_measures(completed.stdout, expected)
+        return parse_measures(stdout, measure_names(deck_text))
     except SimulationError as error:
-        raise SimulationError(f"{error} ({deck_path})") from None
+        raise SimulationError(f"{error} ({Path(run_dir) / DECK_NAME})") from None
 
 
 def tail(text, count=15):

@@ -5,7 +5,7 @@ import itertools
 import numpy as np
 
 from ..lines.quiet import pi_load, quiet_line_model
-from ..lines.reduce import P2_READING
+from ..lines.reduce import READINGS
 from ..lines.waveforms import exponential_time_constant
 from .cases import RANGES
 
@@ -17,7 +17,7 @@ def _axis(name):
     return np.linspace(low, high, POINTS[name])
 
 
-def quiet_ratio_sweep(record, readings=(P2_READING,)):
+def quiet_ratio_sweep(record, readings=READINGS):
     """Least and greatest (tau_fast, tau_z, tau_in)/tau_slow of the quiet-line model over the range."""
     low = np.full(3, np.inf)
     high = np.full(3, -np.inf)

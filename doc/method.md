@@ -75,11 +75,11 @@ The crossing is found from a table and one Newton step (the paper, Section 3.1).
 | axis | range | points |
 |---|---|---|
 | threshold fraction | 0.10 to 0.90 | 17, even |
-| tau_fast/tau_slow | 0 to 0.30 | 21, step 0.0125 to 0.20, then 0.025 |
-| tau_z/tau_slow | -0.12 to 0.32 | 30, step 0.01 to 0.02, then 0.02 |
+| tau_fast/tau_slow | 0 to 0.65 | 35, step 0.0125 to 0.20, then 0.025 |
+| tau_z/tau_slow | -0.12 to 1.04 | 41, step 0.01 to 0.02, then 0.04 |
 | tau_in/tau_slow | 0.004 to 2.5 | 31, geometric |
 
-The axes were sized from `dacrel/study/sweep.py`, which runs the chosen reading over the geometries of the record, 1 to 5 mm, 50 to 500 ps and the pi loads' whole range (972 models on the four geometries). It gives tau_fast/tau_slow from 0 to 0.277, tau_z/tau_slow from -0.075 to 0.296 and tau_in/tau_slow from 0.0054 to 1.65, with 20 models at the one-pole limit. The other reading reaches 0.63 and 1.0 on the first two axes, past the table, so `make tune` would count such a model as a fit error of that reading. None occurred on the tuning draw. `tests/test_table.py` reruns the sweep and fails if an extreme leaves the axes.
+The axes were sized from `dacrel/study/sweep.py`, which runs both readings over the geometries of the record, 1 to 5 mm, 50 to 500 ps and the pi loads' whole range (1944 models on the four geometries). It gives tau_fast/tau_slow from 0 to 0.627, tau_z/tau_slow from -0.094 to 1.001 and tau_in/tau_slow from 0.0054 to 1.65, with 38 models at the one-pole limit. The chosen reading alone stays within 0.277 and 0.296 on the first two axes, so the coarser stretches beyond serve `make tune`'s other reading. The table takes about 25 s to build on one core. `tests/test_table.py` reruns the sweep and fails if an extreme leaves the axes.
 
 The table's guess lies within 0.1% of the bracketed root across the sweep, and one Newton step takes it within one part in 10^6, which `tests/test_table.py` checks at three points.
 
