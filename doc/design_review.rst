@@ -151,7 +151,7 @@ A second reading of the plan raised three cases. Cases 17 and 18 were run as the
 Review of the coupled lines
 ---------------------------
 
-The coupled-line work changed the architecture in places, so once it ran we tried to break it the same way. Six hazards were hunted (near-tangent glitches, the sampled last crossing, the three-pole rule, onset and edge senses, a non-zero c13, ladder settling and the Newton budget) with concrete cases worked through the code, and the study's ranges were drawn again with seeds 3 to 12 (a probe, not a gate) with ngspice ladders for every case. Other parts of the code were not gone through. The probe's scripts stayed outside the project. Rows 26 to 29 were found while building.
+The coupled-line work changed the architecture in places, so once it ran we tried to break it the same way. The hunt covered near-tangent glitches, the sampled last crossing, the three-pole rule, onset and edge senses, a non-zero c13, ladder settling, stop times, the Newton budget and the crossing table's range, with concrete cases worked through the code, and the study's ranges were drawn again with seeds 3 to 12 (a probe, not a gate) with ngspice ladders for every case. Other parts of the code were not gone through. The probe's scripts stayed outside the project. Rows 26 to 29 were found while building.
 
 .. list-table:: Review of the coupled lines
    :header-rows: 1
