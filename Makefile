@@ -1,4 +1,4 @@
-# Dacrel: `make` runs the line study, `make test` the tests, the fixed build and signoff.
+# Dacrel: `make` runs the study, `make test` the tests, the fixed build and signoff.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 SHELL := /bin/bash
@@ -12,7 +12,7 @@ install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 study: install
-	$(PYTHON) -m dacrel line-study
+	$(PYTHON) -m dacrel study
 
 test: install pytest build signoff
 

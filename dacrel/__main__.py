@@ -1,14 +1,33 @@
-"""python3 -m dacrel: the line study and the tuning runs."""
+"""python3 -m dacrel: the study and the tuning runs."""
 
 import argparse
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from .bench import line, proximity
 from .bench.rows import write_rows
-from .lines.reduce import P2_READING, READINGS
-from .study.cases import STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED
+from .cells.thresholds import unity_gain_thresholds
+from .geometry.record import RecordError, load_record
+from .kit import KitError, delay_threshold, liberty_header, liberty_path
+from .lines.reduce import READINGS
+from .lines.table import default_table
+from .spice.errors import SimulationError
+from .spice.ngspice import NGSPICE, version_line
+from .spice.pool import core_count
+from .study.cases import (STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED, CaseFileError, draw, read_cases,
+                          write_cases)
+from .study.methods import METHODS
+from .study.references import SHAPES
+from .study.report import histograms, results_text, write_case_table
+from .study.run import EDGES, EdgeRow, Setup, batches, edge_thresholds, run_study
+from .study.speed import measure_speed
+
+STUDY_REPORT = "doc/results.md"
+BATCH_SIZE = 10
+DRIVER = ("inv_4", "A")
 
 
 def _commit():
@@ -22,38 +41,64 @@ def _commit():
         return "unknown (not a git checkout)"
 
 
-def _table(figures):
-    lines = ["| figure | value |", "|---|---|"]
-    for name, value in figures.items():
-        lines.append(f"| {name} | {value:.4g} |" if isinstance(value, float) else f"| {name} | {value} |")
-    return lines
+def study(arguments):
+    try:
+        preflight()
+        record = load_record()
+        if arguments.cases:
+            cases = read_cases(arguments.cases, record)
+            draw_text = f"the {len(cases)} cases of `{arguments.cases}`"
+        else:
+            cases = draw(arguments.seed, arguments.count, record)
+            draw_text = f"the draw of seed {arguments.seed} ({arguments.count} cases)"
+        batch_size = arguments.batch
+        batches(cases, batch_size)
+    except (KitError, RecordError, CaseFileError, SimulationError, ValueError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 2
 
-
-def line_study(arguments):
     out = Path(arguments.out)
-    cases, rows, fit_errors, one_pole, threshold = line.run(STUDY_SEED, STUDY_COUNT, P2_READING,
-                                                            arguments.workers)
-    write_rows(rows, out / "line_edges.csv", line.EdgeRow)
-    figures = line.figures(cases, rows, fit_errors, one_pole)
-    report = [
-        "# Line study",
-        "",
-        f"Made by `python3 -m dacrel line-study` at commit {_commit()}, on the study draw "
-        f"(seed {STUDY_SEED}, {STUDY_COUNT} cases), reading `{P2_READING}` of equation 3.16.",
-        f"The gated threshold is {threshold:.0%} of the supply, read from the kit's tt Liberty header. "
-        "The stress figures are at 30% and 70%.",
-        "Every edge is in line_edges.csv beside this file.",
-        "",
-        *_table(figures),
-        "",
-        "Not run here: the coupled lines, Elmore, ramp inputs and the cells, which later steps add.",
-    ]
-    if fit_errors:
-        report.append("")
-        report.append("Cases with no model delay: " + ", ".join(fit_errors))
-    (out / "line_report.md").write_text("\n".join(report) + "\n")
-    print("\n".join(report))
-    return 0
+    header_threshold = delay_threshold(liberty_header(liberty_path()))
+    driver = unity_gain_thresholds(*DRIVER, cache_dir=arguments.cache_dir, run_dir=str(out / "run" / "main"))
+    clock = time.perf_counter()
+    table = default_table()
+    table_s = time.perf_counter() - clock
+    workers = arguments.workers or core_count()
+    setup = Setup(record=record, thresholds={edge: edge_thresholds(edge, driver, header_threshold) for edge in EDGES},
+                  header_threshold=header_threshold, table=table, methods=METHODS, shapes=SHAPES, workers=workers,
+                  cache_dir=arguments.cache_dir, run_root=str(out / "run"))
+    outcome = run_study(cases, setup, batch_size)
+
+    write_cases(cases, out / "study_cases.csv")
+    write_rows(outcome.rows, out / "edges.csv", EdgeRow)
+    write_case_table(outcome.rows, outcome.references, header_threshold, out / "cases.csv")
+    written = histograms(outcome.rows, header_threshold, out)
+    speed = measure_speed(outcome, setup) if outcome.cases else None
+    run = {"command": "python3 -m dacrel study" + (" " + " ".join(arguments.given) if arguments.given else ""),
+           "commit": _commit(), "draw": draw_text, "ngspice": version_line().split()[0], "workers": workers,
+           "table_s": table_s, "ladder_s": outcome.ladder_seconds, "out": str(out)}
+    report = report_path(arguments)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(results_text(run, outcome, setup, driver, speed, written))
+    print(f"study: wrote {report}, {out / 'cases.csv'}, {out / 'edges.csv'} and {len(written)} histograms",
+          file=sys.stderr)
+    return 1 if outcome.failed else 0
+
+
+def report_path(arguments):
+    """doc/results.md for the study draw only, so another draw never overwrites the committed report."""
+    if arguments.report:
+        return Path(arguments.report)
+    if arguments.cases is None and (arguments.seed, arguments.count) == (STUDY_SEED, STUDY_COUNT):
+        return Path(STUDY_REPORT)
+    return Path(arguments.out) / "results.md"
+
+
+def preflight():
+    """Fail before any work when ngspice or the kit is missing."""
+    if shutil.which(NGSPICE) is None:
+        raise SimulationError(f"{NGSPICE} is not on PATH")
+    liberty_path()
 
 
 def tune(arguments):
@@ -71,16 +116,26 @@ def tune(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacrel")
     commands = parser.add_subparsers(dest="command", required=True)
-    study = commands.add_parser("line-study", help="the line study on the study draw, with its report")
-    study.add_argument("--out", default="build/study")
-    study.add_argument("--workers", type=int, default=None)
+    study_parser = commands.add_parser("study", help="every method on the same cases, with doc/results.md")
+    chosen = study_parser.add_mutually_exclusive_group()
+    chosen.add_argument("--cases", default=None, help="a case file, as the study writes to study_cases.csv")
+    chosen.add_argument("--seed", type=int, default=STUDY_SEED)
+    study_parser.add_argument("--count", type=int, default=STUDY_COUNT)
+    study_parser.add_argument("--out", default="build/study")
+    study_parser.add_argument("--report", default=None, help=f"default {STUDY_REPORT} for the study draw, "
+                                                             "otherwise results.md under --out")
+    study_parser.add_argument("--batch", type=int, default=BATCH_SIZE, help="cases between progress lines")
+    study_parser.add_argument("--cache-dir", default="build/cache")
+    study_parser.add_argument("--workers", type=int, default=None)
     tuning = commands.add_parser("tune", help="both readings of equation 3.16 and the reduction rules on the "
                                               "tuning draw")
     tuning.add_argument("--workers", type=int, default=None)
+    argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(argv)
+    arguments.given = argv[1:]
     Path("build").mkdir(exist_ok=True)
-    if arguments.command == "line-study":
-        return line_study(arguments)
+    if arguments.command == "study":
+        return study(arguments)
     return tune(arguments)
 
 

@@ -223,3 +223,61 @@ The coupled-line work changed the architecture in places, so once it ran we trie
      - The Newton and ladder tests use V_il; the 50% case stays in as a listed miss.
      - ``tests/test_coupled_ladder.py`` (expected to fail); ``tests/test_proximity.py``; pending row ``miss:negative_delay_at_half``
      - now
+
+Review of the study
+-------------------
+
+The study put the bench's pipeline under new callers, a second input shape and a benchmark, so we tried to break those parts on concrete cases worked through the code: the ramp's placement, noise classification per shape, the Elmore node, timing with a warm cache, a killed or failed run and the report's place. The other code was not gone through again.
+
+.. list-table:: Review of the study
+   :header-rows: 1
+   :widths: 4 30 8 30 24 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+     - when
+   * - 30
+     - Ramps started at the exponentials' onsets move every aggressor against the victim: a ramp crosses 50% at 0.625 of its 10 to 90% time and the exponential at 0.315, so a 450 ps aggressor against a 50 ps victim lands 124 ps off, and the shape comparison would carry an alignment error.
+     - high
+     - Each ramp starts where its 50% point falls on its exponential's.
+     - ``tests/test_study.py`` (hand offsets of 30.95 and -77.38 ps); ``tests/test_ramp_second_opinion.py``
+     - now
+   * - 31
+     - A ramp's same-direction glitch is not the exponential's, so an edge classified by the exponential glitch alone can score a ramp ladder that is a noise failure.
+     - medium
+     - Glitch ladders run for each shape, and each shape's same-direction edges are classified by its own.
+     - ``tests/test_study.py`` (a glitch that reaches 30% on the ramp only)
+     - now
+   * - 32
+     - The Elmore delay through the pi load's far node adds R_L C_L2 (19.2 ps at 120 ohm, 160 fF), while the ladder is measured at the line's far end.
+     - medium
+     - The first moment is taken at the line's far end, as the ladder is measured.
+     - ``tests/test_study.py`` (hand sum for switch factors 0, 1 and 2)
+     - now
+   * - 33
+     - With a warm cache the ladder time of a case reads as the cache lookup, and the speed ratio would flatter the model by orders of magnitude.
+     - high
+     - The benchmark reruns every deck of the quiet rising edge's doubling with the cache bypassed.
+     - ``make`` (doc/results.md, speed table)
+     - now
+   * - 34
+     - One ladder that does not settle ended the whole run with no report, because the pool raised on the first failing job.
+     - medium
+     - The study keeps each job's error, marks the case as failed, scores the rest, writes the report and exits with 1. The benches still fail on any failed ladder.
+     - ``tests/test_study.py`` (a planted failure in one of three cases); ``tests/test_spice.py``
+     - now
+   * - 35
+     - A run on another draw or case file would overwrite the committed ``doc/results.md``.
+     - low
+     - Only the study draw writes it by default, and any other run writes ``results.md`` under its build folder.
+     - ``tests/test_study.py``
+     - now
+   * - 36
+     - The proximity model takes 27 ms a case in Python, about half of it in the 20000-sample confirmation of the last crossing (a profile of one case), against 250 ms for one settled ladder, a ratio of 9 where 1000 is asked.
+     - medium
+     - None yet. The sampling guards rows 23 and 24 and stays. Listed as ``miss:model_speed``.
+     - ``make`` (doc/results.md, speed table)
+     - now

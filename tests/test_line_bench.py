@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from dacrel.bench.line import EdgeRow, error_ratio, figures
+from dacrel.bench.line import EdgeRow, figures
+from dacrel.study.run import error_ratio
 
 
 def test_ratio_uses_five_percent_above_forty_ps():

@@ -3,12 +3,15 @@ import re
 import pytest
 
 from dacrel.bench import proximity
-from dacrel.bench.proximity import EdgeRow, coupled_case, edge_thresholds, figures, model_delays, model_edges
+from dacrel.bench.proximity import figures
 from dacrel.cells.thresholds import Thresholds
 from dacrel.geometry.record import Geometry
 from dacrel.lines.table import default_table
 from dacrel.spice.coupled import render_coupled_deck
 from dacrel.study.cases import Case, aligned
+from dacrel.study.methods import model_delays, model_edges
+from dacrel.study.references import coupled_case
+from dacrel.study.run import EdgeRow, edge_thresholds
 
 MET1 = Geometry("met1_s0p14", "met1", 0.14, 0.14, (0.9, 0.9, 0.9), (0.0460402, 0.00733129, 0.0460402),
                 0.11282, 0.11282, 0.0)
@@ -62,12 +65,12 @@ def test_falling_victim_is_the_mirror_of_the_rising_one():
 
 def test_unknown_method_fails():
     with pytest.raises(ValueError, match="method"):
-        model_delays(aligned(CASE, 812.5e-12), MET1, "elmore", default_table(), {"quiet": (0.5,)})
+        model_delays(aligned(CASE, 812.5e-12), MET1, "lumped", default_table(), {"quiet": (0.5,)})
 
 
 def row(scenario, ratio, method="proximity", gated=True, early=False, error_ps=1.0):
-    return EdgeRow("c", "met1_s0p14", 1000.0, scenario, "rise", 0.5, gated, method, 100.0, 99.0, error_ps,
-                   ratio, early, 16)
+    return EdgeRow("c", "met1_s0p14", 1000.0, scenario, "rise", 0.5, gated, method, "exp", 100.0, 99.0,
+                   error_ps, ratio, early, 16)
 
 
 def test_worst_ratio_in_both_orders_and_per_scenario():

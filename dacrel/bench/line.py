@@ -1,7 +1,6 @@
 """The line bench: the quiet-line model against single-line ngspice ladders."""
 
 import argparse
-import math
 import statistics
 import sys
 import time
@@ -16,20 +15,12 @@ from ..lines.table import default_table
 from ..lines.waveforms import exponential_time_constant
 from ..spice.ladder import LineCase, run_line_cases
 from ..study.cases import STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED, draw
+from ..study.references import VDD
+from ..study.run import error_ratio
 from .rows import write_rows
 
 EDGES = ("rise", "fall")
 STRESS_THRESHOLDS = (0.3, 0.7)
-VDD = 1.8
-FLOOR_S = 2e-12
-RELATIVE = 0.05
-
-
-def error_ratio(model_s, reference_s):
-    """|model - ngspice| over the larger of 5% of |ngspice| and 2 ps; above one is a miss."""
-    if not (math.isfinite(model_s) and math.isfinite(reference_s)):
-        raise ValueError("a delay to score is not finite")
-    return abs(model_s - reference_s) / max(RELATIVE * abs(reference_s), FLOOR_S)
 
 
 @dataclass

@@ -183,8 +183,12 @@ class CoupledWaveform:
                                restarts=restarts)
 
 
-def quiet_guess(table, geometry, length_um, load, victim_time_constant, fraction, reading=P2_READING):
-    """The quiet-line crossing time, Newton's start (the paper's Delta(1) as the initial guess)."""
+def quiet_guesses(table, geometry, length_um, load, victim_time_constant, fractions, reading=P2_READING):
+    """{fraction: quiet-line crossing time}, Newton's starts (the paper's Delta(1) as the initial guess)."""
     model = quiet_line_model(geometry.r_ohm_per_um[VICTIM], geometry.victim_grounded_ff_per_um, length_um,
                              load, reading)
-    return quiet_crossing(table, model, victim_time_constant, fraction).time
+    return {fraction: quiet_crossing(table, model, victim_time_constant, fraction).time for fraction in fractions}
+
+
+def quiet_guess(table, geometry, length_um, load, victim_time_constant, fraction, reading=P2_READING):
+    return quiet_guesses(table, geometry, length_um, load, victim_time_constant, (fraction,), reading)[fraction]

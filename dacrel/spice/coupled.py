@@ -356,13 +356,13 @@ def glitch_peak(case, cache_dir="build/cache", run_dir="build/run/main", first=F
                            f"{history[sections]:.6f} V at N = {sections}")
 
 
-def run_glitch_cases(cases, workers=None, cache_dir="build/cache", run_root="build/run"):
+def run_glitch_cases(cases, workers=None, cache_dir="build/cache", run_root="build/run", keep_errors=False):
     """glitch_peak of every case on a pool of workers, in input order."""
     jobs = [Job(case.name, glitch_peak, {"case": case, "cache_dir": cache_dir}) for case in cases]
-    return run_jobs(jobs, workers=workers, run_root=run_root)
+    return run_jobs(jobs, workers=workers, run_root=run_root, keep_errors=keep_errors)
 
 
-def run_coupled_cases(cases, workers=None, cache_dir="build/cache", run_root="build/run"):
+def run_coupled_cases(cases, workers=None, cache_dir="build/cache", run_root="build/run", keep_errors=False):
     """coupled_delays of every case on a pool of workers, in input order."""
     jobs = [Job(case.name, coupled_delays, {"case": case, "cache_dir": cache_dir}) for case in cases]
-    return run_jobs(jobs, workers=workers, run_root=run_root)
+    return run_jobs(jobs, workers=workers, run_root=run_root, keep_errors=keep_errors)

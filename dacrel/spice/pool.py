@@ -32,8 +32,12 @@ def call(job):
     return job.function(**job.arguments, run_dir=worker_folder)
 
 
-def run_jobs(jobs, workers=None, run_root="build/run"):
-    """Results of the jobs in input order; the first failing job raises JobError."""
+def run_jobs(jobs, workers=None, run_root="build/run", keep_errors=False):
+    """Results of the jobs in input order.
+
+    The first failing job raises JobError, unless keep_errors is set, in which
+    case a failed job's place holds its JobError and the others run on.
+    """
     jobs = list(jobs)
     if not jobs:
         return []
@@ -54,7 +58,11 @@ def run_jobs(jobs, workers=None, run_root="build/run"):
             try:
                 results.append(future.result())
             except Exception as error:
+                failure = JobError(f"job {job.name} failed: {type(error).__name__}: {error}")
+                if keep_errors:
+                    results.append(failure)
+                    continue
                 for pending in futures:
                     pending.cancel()
-                raise JobError(f"job {job.name} failed: {type(error).__name__}: {error}") from error
+                raise failure from error
     return results

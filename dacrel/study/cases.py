@@ -1,7 +1,9 @@
 """Seeded draws of study cases over the paper's ranges, adapted to sky130."""
 
+import csv
 import math
 from dataclasses import asdict, dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -89,3 +91,75 @@ def study_draw(geometries):
 
 def tuning_draw(geometries):
     return draw(TUNING_SEED, TUNING_COUNT, geometries)
+
+
+# case files: one row a case, the two aggressors (lines 1 and 3) in columns of their own
+CASE_COLUMNS = ("name", "geometry", "length_um", "victim_transition_ps", "aggressor1_transition_ps",
+                "aggressor3_transition_ps", "separation1", "separation3", "load_ohm", "near_load_ff", "far_load_ff")
+
+
+class CaseFileError(ValueError):
+    pass
+
+
+def write_cases(cases, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(CASE_COLUMNS)
+        for case in cases:
+            writer.writerow([case.name, case.geometry, case.length_um, case.victim_transition_ps,
+                             *case.aggressor_transition_ps, *case.separation, case.load_ohm, case.near_load_ff,
+                             case.far_load_ff])
+
+
+def _positive(path, line, name, text):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise CaseFileError(f"{path}:{line}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise CaseFileError(f"{path}:{line}: {name} {text!r} is not finite")
+    if name.startswith("separation"):
+        return value
+    if value <= 0.0:
+        raise CaseFileError(f"{path}:{line}: {name} must be positive, got {text!r}")
+    return value
+
+
+def read_cases(path, geometries):
+    """Cases from a file written by write_cases, every field checked; the geometry must be in the record."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CaseFileError(f"case file {path} cannot be read: {error}") from None
+    rows = list(csv.reader(text.splitlines()))
+    if not rows or tuple(column.strip() for column in rows[0]) != CASE_COLUMNS:
+        raise CaseFileError(f"{path}: the header must be {','.join(CASE_COLUMNS)}")
+    cases = []
+    for line, row in enumerate(rows[1:], start=2):
+        if not row:
+            continue
+        if len(row) != len(CASE_COLUMNS):
+            raise CaseFileError(f"{path}:{line}: {len(row)} fields where {len(CASE_COLUMNS)} are needed")
+        fields = dict(zip(CASE_COLUMNS, (value.strip() for value in row)))
+        if not fields["name"]:
+            raise CaseFileError(f"{path}:{line}: a case needs a name")
+        if fields["geometry"] not in geometries:
+            raise CaseFileError(f"{path}:{line}: geometry {fields['geometry']!r} is not in the record "
+                                f"({', '.join(sorted(geometries))})")
+        value = {name: _positive(path, line, name, fields[name]) for name in CASE_COLUMNS[2:]}
+        cases.append(Case(
+            name=fields["name"], geometry=fields["geometry"], length_um=value["length_um"],
+            victim_transition_ps=value["victim_transition_ps"],
+            aggressor_transition_ps=(value["aggressor1_transition_ps"], value["aggressor3_transition_ps"]),
+            separation=(value["separation1"], value["separation3"]), load_ohm=value["load_ohm"],
+            near_load_ff=value["near_load_ff"], far_load_ff=value["far_load_ff"]))
+    if not cases:
+        raise CaseFileError(f"{path} holds no case")
+    names = [case.name for case in cases]
+    if len(set(names)) != len(names):
+        raise CaseFileError(f"{path}: a case name is used twice")
+    return cases

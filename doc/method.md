@@ -166,3 +166,24 @@ The results on the study draw, from the CI run of the commit that closes issue 3
 | two poles per H_2j | 2.01 | 4.51 | 1.82 | 0 | 6.65 |
 
 The proximity model used three poles on 227 modes, two on 57 and the one-pole limit on 16 of the 300. No gated edge was early and no net was a noise failure.
+
+## The study
+
+`make` runs `python3 -m dacrel study`, which puts every method on the same 100 cases of the study draw and scores each against the same cached three-line ladders. The pipeline is the proximity bench's own (`dacrel/study/run.py`), run in batches of ten cases with one progress line on stderr after each batch. The bench calls it with the three coupled methods and exponential ladders only, so both read the same ladders and their figures at the gated thresholds agree.
+
+| method | what it computes |
+|---|---|
+| `proximity` | the gated model, each mode at three, two or one poles |
+| `two_pole_mode` | two poles per mode, the paper's formulas |
+| `per_hij` | two poles per H_2j, the paper's own variant (Section 3.2) |
+| `quiet_line` | the single line with its coupling grounded (Section 3.1), the same in every scenario |
+| `elmore` | the first moment of the victim's far end with the coupling grounded, as a 50% delay |
+| `elmore_switch` | the same with the coupling scaled by 0 for same-direction and 2 for opposite-direction aggressors |
+
+The Elmore delay is taken at the line's far end, where the ladder is measured, so the pi load's series resistor is off its path: r l (c l / 2 + C_L1 + C_L2). It gives one number, so it is scored at 50% only.
+
+Each case is also run with ramp sources of the same 10 to 90% time. A ramp reaches 50% at 0.625 of that time after its start and the fitted exponential at ln 2 / ln 9 = 0.315 of it, so with equal starts a 450 ps aggressor against a 50 ps victim would move 124 ps against the victim. Each ramp therefore starts where its 50% point falls on its exponential's, and the aggressors keep the alignment that st/Delta(1) gave them. The model stays on the exponential in every comparison, so the study shows the reduction error against the exponential ladders and the waveform-shape error against the ramp ladders. A same-direction edge is classified as a noise failure by the glitch of its own input shape. `tests/test_ramp_second_opinion.py` holds two ramp ladders to an exact inversion of the distributed lines within 0.04%.
+
+The speed figure times, on every case's quiet rising edge, one evaluation of the proximity model against fresh ngspice runs of the same decks with the cache bypassed. It is a benchmark printed in the report, not a test. The crossing table is built once per run and is timed apart.
+
+The study writes `build/study/edges.csv` (every scored edge of every method and input shape), `build/study/cases.csv` (one row a case, scenario and edge at 50%, every method beside both ladders), `build/study/study_cases.csv` (the cases in the format that `--cases` reads back) and one histogram a method, and `doc/results.md`. A ladder that fails marks its case as failed, the other cases are still scored, and the command exits with 1 after writing the report. A rerun after a kill finds every finished ladder in the cache.
