@@ -276,7 +276,7 @@ The study put the bench's pipeline under new callers, a second input shape and a
      - ``tests/test_study.py``
      - now
    * - 36
-     - The proximity model takes 27 ms a case in Python, about half of it in the 20000-sample confirmation of the last crossing (a profile of one case), against 250 ms for one settled ladder, a ratio of 9 where 1000 is asked.
+     - The proximity model takes 20 ms a case in Python, about half of it in the 20000-sample confirmation of the last crossing (a profile of one case), against 245 ms for one settled ladder, a ratio of 12 where 1000 is asked (``make`` at e8d149d).
      - medium
      - None yet. The sampling guards rows 23 and 24 and stays. Listed as ``miss:model_speed``.
      - ``make`` (doc/results.md, speed table)
