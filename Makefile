@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all study install test pytest build extract benches signoff layouts tune clean
+.PHONY: all study install test pytest build extract sample benches signoff layouts tune lib clean
 
 all: study
 
@@ -19,17 +19,22 @@ test: install pytest build signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-# fixed build: extraction, then the benches, which fill the reference cache before signoff copies it
-build: extract benches
+# fixed build: extraction, the characterisation sample, then the benches, which fill the reference cache
+# before signoff copies it
+build: extract sample benches
 
 # signoff's [[rebuilt]] holds these against the committed layouts and record
 extract:
 	$(PYTHON) -m dacrel.geometry draw --out build/geometry/layouts
 	$(PYTHON) -m dacrel.geometry extract --out build/geometry/rc_record.csv
 
+# signoff's [[rebuilt]] holds the sample against lib/sample/
+sample:
+	$(PYTHON) -m dacrel.cells lib --corner tt --sample --out build/lib
+	$(PYTHON) -m dacrel.cells thresholds --all --corner tt --csv build/lib/thresholds_tt.csv
+
 benches:
 	mkdir -p build/bench
-	$(PYTHON) -m dacrel.cells thresholds --cell inv_4 | tee build/bench/thresholds.txt
 	$(PYTHON) -m dacrel.bench geometry | tee build/bench/geometry.txt
 	$(PYTHON) -m dacrel.bench line --rows build/bench/line_edges.csv | tee build/bench/line.txt
 	$(PYTHON) -m dacrel.bench proximity --rows build/bench/proximity_edges.csv | tee build/bench/proximity.txt
@@ -39,6 +44,10 @@ signoff:
 
 layouts:
 	$(PYTHON) -m dacrel.geometry draw
+
+# the whole library at tt, committed in lib/
+lib: install
+	$(PYTHON) -m dacrel.cells lib --corner tt
 
 tune: install
 	$(PYTHON) -m dacrel tune

@@ -65,20 +65,20 @@ Before design work the plan was broken on concrete cases (Magic extractions, num
      - Thresholds of multi-input and two-stage cells (a222oi_1 A1 with B1 = B2 = 1 never reaches gain one; buf_8's pair is 26 mV apart).
      - medium
      - Sensitising side state from the function, both mux2i_2 S states recorded, and the 10 to 90% fit where the pair is closer than 10% of the swing.
-     - ``tests/test_thresholds.py`` (inv_4 at 0.6959/0.8757 V against 0.695/0.875 V and against ngspice's .tf gain within 1 mV); the other five cells later
-     - now and later
+     - ``tests/test_thresholds.py`` (inv_4 at 0.6959/0.8757 V against 0.695/0.875 V, against ngspice's .tf gain within 1 mV and against a slow transient ramp within 5 mV; a222oi_1 A1 with B1 = B2 = 1 fails naming pin and state); ``tests/test_logic.py`` (sensitising states from the truth table, both mux2i_2 S states); ``lib/thresholds_tt.csv`` for every pin. The 10 to 90% fit belongs to the real-driver step.
+     - now
    * - 10
      - Conditional arcs blow the characterisation budget (11,220 transients, 23 to 40 min a corner on 2 cores).
      - high
      - Default arcs at the slowest side state; the full library by ``make lib``; CI rebuilds a sample held by ``[[rebuilt]]``.
-     - CI timing
-     - later
+     - CI timing in the closing note of the Liberty work; ``[[rebuilt]]`` of ``lib/sample/``
+     - now
    * - 11
      - Grid refinement has no floor where a delay crosses zero (inv_4 cell_fall from -53.7 to 1034 ps).
      - medium
-     - Refine on the larger of 2% and 1 ps, at most 15 points per axis; a table at the cap is listed.
-     - refinement test with a zero crossing
-     - later
+     - Refine on the larger of 2% and 1 ps, at most 15 points per axis; a table at the cap keeps its measured mid-cell miss in ``lib/arcs_tt.csv``.
+     - ``tests/test_nldm.py`` (refinement across a zero crossing, the bound just inside and past, the cap)
+     - now
    * - 12
      - The crossing table assumed tau2 < tau1 and tau_z > 0 (1 mm, 50 ohm, 50/50 fF gives tau2/tau1 = 7.2; an open line has tau_z = -0.098 tau1).
      - medium
@@ -280,4 +280,56 @@ The study put the bench's pipeline under new callers, a second input shape and a
      - medium
      - None yet. The sampling guards rows 23 and 24 and stays. Listed as ``miss:model_speed``.
      - ``make`` (doc/results.md, speed table)
+     - now
+
+Review of the driver and output parts
+-------------------------------------
+
+Rows 37 to 42 are findings 20 to 25 of the review of the driver, Liberty, output and budget parts of the plan, which ran short ngspice, numpy and OpenSTA checks before those parts were built. Rows 37 to 39 belong to the outputs step and stand in ``signoff/pending`` until it lands.
+
+.. list-table:: Review of the driver and output parts
+   :header-rows: 1
+   :widths: 4 30 8 30 24 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+     - when
+   * - 37
+     - The installed OpenSTA ignores ``-coupling_reduction_factor`` except at 0 (inv_4 into 1 mm of minimum-pitch met1: factors 2, 0.5 and 1e-9 all give 242.7 fF and 444.8 ps).
+     - high
+     - Two SPEF files with the coupling grounded at 0 and 2 times, read with ``-min`` and ``-max``.
+     - test that OpenSTA reports each file's net capacitance; pending rows ``step6:spef`` and ``step6:opensta_reads``
+     - later
+   * - 38
+     - Grounded coupling at any fixed factor cannot carry the victim's driver under opposite aggressors (three inv_4 drivers, 1 mm: 1168 ps in ngspice, 874 ps from OpenSTA at x2).
+     - high
+     - The SDF's IOPATH for the victim's driver comes from playback against NET.sub with the aggressors' drivers at the same alignment.
+     - paths bench, 10% on the fixed path list; pending rows ``step6:sdf`` and ``step6:timed_paths``
+     - later
+   * - 39
+     - Reducing the near-end admittance like a transfer gives no load (1 mm, 9 fF far end: k1 = m0 p1 = 0).
+     - high
+     - Reduce Y(s)/s per mode and realise series RC branches.
+     - unit test at that case (72.6 against 72.9 ps); pending rows ``step6:playback`` and ``miss:macromodel_input_admittance``
+     - later
+   * - 40
+     - One side state is not the slowest for both output edges (a222oi_1 A1 with A2 = 1: the slowest rise falls 21.5% fast).
+     - medium to high
+     - Every sensitising state is simulated at every grid and mid-cell point, and each output edge takes its own slowest.
+     - ``tests/test_nldm.py`` (the pick with unequal values in both orders, the two edges on different states); signoff's arcs check on a222oi_1 and mux2i_2
+     - now
+   * - 41
+     - The table axes did not cover the study's nets (inv_4 into 5 mm: far-end slew 6.2 to 6.4 ns, driver loads 0.7 to 2.3 pF).
+     - medium
+     - Transition axis 10 ps to 10 ns and load axis 0.5 fF to 3 pF.
+     - ``tests/test_cell_axes.py`` (the study's worst net against both axes); the paths bench later
+     - now
+   * - 42
+     - signoff's rebuilt check compares whole files with the same cells, so a two-cell sample against the six-cell library fails.
+     - medium
+     - The sample is its own library from the same runs, committed in ``lib/sample/``.
+     - ``[[rebuilt]]`` in CI; ``tests/test_library.py`` (its cells equal the full library's)
      - now

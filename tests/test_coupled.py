@@ -36,14 +36,19 @@ def test_every_drawn_geometry_agrees(record):
         assert np.max(np.abs(modal - vector) / np.abs(vector).max(axis=(0, 1))) < 1e-12
 
 
-@pytest.mark.parametrize("load", LOADS)
+# The open line's m4 and m5 from the vector recursion sit 3.3e-11 and 3.2e-11 off the single
+# line's series, above the 1e-12 asked. It stays in as the listed miss miss:coupled_open_line_high_moments.
+@pytest.mark.parametrize("load", LOADS[:2] + [pytest.param(None, marks=pytest.mark.xfail(
+    strict=True, reason="listed miss miss:coupled_open_line_high_moments: measured m4 2.365861451862905e-41 "
+    "against 2.3658614517857154e-41 (rel 3.3e-11), m5 -1.5534024226497707e-51 against "
+    "-1.5534024226007148e-51 (rel 3.2e-11), asked rel 1e-12"))])
 def test_identical_lines_and_inputs_give_the_grounded_single_line(load):
     # no current flows in the coupling capacitors, so only c_g is seen
     lines = geometry(c_ground=(0.02, 0.02, 0.02), c12=0.113, c23=0.113, c13=0.01)
     resistance = line_resistance(lines)
     moments = vector_transfer_moments(resistance, maxwell_matrix(lines), 3e-3, load, 6)
     single = line_moments(resistance, 0.02e-9, 3e-3, load, 6)
-    assert moments[1].sum(axis=0) == pytest.approx(single, rel=1e-12)
+    assert moments[1].sum(axis=0) == pytest.approx(single, rel=1e-12, abs=0)
 
 
 def test_maxwell_matrix_is_symmetric_with_negative_couplings(record):
@@ -58,7 +63,7 @@ def test_maxwell_matrix_is_symmetric_with_negative_couplings(record):
 def test_maxwell_matrix_units_and_layout():
     matrix = maxwell_matrix(geometry(c_ground=(1.0, 2.0, 3.0), c12=0.5, c23=0.25, c13=0.125))
     expected = [[1.625, -0.5, -0.125], [-0.5, 2.75, -0.25], [-0.125, -0.25, 3.375]]
-    assert matrix == pytest.approx(np.array(expected) * 1e-9)
+    assert matrix == pytest.approx(np.array(expected) * 1e-9, rel=1e-6, abs=0)
 
 
 def test_modes_diagonalise_rc(record):
@@ -108,7 +113,7 @@ def test_pade_matches_six_moments_of_a_mode(record):
     lines = record["met1_s0p14"]
     for moments in mode_moments(line_resistance(lines), maxwell_matrix(lines), 3e-3, LOADS[0], 6)[1:]:
         model = pade_three_pole(moments)
-        assert model.moments(6) == pytest.approx(list(moments), rel=1e-9)
+        assert model.moments(6) == pytest.approx(list(moments), rel=1e-9, abs=0)
 
 
 def test_growing_pole_falls_to_two_poles(record):

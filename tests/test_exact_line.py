@@ -70,7 +70,7 @@ def test_exact_open_line_under_a_step_against_the_series_solution(line):
     r, c = line[0] * 1e6, line[1] * 1e-9
     length = 2e-3
     delay = exact_delay(r, c, length, (0.0, 0.0, 0.0), 1e-18, 0.5)
-    assert delay == pytest.approx(0.3787 * r * c * length ** 2, rel=1e-3)
+    assert delay == pytest.approx(0.3787 * r * c * length ** 2, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("edge, threshold", [("rise", 0.5), ("fall", 0.5), ("rise", 0.3), ("fall", 0.3)])
@@ -83,8 +83,8 @@ def test_ladder_and_model_against_the_exact_line(line, tmp_path, edge, threshold
 
     case = LineCase("exact", r, c, LENGTH_UM, ("pi",) + LOAD, TRANSITION_PS, "exp", edge, 1.8, (threshold,))
     ladder = line_delays(case, cache_dir=tmp_path / "cache", run_dir=tmp_path / "run").delays_s[threshold]
-    assert ladder == pytest.approx(exact, rel=2e-3)
+    assert ladder == pytest.approx(exact, rel=2e-3, abs=0)
 
     model = quiet_line_model(r, c, LENGTH_UM, pi_load(*LOAD))
     delay = bracketed_crossing(model, tau, fraction) + tau * math.log1p(-fraction)
-    assert delay == pytest.approx(exact, rel=1e-3 if threshold == 0.5 else 1e-2)
+    assert delay == pytest.approx(exact, rel=1e-3 if threshold == 0.5 else 1e-2, abs=0)

@@ -11,13 +11,13 @@ def test_open_line_matches_sech_series():
     x = r * c * length ** 2
     expected = [1.0, -x / 2, 5 * x ** 2 / 24, -61 * x ** 3 / 720, 1385 * x ** 4 / 40320]
     moments = line_moments(r, c, length, None, count=5)
-    assert moments == pytest.approx(expected, rel=1e-12)
+    assert moments == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_capacitor_load_gives_elmore_term():
     r, c, length, load = 0.9e6, 0.233e-9, 2e-3, 150e-15
     moments = line_moments(r, c, length, CapacitorLoad(load), count=2)
-    assert moments[1] == pytest.approx(-(r * c * length ** 2 / 2 + r * length * load), rel=1e-12)
+    assert moments[1] == pytest.approx(-(r * c * length ** 2 / 2 + r * length * load), rel=1e-12, abs=0)
 
 
 def test_pi_load_admittance_moments():
@@ -26,17 +26,17 @@ def test_pi_load_admittance_moments():
     # Y(s) = s C1 + s C2 / (1 + s R C2)
     c2, rl = 200e-15, 120.0
     assert y[0] == 0.0
-    assert y[1] == pytest.approx(260e-15)
-    assert y[2] == pytest.approx(-rl * c2 ** 2)
-    assert y[3] == pytest.approx(rl ** 2 * c2 ** 3)
-    assert y[4] == pytest.approx(-rl ** 3 * c2 ** 4)
+    assert y[1] == pytest.approx(260e-15, rel=1e-6, abs=0)
+    assert y[2] == pytest.approx(-rl * c2 ** 2, rel=1e-6, abs=0)
+    assert y[3] == pytest.approx(rl ** 2 * c2 ** 3, rel=1e-6, abs=0)
+    assert y[4] == pytest.approx(-rl ** 3 * c2 ** 4, rel=1e-6, abs=0)
 
 
 def test_pi_load_with_no_resistor_is_the_summed_capacitor():
     r, c, length = 0.9e6, 0.1e-9, 4e-3
     pi = line_moments(r, c, length, PiLoad(80e-15, 0.0, 120e-15), count=5)
     lumped = line_moments(r, c, length, CapacitorLoad(200e-15), count=5)
-    assert pi == pytest.approx(lumped, rel=1e-12)
+    assert pi == pytest.approx(lumped, rel=1e-12, abs=0)
 
 
 def test_pi_load_second_moment_against_lumped_ladder():
@@ -68,8 +68,8 @@ def test_pi_load_second_moment_against_lumped_ladder():
     v1 = np.linalg.solve(g_inner, -capacitance[inner] * v0)
     v2 = np.linalg.solve(g_inner, -capacitance[inner] * v1)
     far = sections - 1
-    assert moments[1] == pytest.approx(v1[far], rel=1e-5)
-    assert moments[2] == pytest.approx(v2[far], rel=1e-5)
+    assert moments[1] == pytest.approx(v1[far], rel=1e-5, abs=0)
+    assert moments[2] == pytest.approx(v2[far], rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("r, c, length", [(0.0, 1.0, 1.0), (1.0, -1.0, 1.0), (1.0, 1.0, 0.0)])

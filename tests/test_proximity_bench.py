@@ -33,8 +33,8 @@ def test_model_and_deck_read_the_same_onsets(scenario):
     inputs = model_edges(case, scenario)
     assert starts[1] - starts[2] == pytest.approx(inputs[0].start, abs=1e-16)
     assert starts[3] - starts[2] == pytest.approx(inputs[2].start, abs=1e-16)
-    assert inputs[0].start == pytest.approx(-0.7 * 812.5e-12)
-    assert inputs[2].start == pytest.approx(0.35 * 812.5e-12)
+    assert inputs[0].start == pytest.approx(-0.7 * 812.5e-12, rel=1e-6, abs=0)
+    assert inputs[2].start == pytest.approx(0.35 * 812.5e-12, rel=1e-6, abs=0)
 
 
 def test_alignment_happens_once_from_a_positive_quiet_delay():

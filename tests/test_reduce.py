@@ -15,14 +15,14 @@ def test_open_line_poles_first_reading():
     assert model.poles[1] == pytest.approx(18.67, abs=5e-3)
     # exact first pole of sech(sqrt(s)) is (pi/2)^2
     assert model.poles[0] == pytest.approx((math.pi / 2) ** 2, rel=0.004)
-    assert model.moments(3) == pytest.approx(OPEN_LINE[:3], rel=1e-12)
+    assert model.moments(3) == pytest.approx(OPEN_LINE[:3], rel=1e-12, abs=0)
 
 
 def test_open_line_poles_second_reading_keep_the_pade_product():
     model = direct_two_pole(OPEN_LINE, POLE_PRODUCT)
     m0, m1, m2, m3 = OPEN_LINE
     assert model.poles[0] * model.poles[1] == pytest.approx((m0 * m2 - m1 ** 2) / (m1 * m3 - m2 ** 2))
-    assert model.moments(2) == pytest.approx(OPEN_LINE[:2], rel=1e-12)
+    assert model.moments(2) == pytest.approx(OPEN_LINE[:2], rel=1e-12, abs=0)
 
 
 def test_known_two_pole_function_is_recovered():
@@ -35,7 +35,7 @@ def test_known_two_pole_function_is_recovered():
     assert model.residues[0] == pytest.approx(2.4e9, rel=2e-3)
     assert model.poles[1] == pytest.approx(60.0e9, rel=0.05)
     assert model.residues[1] == pytest.approx(-12.0e9, rel=0.05)
-    assert model.moments(3) == pytest.approx(known.moments(3), rel=1e-10)
+    assert model.moments(3) == pytest.approx(known.moments(3), rel=1e-10, abs=0)
 
 
 @pytest.mark.parametrize("reading", [SECOND_MOMENT, POLE_PRODUCT])
@@ -48,7 +48,7 @@ def test_positive_residues_keep_two_poles(reading):
     assert not model.one_pole_limit
     assert model.poles[0] == pytest.approx(-moments[2] / moments[3])
     assert model.poles[1] > 0.0 and min(model.residues) > 0.0
-    assert model.moments(2) == pytest.approx(moments[:2], rel=1e-12)
+    assert model.moments(2) == pytest.approx(moments[:2], rel=1e-12, abs=0)
 
 
 def test_single_pole_function_is_recovered_exactly():

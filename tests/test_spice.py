@@ -1,7 +1,10 @@
 import json
 import math
+import os
 import re
 import shutil
+import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -173,7 +176,7 @@ def test_file_behind_an_uncalled_library_section_changes_the_key(tmp_path, inclu
     (includes / "load_large.inc").write_text("* 300 fF far-end load\nCL out 0 300f\n")
     second = cached_run(deck, tmp_path / "run", tmp_path / "cache")
     assert second.key != first.key and not second.hit
-    assert second.measures == pytest.approx(first.measures, rel=1e-6)
+    assert second.measures == pytest.approx(first.measures, rel=1e-6, abs=0)
 
 
 def test_environment_variable_include(tmp_path, includes, monkeypatch):
@@ -239,7 +242,7 @@ def test_open_line_step_matches_the_series_solution(tmp_path):
     case = line(length_um=2000.0, load=("cap", 0.0), transition_ps=0.0, shape="step")
     result = line_delays(case, tmp_path / "cache", tmp_path / "run")
     expected = 0.3787 * R_MET1 * C_MET1 * 1e-15 * 2000.0**2
-    assert result.delays_s[0.5] == pytest.approx(expected, rel=0.01)
+    assert result.delays_s[0.5] == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_lumped_rc_matches_hand_calculation_on_both_edges(tmp_path):
@@ -254,7 +257,7 @@ def test_lumped_rc_matches_hand_calculation_on_both_edges(tmp_path):
                     thresholds=(0.5, 0.3), r=1000.0, c=0.001)
         result = line_delays(case, tmp_path / "cache", tmp_path / "run")
         for x, delay in expected[edge].items():
-            assert result.delays_s[x] == pytest.approx(delay, rel=0.01), (edge, x)
+            assert result.delays_s[x] == pytest.approx(delay, rel=0.01, abs=0), (edge, x)
 
 
 def test_ramp_source_reaches_the_thresholds_at_its_own_times(tmp_path):
@@ -343,8 +346,23 @@ def test_pool_returns_results_in_input_order(tmp_path):
             for i in range(6)]
     results = run_jobs(jobs, workers=3, run_root=tmp_path)
     assert [index for index, _ in results] == list(range(6))
-    made = {path.name for path in tmp_path.iterdir()}
+    pools = list(tmp_path.iterdir())
+    assert [path.name for path in pools] == [f"pool-{os.getpid()}"]
+    made = {path.name for path in pools[0].iterdir()}
     assert {folder for _, folder in results} <= made <= {"worker-0", "worker-1", "worker-2"}
+
+
+def test_two_pools_on_one_run_root_never_share_a_folder(tmp_path):
+    child = ("import os, sys; from dacrel.spice.pool import Job, run_jobs; from tests_pool_job import where; "
+             "print(os.getpid()); run_jobs([Job('child', where)], workers=1, run_root=sys.argv[1])")
+    (tmp_path / "tests_pool_job.py").write_text("def where(run_dir):\n    return str(run_dir)\n")
+    root = tmp_path / "run"
+    result = subprocess.run([sys.executable, "-c", child, str(root)], capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": os.pathsep.join([str(tmp_path), os.getcwd()])})
+    assert result.returncode == 0, result.stderr
+    run_jobs([Job("parent", report_folder, {"index": 0, "pause": 0.0})], workers=1, run_root=root)
+    assert sorted(path.name for path in root.iterdir()) == sorted([f"pool-{result.stdout.strip()}",
+                                                                    f"pool-{os.getpid()}"])
 
 
 def test_pool_failure_names_the_job(tmp_path):

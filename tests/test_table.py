@@ -82,7 +82,7 @@ def test_one_newton_step_against_the_bracketed_root():
         tau = exponential_time_constant(transition * 1e-12)
         crossing = quiet_crossing(table, model, tau, fraction)
         exact = bracketed_crossing(model, tau, fraction)
-        assert crossing.time == pytest.approx(exact, rel=1e-6)
+        assert crossing.time == pytest.approx(exact, rel=1e-6, abs=0)
         assert abs(crossing.guess - exact) < 0.01 * exact
 
 

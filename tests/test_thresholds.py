@@ -3,12 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from dacrel.cells.__main__ import main
-from dacrel.cells.thresholds import (CELLS, ThresholdError, cached_sweep, instance_ports, netlist_path,
-                                     parse_transfer_functions, read_sweep, render_sweep_deck, side_levels,
+from dacrel.cells.__main__ import main, write_thresholds
+from dacrel.cells.thresholds import (CELLS, Thresholds, ThresholdError, cached_sweep, instance_ports, kit_reference,
+                                     models_path, netlist_path, parse_transfer_functions, peak_gain, ramp_thresholds,
+                                     read_ramp, read_sweep, render_ramp_deck, render_sweep_deck, side_levels,
                                      small_signal_gains, subckt_ports, sweep_inputs, unity_gain_crossings,
                                      unity_gain_thresholds)
 from dacrel.kit import KitError
+from dacrel.spice.cache import included_files
 from dacrel.spice.errors import SimulationError
 
 CASES = Path(__file__).parent / "cases" / "cells"
@@ -18,6 +20,10 @@ MV = 1e-3
 # inv_4 A at tt, from the plan's section on drivers and receivers
 INV_4_V_IL = 0.695
 INV_4_V_IH = 0.875
+
+# inv_4 A at tt from python3 -m dacrel.cells thresholds, the DC sweep in 1 mV steps
+INV_4_DC_V_IL = 0.6959
+INV_4_DC_V_IH = 0.8757
 
 
 def tanh_curve(steepness, middle, vdd=1.8, inverting=True):
@@ -76,6 +82,28 @@ def test_peak_gain_just_below_one_fails():
     inputs, outputs, _ = tanh_curve(2 * 0.999 / 1.8, 0.9037)
     with pytest.raises(ThresholdError, match="never reaches one; its largest is 0.999"):
         unity_gain_crossings(inputs, outputs)
+
+
+# inputs 0 to 1 V in 0.125 V steps, so every central difference below is exact
+def test_peak_gain_of_exactly_one_at_one_point_fails():
+    inputs = sweep_inputs(1.0, 0.125)
+    outputs = [1.0, 0.9375, 0.875, 0.75, 0.625, 0.5625, 0.5, 0.5, 0.5]
+    assert peak_gain(inputs, outputs) == 1.0
+    with pytest.raises(ThresholdError, match=r"touches one at a single point \(0.3750 V\)"):
+        unity_gain_crossings(inputs, outputs)
+
+
+def test_gain_of_exactly_one_over_two_points_gives_both_thresholds():
+    # |gain| 0.5, 0.75, 1, 1, 0.75, 0.5, 0.25 at 0.125 to 0.875 V
+    inputs = sweep_inputs(1.0, 0.125)
+    outputs = [1.0, 0.9375, 0.875, 0.75, 0.625, 0.5, 0.4375, 0.375, 0.375]
+    assert peak_gain(inputs, outputs) == 1.0
+    assert unity_gain_crossings(inputs, outputs) == (0.375, 0.5)
+
+
+def test_peak_gain_of_the_hand_table():
+    outputs = read_sweep(CASES / "hand_table.txt", vdd=0.6, step=0.1)
+    assert peak_gain(sweep_inputs(0.6, 0.1), outputs) == pytest.approx(6.25, abs=1e-12)
 
 
 def test_flat_curve_fails():
@@ -143,6 +171,24 @@ def test_sweep_is_cached_and_its_file_removed(tmp_path):
     assert (first_hit, second_hit) == (False, True)
     assert first == second == pytest.approx([0.75 * x for x in sweep_inputs(0.005)], abs=1e-9)
     assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["deck.sp"]
+
+
+def test_ramp_file_reads_back():
+    inputs, outputs = read_ramp(CASES / "ramp_good.txt", vdd=0.005)
+    assert inputs == sweep_inputs(0.005)
+    assert outputs == [1.8, 1.8, 1.7, 0.1, 0.0, 0.0]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ramp_garbled.txt", "line 5: unparsed row"),
+    ("ramp_off_grid.txt", "line 3: input 0.0012 V, where the ramp has 0.001 V"),
+    ("ramp_no_input.txt", "header"),
+    ("sweep_short.txt", "header"),
+    ("absent.txt", "unreadable"),
+])
+def test_bad_ramp_file_fails(name, message):
+    with pytest.raises(ThresholdError, match=message):
+        read_ramp(CASES / name, vdd=0.005)
 
 
 @pytest.mark.parametrize("name, error, message", [
@@ -213,9 +259,30 @@ def test_deck_names_no_project_path():
     # a fault copy elsewhere must render the same deck text, hence the same cache key
     deck = render_sweep_deck("inv_4", "A")
     assert str(ROOT.resolve()) not in deck
+    assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" in deck
+    assert ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" in deck
+    assert {models_path().resolve(), netlist_path().resolve()} <= set(included_files(deck))
     assert "Xcell in 0 0 vdd vdd out sky130_fd_sc_hd__inv_4" in deck
     control = deck[deck.index(".control"):deck.index(".endc")].splitlines()
     assert control.index("set num_threads=1") < control.index("dc Vin 0 1.8 0.001")
+
+
+def test_kit_reference_outside_the_kit_fails():
+    with pytest.raises(KitError, match="not under PDK_ROOT"):
+        kit_reference(CASES / "divider_cells.spice")
+
+
+def test_ramp_deck_steps_one_millivolt():
+    deck = render_ramp_deck("inv_4", "A", ramp_time=18e-6)
+    assert "Vin in 0 pwl(0 0 1.8e-05 1.8)" in deck
+    assert "tran 1e-08 1.8e-05 0 1e-08" in deck
+
+
+def test_gain_that_never_reaches_one_names_pin_and_state(tmp_path):
+    # B1 = B2 = 1 holds Y low whatever A1 does
+    side = {"A2": 1, "B1": 1, "B2": 1, "C1": 0, "C2": 0}
+    with pytest.raises(ThresholdError, match=r"a222oi_1 A1 A2=1 B1=1 B2=1 C1=0 C2=0 at tt: \|gain\| never reaches one"):
+        unity_gain_thresholds("a222oi_1", "A1", side, cache_dir=tmp_path / "cache", run_dir=tmp_path / "run")
 
 
 # second simulation parsing
@@ -246,6 +313,13 @@ def test_inv_4_matches_the_plan(inv_4):
     assert (result.cell, result.pin, result.side_state, result.corner) == ("inv_4", "A", (), "tt")
 
 
+def test_inv_4_slow_ramp_agrees_with_the_sweep(inv_4):
+    result, folder = inv_4
+    ramp = ramp_thresholds("inv_4", "A", cache_dir=folder / "cache", run_dir=folder / "ramp")
+    assert (ramp.v_il, ramp.v_ih) == pytest.approx((result.v_il, result.v_ih), abs=5 * MV)
+    assert (ramp.v_il, ramp.v_ih) == pytest.approx((INV_4_DC_V_IL, INV_4_DC_V_IH), abs=5 * MV)
+
+
 def test_inv_4_against_small_signal_gain(inv_4):
     # ngspice's .tf gives dV(out)/dV(in) from the device Jacobian at each
     # operating point, with no finite difference. It is run at 1 mV steps over
@@ -254,7 +328,10 @@ def test_inv_4_against_small_signal_gain(inv_4):
     result, folder = inv_4
     offsets = [k * MV for k in range(-4, 5)]
     voltages = [result.v_il + offset for offset in offsets] + [result.v_ih + offset for offset in offsets]
-    gains = small_signal_gains("inv_4", "A", voltages, run_dir=folder / "gain")
+    gains = small_signal_gains("inv_4", "A", voltages, cache_dir=folder / "cache", run_dir=folder / "gain")
+    again = small_signal_gains("inv_4", "A", voltages, cache_dir=folder / "cache", run_dir=folder / "gain_again")
+    assert again == gains
+    assert not (folder / "gain_again").exists()
     assert all(gain < 0 for gain in gains)
 
     for threshold, window, rising in ((result.v_il, gains[:9], True), (result.v_ih, gains[9:], False)):
@@ -284,3 +361,37 @@ def test_command_fails_without_a_side_state(tmp_path, capsys):
                  "--run-dir", str(tmp_path / "run")]) == 1
     assert "nand3_2 A needs a level on exactly ['B', 'C']" in capsys.readouterr().err
     assert entries(tmp_path) == []
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--all", "--cell", "nand3_2"], "goes without --cell, --pin and --side"),
+    (["--all", "--pin", "A"], "goes without --cell, --pin and --side"),
+    (["--all", "--side", "B=1"], "goes without --cell, --pin and --side"),
+    (["--csv", "out.csv"], "--csv is written by --all only"),
+])
+def test_command_refuses_mixed_options(tmp_path, capsys, arguments, message):
+    assert main(["thresholds", *arguments, "--cache-dir", str(tmp_path / "cache"),
+                 "--run-dir", str(tmp_path / "run")]) == 2
+    assert message in capsys.readouterr().err
+    assert entries(tmp_path) == []
+
+
+def test_all_at_an_unknown_corner_writes_no_file(tmp_path, capsys):
+    csv = tmp_path / "thresholds.csv"
+    assert main(["thresholds", "--all", "--corner", "nocorner", "--csv", str(csv), "--workers", "1",
+                 "--cache-dir", str(tmp_path / "cache"), "--run-dir", str(tmp_path / "run")]) == 1
+    assert "no section 'nocorner'" in capsys.readouterr().err
+    assert not csv.exists()
+
+
+def test_threshold_file_layout(tmp_path):
+    results = [Thresholds(0.69594, 0.87566, "inv_4", "A", (), "tt", 18.4864),
+               Thresholds(0.7116, 0.8542, "mux2i_2", "S", (("A0", 0), ("A1", 1)), "tt", 77.2441)]
+    path = tmp_path / "thresholds.csv"
+    write_thresholds(path, results, "tt")
+    assert path.read_text().splitlines() == [
+        f"# written by python3 -m dacrel.cells thresholds --all --corner tt --csv FILE",
+        "cell,pin,side_state,v_il,v_ih,peak_gain",
+        "inv_4,A,,0.6959,0.8757,18.486",
+        "mux2i_2,S,A0=0 A1=1,0.7116,0.8542,77.244",
+    ]

@@ -12,14 +12,14 @@ MODEL = PoleResidue((2.0, 13.0), (1.7, 13 * (1 - 1.7 / 2)))
 
 def test_ten_to_ninety_fit():
     tau = exponential_time_constant(200e-12)
-    assert tau == pytest.approx(200e-12 / math.log(9))
-    assert input_crossing(tau, 0.9) - input_crossing(tau, 0.1) == pytest.approx(200e-12)
+    assert tau == pytest.approx(200e-12 / math.log(9), rel=1e-6, abs=0)
+    assert input_crossing(tau, 0.9) - input_crossing(tau, 0.1) == pytest.approx(200e-12, rel=1e-6, abs=0)
 
 
 def test_fit_on_other_thresholds():
     # buf_8's pair is too close, so its fit may use other crossings
     tau = exponential_time_constant(30e-12, 0.435, 0.45)
-    assert input_crossing(tau, 0.45) - input_crossing(tau, 0.435) == pytest.approx(30e-12)
+    assert input_crossing(tau, 0.45) - input_crossing(tau, 0.435) == pytest.approx(30e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("low, high, transition", [(0.9, 0.1, 1e-10), (0.0, 0.9, 1e-10),

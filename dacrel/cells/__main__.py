@@ -1,11 +1,19 @@
-"""python3 -m dacrel.cells thresholds: unity-gain thresholds as `cell pin V_il V_ih` lines."""
+"""python3 -m dacrel.cells: unity-gain thresholds, and our own Liberty of the six cells."""
 
 import argparse
+import csv
 import sys
+from pathlib import Path
 
 from ..kit import KitError
 from ..spice.errors import SpiceError
+from ..spice.pool import Job, run_jobs
+from .library import SAMPLE_CELLS, make_library
+from .logic import describe_state, threshold_states, truth_table
 from .thresholds import CELLS, describe_side, unity_gain_thresholds
+
+DEFAULT_CELL = "inv_4"
+CSV_COLUMNS = ["cell", "pin", "side_state", "v_il", "v_ih", "peak_gain"]
 
 
 def side_argument(text):
@@ -15,42 +23,126 @@ def side_argument(text):
     return name, int(level)
 
 
+# thresholds
+
+def every_threshold(corner, cache_dir, run_root, workers):
+    """Thresholds of every input of every cell, at each of the pin's threshold states from the cell's truth table."""
+    tables = run_jobs([Job(f"{cell} truth table", truth_table, {"cell": cell, "corner": corner, "cache_dir": cache_dir})
+                       for cell in CELLS], workers, run_root)
+    sweeps = [Job(f"{table.cell} {pin} {describe_state(state)}", unity_gain_thresholds,
+                  {"cell": table.cell, "pin": pin, "side_state": state, "corner": corner, "cache_dir": cache_dir})
+              for table in tables for pin in table.inputs for state in threshold_states(table, pin)]
+    return run_jobs(sweeps, workers, run_root)
+
+
+def threshold_line(result):
+    line = f"{result.cell} {result.pin} {result.v_il:.4f} {result.v_ih:.4f}"
+    return line + (f" {describe_side(result.side_state)}" if result.side_state else "")
+
+
+def write_thresholds(path, results, corner):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        stream.write(f"# written by python3 -m dacrel.cells thresholds --all --corner {corner} --csv FILE\n")
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(CSV_COLUMNS)
+        for result in results:
+            side = describe_side(result.side_state) if result.side_state else ""
+            writer.writerow([result.cell, result.pin, side, f"{result.v_il:.4f}", f"{result.v_ih:.4f}",
+                             f"{result.peak_gain:.3f}"])
+
+
 def thresholds(arguments):
-    inputs = CELLS[arguments.cell].inputs
+    if arguments.all:
+        if arguments.cell or arguments.pin or arguments.side:
+            print("--all takes every input of every cell at its threshold states, so it goes without "
+                  "--cell, --pin and --side", file=sys.stderr)
+            return 2
+        try:
+            results = every_threshold(arguments.corner, arguments.cache_dir, arguments.run_dir, arguments.workers)
+        except (SpiceError, KitError, ValueError) as error:
+            print(error, file=sys.stderr)
+            return 1
+        for result in results:
+            print(threshold_line(result))
+        if arguments.csv:
+            write_thresholds(arguments.csv, results, arguments.corner)
+        return 0
+
+    if arguments.csv:
+        print("--csv is written by --all only", file=sys.stderr)
+        return 2
+    cell = arguments.cell or DEFAULT_CELL
+    inputs = CELLS[cell].inputs
     pins = [arguments.pin] if arguments.pin else list(inputs)
     named = [name for name, _ in arguments.side]
     if len(set(named)) != len(named):
         print(f"--side names an input twice: {', '.join(named)}", file=sys.stderr)
         return 2
     if len(pins) > 1 and arguments.side:
-        print(f"{arguments.cell} has inputs {', '.join(inputs)}; name the swept one with --pin "
+        print(f"{cell} has inputs {', '.join(inputs)}; name the swept one with --pin "
               "when giving --side", file=sys.stderr)
         return 2
     for pin in pins:
         try:
-            result = unity_gain_thresholds(arguments.cell, pin, dict(arguments.side), arguments.corner,
+            result = unity_gain_thresholds(cell, pin, dict(arguments.side), arguments.corner,
                                            cache_dir=arguments.cache_dir, run_dir=arguments.run_dir)
         except (SpiceError, KitError, ValueError) as error:
-            print(f"{arguments.cell} {pin}: {error}", file=sys.stderr)
+            print(f"{cell} {pin}: {error}", file=sys.stderr)
             return 1
-        line = f"{result.cell} {result.pin} {result.v_il:.4f} {result.v_ih:.4f}"
-        print(line + (f" {describe_side(result.side_state)}" if result.side_state else ""))
+        print(threshold_line(result))
+    return 0
+
+
+def lib(arguments):
+    cells = arguments.cells or (list(SAMPLE_CELLS) if arguments.sample else list(CELLS))
+    unknown = [cell for cell in cells if cell not in CELLS]
+    if unknown:
+        print(f"no such cell: {', '.join(unknown)}; the cells are {', '.join(CELLS)}", file=sys.stderr)
+        return 2
+    try:
+        _, written = make_library(cells, arguments.out, arguments.corner, cache_dir=arguments.cache_dir,
+                                  run_root=arguments.run_root, workers=arguments.workers, sample=arguments.sample,
+                                  log=sys.stderr)
+    except (SpiceError, KitError, ValueError) as error:
+        print(f"lib: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"lib: wrote {path}")
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacrel.cells")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("thresholds", help="V_il and V_ih of a cell input from an ngspice DC sweep")
-    command.add_argument("--cell", choices=sorted(CELLS), default="inv_4")
+
+    command = commands.add_parser("thresholds", help="V_il and V_ih of cell inputs from ngspice DC sweeps")
+    command.add_argument("--cell", choices=sorted(CELLS), default=None, help=f"{DEFAULT_CELL} when left out")
     command.add_argument("--pin", default=None, help="the swept input; every input when left out")
     command.add_argument("--side", type=side_argument, action="append", default=[], metavar="PIN=LEVEL",
                          help="a side input's level, once for each side input")
+    command.add_argument("--all", action="store_true",
+                         help="every input of every cell, at the side states its truth table gives")
+    command.add_argument("--csv", default=None, help="with --all, also write the results to this CSV file")
+    command.add_argument("--workers", type=int, default=None, help="ngspice runs at once with --all")
     command.add_argument("--corner", default="tt")
     command.add_argument("--cache-dir", default="build/cache")
     command.add_argument("--run-dir", default="build/run/cells")
+    command.set_defaults(run=thresholds)
+
+    command = commands.add_parser("lib", help="characterise the cells and write our Liberty and its sample")
+    command.add_argument("--corner", choices=("tt",), default="tt")
+    command.add_argument("--sample", action="store_true", help=f"only the sample library ({', '.join(SAMPLE_CELLS)})")
+    command.add_argument("--cells", nargs="+", default=None, help="a subset of the cells, for trying out")
+    command.add_argument("--out", default="lib")
+    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--cache-dir", default="build/cache")
+    command.add_argument("--run-root", default="build/run/cells")
+    command.set_defaults(run=lib)
+
     arguments = parser.parse_args(argv)
-    return thresholds(arguments)
+    return arguments.run(arguments)
 
 
 if __name__ == "__main__":

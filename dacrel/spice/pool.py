@@ -22,9 +22,11 @@ def core_count():
     return len(os.sched_getaffinity(0))
 
 
-def claim_folder(run_root, numbers):
+def claim_folder(run_root, numbers, owner):
+    # Folders are named by the pool's own process as well, because two runs
+    # on one run root would otherwise share worker-0 and run each other's decks.
     global worker_folder
-    worker_folder = Path(run_root) / f"worker-{numbers.get()}"
+    worker_folder = Path(run_root) / f"pool-{owner}" / f"worker-{numbers.get()}"
     worker_folder.mkdir(parents=True, exist_ok=True)
 
 
@@ -51,7 +53,7 @@ def run_jobs(jobs, workers=None, run_root="build/run", keep_errors=False):
         numbers.put(number)
 
     with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=claim_folder,
-                             initargs=(run_root, numbers)) as pool:
+                             initargs=(run_root, numbers, os.getpid())) as pool:
         futures = [pool.submit(call, job) for job in jobs]
         results = []
         for job, future in zip(jobs, futures):

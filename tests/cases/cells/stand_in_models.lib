@@ -1,0 +1,3 @@
+* stand-in for the combined device models, for resistor-only test cells
+.lib tt
+.endl tt

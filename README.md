@@ -2,7 +2,7 @@
 
 Dacrel (Delay Across Coupled RC Lines) is a study kit for timing a victim net that runs between two switching neighbours on sky130. It draws three parallel wires in Magic and extracts their per-unit-length R and capacitances, computes the exact moments of the coupled distributed lines mode by mode, reduces each mode to poles and residues, and solves the victim's threshold crossing with a precomputed table and Newton. Every model delay is compared with an ngspice run of a segmented ladder built from the same extraction. The method is the one in "Signal Delay in Coupled, Distributed RC Lines in the Presence of Temporal Proximity" (Chandramouli, Kayssi and Sakallah).
 
-This release holds steps 1 to 4 on met1 and met2 and the study: the geometry with its field solve, the quiet single line, the proximity model of the coupled lines against three-line ladders, with inv_4's unity-gain thresholds from a DC sweep, and the comparison of every method on the same nets (`doc/results.md`). The other cells, Liberty, SPEF and SDF are listed in `signoff/pending` until they land.
+This release holds steps 1 to 4 on met1 and met2, the study and the cells of step 5: the geometry with its field solve, the quiet single line, the proximity model of the coupled lines against three-line ladders, the comparison of every method on the same nets (`doc/results.md`), and the six cells' unity-gain thresholds and our own tt Liberty of them (`doc/cells.md`). The real drivers on the lines, SPEF and SDF are listed in `signoff/pending` until they land.
 
 ## Commands
 
@@ -11,9 +11,9 @@ Both commands do all set-up on a fresh machine, from the project root.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages, then runs the study: every method on the 100 cases of the study draw against the same ngspice ladders. It writes `doc/results.md`, and the CSVs and histograms under `build/study/` |
-| `make test` | installs, runs pytest, the fixed build (extraction, inv_4's thresholds and the geometry, line and proximity benches, which fill the ngspice cache) and `signoff run signoff/dacrel.toml` |
+| `make test` | installs, runs pytest, the fixed build (extraction, the characterisation sample of inv_4 and nand3_2 with every cell's thresholds, and the geometry, line and proximity benches, which fill the ngspice cache) and `signoff run signoff/dacrel.toml` |
 
-Other targets: `make layouts` redraws the committed Magic layouts, `make tune` runs both readings of equation 3.16 and the reduction rules of the coupled model on the tuning draw, and `make clean` removes `build/`. The benches run alone as `python3 -m dacrel.bench geometry|line|proximity`. The study takes its own cases with `python3 -m dacrel study --cases FILE` (the format of `build/study/study_cases.csv`) or another draw with `--seed` and `--count`, and then writes its report under `build/study/`.
+Other targets: `make lib` characterises the six cells and writes the committed library, its sample and `lib/arcs_tt.csv`, `make layouts` redraws the committed Magic layouts, `make tune` runs both readings of equation 3.16 and the reduction rules of the coupled model on the tuning draw, and `make clean` removes `build/`. The benches run alone as `python3 -m dacrel.bench geometry|line|proximity`. The study takes its own cases with `python3 -m dacrel study --cases FILE` (the format of `build/study/study_cases.csv`) or another draw with `--seed` and `--count`, and then writes its report under `build/study/`.
 
 The package is run as `python3 -m dacrel ...` from the root and is never installed, so a copy of the project runs its own code.
 
@@ -21,9 +21,10 @@ The package is run as `python3 -m dacrel ...` from the root and is never install
 
 | tool | use |
 |---|---|
-| Python 3.11 with the packages pinned in `requirements.txt` | everything in `dacrel/` |
+| Python 3.11 with the packages pinned in `requirements.txt` | everything in `dacrel/`; liberty-parser reads our Liberty back in the tests |
 | ngspice 45 | the reference ladders, batch mode, one thread a run |
 | Magic 8.3 | drawing and extraction |
+| Yosys | the mapping test on our Liberty |
 | sky130A under `$PDK_ROOT` | the Magic technology file, the sky130_fd_sc_hd Liberty header (threshold attributes only), SPICE netlists and the combined device models |
 | `signoff` | the project's sign-off |
 
@@ -35,10 +36,11 @@ The package is run as `python3 -m dacrel ...` from the root and is never install
 |---|---|
 | `dacrel/geometry` | Magic draw and extraction scripts, the record reader, the 2-D field solve |
 | `dacrel/lines` | single and coupled moments, reduction, waveforms, crossing table and Newton |
-| `dacrel/cells` | unity-gain thresholds of the kit's cells from DC sweeps |
+| `dacrel/cells` | truth tables, unity-gain thresholds, NLDM characterisation, pin capacitance, leakage and internal power of the kit's cells, and the Liberty writer |
 | `dacrel/spice` | deck templates, the single and three-line segment-doubling ladders, the result cache |
 | `dacrel/study` | seeded case draws and case files, the study's methods, ladders, speed benchmark and report, the table-sizing sweep |
 | `dacrel/bench` | benches that print `name = number` for signoff |
 | `layouts/` | committed layouts and `rc_record.csv`, written by `python3 -m dacrel.geometry` |
+| `lib/` | our tt Liberty, its two-cell sample, the arc report and the thresholds, written by `python3 -m dacrel.cells` |
 | `doc/` | the method, the geometry, the design review table, the study's results (written by `make`) |
 | `tests/` | pytest, `tests/cases` (inputs we wrote), `tests/faults` (planted faults for signoff) |
