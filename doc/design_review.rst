@@ -285,7 +285,7 @@ The study put the bench's pipeline under new callers, a second input shape and a
 Review of the driver and output parts
 -------------------------------------
 
-Rows 37 to 42 are findings 20 to 25 of the review of the driver, Liberty, output and budget parts of the plan, which ran short ngspice, numpy and OpenSTA checks before those parts were built. Rows 37 to 39 belong to the outputs step and stand in ``signoff/pending`` until it lands.
+Rows 37 to 42 are findings 20 to 25 of the review of the driver, Liberty, output and budget parts of the plan, which ran short ngspice, numpy and OpenSTA checks before those parts were built. Rows 37 to 39 belong to the outputs step and stand in ``signoff/pending`` until it lands. Row 43 was found while building the Liberty.
 
 .. list-table:: Review of the driver and output parts
    :header-rows: 1
@@ -332,4 +332,10 @@ Rows 37 to 42 are findings 20 to 25 of the review of the driver, Liberty, output
      - medium
      - The sample is its own library from the same runs, committed in ``lib/sample/``.
      - ``[[rebuilt]]`` in CI; ``tests/test_library.py`` (its cells equal the full library's)
+     - now
+   * - 43
+     - ABC cannot map onto the six cells: its Liberty reader finds no AND2, NAND2, OR2 or NOR2, and its mapper stops on the first two-input AND node (the same with the kit's own tables for these cells), so Yosys maps no design onto the library.
+     - high
+     - The library also holds and2_1, characterised and signed off as the others are. ABC needs it present and did not use it in our design. nand2_1 was tried first and failed signoff's check between grid points (cell_fall from A, 33.36 against 35.64 ps at 2.35 ns and 3 fF), so it is not in the library.
+     - ``tests/test_yosys_map.py`` (the design maps and is proved equivalent; a copy without and2_1 fails to map)
      - now

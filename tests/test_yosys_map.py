@@ -19,6 +19,7 @@ FUNCTIONS = {
     "sky130_fd_sc_hd__nand3_2": "nand3",
     "sky130_fd_sc_hd__a222oi_1": "a222oi",
     "sky130_fd_sc_hd__mux2i_2": "mux2i",
+    "sky130_fd_sc_hd__and2_1": "and2",
 }
 
 # abc leaves the buffer as a wire and takes one inverter for both inverting outputs, so buf_8 is not required
@@ -50,10 +51,6 @@ class YosysError(RuntimeError):
 
 class NoTwoInputGate(YosysError):
     pass
-
-
-TWO_INPUT_MISS = pytest.mark.xfail(strict=True, raises=NoTwoInputGate,
-                                   reason="listed miss miss:yosys_two_input_gate")
 
 
 @dataclass
@@ -177,7 +174,6 @@ def wrong_copy(folder, output):
 
 # mapping with abc
 
-@TWO_INPUT_MISS
 def test_design_maps_onto_our_cells_without_warning(tmp_path):
     mapping = map_design(DESIGN, tmp_path)
     assert warnings(mapping.log) == []
@@ -186,7 +182,6 @@ def test_design_maps_onto_our_cells_without_warning(tmp_path):
     assert mapping.area > 0
 
 
-@TWO_INPUT_MISS
 def test_mapped_netlist_is_equivalent_to_the_design(tmp_path):
     mapping = map_design(DESIGN, tmp_path)
     proof = prove(DESIGN, tmp_path, mapping.netlist)
@@ -194,7 +189,6 @@ def test_mapped_netlist_is_equivalent_to_the_design(tmp_path):
     assert warnings(proof.log) == []
 
 
-@TWO_INPUT_MISS
 def test_wrong_gate_fails_against_the_mapped_netlist(tmp_path):
     mapping = map_design(DESIGN, tmp_path)
     proof = prove(wrong_copy(tmp_path, "and_or_invert"), tmp_path, mapping.netlist)
@@ -287,3 +281,26 @@ def test_missing_gate_netlist_fails(tmp_path):
     require(LIBRARY)
     with pytest.raises(FileNotFoundError):
         prove(DESIGN, tmp_path, tmp_path / "absent.v")
+
+
+def without_cell(library, cell, folder):
+    """A copy of the library with one cell group cut out, braces counted."""
+    text = library.read_text()
+    start = text.index(f'cell ("{cell}")')
+    depth, index = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        index += 1
+        if depth == 0:
+            break
+    path = folder / "without.lib"
+    path.write_text(text[:start] + text[index:])
+    return path
+
+
+def test_without_the_two_input_gate_abc_cannot_map(tmp_path):
+    # the reason and2_1 is in the library: ABC's Liberty reader needs a two-input gate
+    library = without_cell(LIBRARY, "sky130_fd_sc_hd__and2_1", tmp_path)
+    assert "and2_1" not in library.read_text()
+    with pytest.raises(NoTwoInputGate):
+        map_design(DESIGN, tmp_path, library)

@@ -1,4 +1,4 @@
-"""python3 -m dacrel.cells: unity-gain thresholds, and our own Liberty of the six cells."""
+"""python3 -m dacrel.cells: unity-gain thresholds, and our own Liberty of the cells."""
 
 import argparse
 import csv

@@ -1,4 +1,4 @@
-"""Our own Liberty of the six cells, from the truth tables, NLDM runs, pin charges and leakage."""
+"""Our own Liberty of the cells, from the truth tables, NLDM runs, pin charges and leakage."""
 
 import csv
 from dataclasses import dataclass

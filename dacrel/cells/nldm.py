@@ -34,7 +34,7 @@ GROUND_PORTS = ("VGND", "VNB")
 SUPPLY_PORTS = ("VPWR", "VPB")
 
 # Settling estimate, per unit of the kit's drive-strength suffix. a222oi_1
-# pulling up through three single PMOS is the weakest of the six cells per unit
+# pulling up through three single PMOS is the weakest of our cells per unit
 # and settled as about 23 kohm into 3 pF in our runs. With 20 kohm every cell
 # ended within 0.3 mV of its rail at the axis corners, so 30 kohm leaves margin.
 OHMS_AT_UNIT_DRIVE = 30e3

@@ -53,6 +53,8 @@ CELLS = {
     "a222oi_1": Cell(("A1", "A2", "B1", "B2", "C1", "C2"), "Y"),
     "mux2i_2": Cell(("A0", "A1", "S"), "Y"),
     "clkinv_1": Cell(("A",), "Y"),
+    # ABC's Liberty reader needs a two-input gate before it maps onto a library
+    "and2_1": Cell(("A", "B"), "X"),
 }
 
 

@@ -1,6 +1,8 @@
 # Cells
 
-The six sky130_fd_sc_hd cells that drive and receive the lines are characterised from the kit's SPICE netlists and the combined device models at tt (1.8 V, 25 C), the same netlist and models that `signoff` simulates. Nothing is taken from the kit's Liberty but the header's threshold attributes (50% delay thresholds, 20 to 80% slew thresholds). `python3 -m dacrel.cells lib --corner tt` (`make lib`) writes `lib/dacrel_hd__tt_025C_1v80.lib`, its sample `lib/sample/dacrel_hd_sample__tt_025C_1v80.lib` and the report `lib/arcs_tt.csv`. `python3 -m dacrel.cells thresholds --all --csv FILE` writes `lib/thresholds_tt.csv`. All four files are generated and committed with their generator.
+The six sky130_fd_sc_hd cells that drive and receive the lines (buf_8, inv_4, nand3_2, a222oi_1, mux2i_2 and clkinv_1) are characterised from the kit's SPICE netlists and the combined device models at tt (1.8 V, 25 C), the same netlist and models that `signoff` simulates. Nothing is taken from the kit's Liberty but the header's threshold attributes (50% delay thresholds, 20 to 80% slew thresholds). `python3 -m dacrel.cells lib --corner tt` (`make lib`) writes `lib/dacrel_hd__tt_025C_1v80.lib`, its sample `lib/sample/dacrel_hd_sample__tt_025C_1v80.lib` and the report `lib/arcs_tt.csv`. `python3 -m dacrel.cells thresholds --all --csv FILE` writes `lib/thresholds_tt.csv`. All four files are generated and committed with their generator.
+
+The library also holds and2_1, which drives no line. ABC's Liberty reader needs a two-input AND, NAND, OR or NOR gate before it maps onto a library, and without one `abc -liberty` stops on the first two-input node of any design (`tests/test_yosys_map.py` cuts and2_1 out of a copy and shows it). With and2_1 present, a small design of our own with all six functions maps onto our cells with no warning and is proved equivalent to its source, with the cell functions read from our Liberty. nand2_1 was tried first and left out, because `signoff` found its cell_fall from A 6.4% (2.28 ps) under ngspice between grid points, at 2.35 ns and 3 fF, where the falling delay of a one-stage gate is near zero. and2_1 passed every arcs item.
 
 ## Truth tables and side states
 
@@ -62,8 +64,10 @@ The run of `python3 -m dacrel.cells lib --corner tt` that wrote the committed li
 | mux2i_2 | A1 | negative_unate | 2 | 15 x 15 | 154 / 79 / 6.41 / 28.1 |
 | mux2i_2 | S | non_unate | 2 | 15 x 15 | 5.57 / 5.37 / 83.6 / 528 |
 | clkinv_1 | A | negative_unate | 1 | 15 x 15 | 56.7 / 13.9 / 3.72 / 373 |
+| and2_1 | A | positive_unate | 1 | 15 x 15 | 4.01 / 0.899 / 4.11 / 0.601 |
+| and2_1 | B | positive_unate | 1 | 15 x 15 | 4.08 / 0.983 / 4.55 / 7.44 |
 
-Eighteen of the 60 tables keep a worst centre past the larger of 5% and 2 ps. Thirteen are cell_fall tables, one for every inverting arc but mux2i_2 S, where the falling delay passes through zero at slow inputs (inv_4 A: 11.2 ps, 27%). The others are mux2i_2 S rise_transition and fall_transition (528 ps, 27.8%), buf_8 cell_rise, and a222oi_1 B1 and B2 fall_transition. They are listed together as `miss:nldm_midcell`. `signoff` checks each table at one grid point, one point between grid points and any sharp bend, and passed all 167 of its arcs items on this library.
+Twenty of the 68 tables keep a worst centre past the larger of 5% and 2 ps. Thirteen are cell_fall tables, one for every inverting arc but mux2i_2 S, where the falling delay passes through zero at slow inputs (inv_4 A: 11.2 ps, 27%). The others are mux2i_2 S rise_transition and fall_transition (528 ps, 27.8%), the cell_rise of buf_8 and of both and2_1 arcs, whose rising delay passes through zero at slow inputs in the same way (down to -380 and -450 ps at 10 ns and 0.5 fF), and a222oi_1 B1 and B2 fall_transition. They are listed together as `miss:nldm_midcell`. `signoff` checks each table at one grid point, one point between grid points and any sharp bend, and passed all 190 of its arcs items on this library in that same run.
 
 ## Capacitance, leakage and power
 
@@ -71,4 +75,4 @@ Pin capacitance is the charge drawn from the input's source over a full swing di
 
 ## Comparison with the kit
 
-`signoff` compares every delay and slew table with the kit's own tt tables for the same cells. On this library the median error is 12.3% over 5332 entries, against the bound of 25% for plain netlists, and mux2i_2 lies furthest at 20.9%. The kit's tables are never read by the project. Our pin capacitances come out 5 to 20% below the kit's (inv_4 A 8.23 fF against 9.00 fF), and our leakage is of the same order (inv_4 5.89 pW against 4.46 pW), figures read off the kit's file once for this comparison and not used anywhere.
+`signoff` compares every delay and slew table with the kit's own tt tables for the same cells. Its reference check on the committed library, run with `signoff run signoff/dacrel.toml --only liberty,arcs,reference,logic` before the commit that closes this step, gave a median error of 12.4% over 6004 entries, against the bound of 25% for plain netlists, and mux2i_2 lies furthest at 20.9%. The kit's tables are never read by the project. Our pin capacitances come out 5 to 20% below the kit's (inv_4 A 8.23 fF against 9.00 fF), and our leakage is of the same order (inv_4 5.89 pW against 4.46 pW), figures read off the kit's file once for this comparison and not used anywhere.
