@@ -22,12 +22,11 @@ from .study.cases import (STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED, Ca
 from .study.methods import METHODS
 from .study.references import SHAPES
 from .study.report import histograms, results_text, write_case_table
-from .study.run import EDGES, EdgeRow, Setup, batches, edge_thresholds, run_study
+from .study.run import DRIVER, EDGES, EdgeRow, Setup, batches, edge_thresholds, run_study
 from .study.speed import measure_speed
 
 STUDY_REPORT = "doc/results.md"
 BATCH_SIZE = 10
-DRIVER = ("inv_4", "A")
 
 
 def _commit():

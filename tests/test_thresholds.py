@@ -218,6 +218,9 @@ def test_side_inputs_are_tied_to_their_levels():
     ports = ["A1", "A2", "B1", "B2", "C1", "C2", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert instance_ports("a222oi_1", "A1", side, ports) == \
         ["in", "vdd", "0", "0", "0", "0", "0", "0", "vdd", "vdd", "out"]
+    # a deck that drives held-high inputs from their own source moves only those, never the supplies
+    assert instance_ports("a222oi_1", "A1", side, ports, high="high") == \
+        ["in", "high", "0", "0", "0", "0", "0", "0", "vdd", "vdd", "out"]
 
 
 @pytest.mark.parametrize("cell, pin, side_state, message", [

@@ -16,12 +16,8 @@ from ..lines.waveforms import exponential_time_constant
 from ..spice.ladder import LineCase, run_line_cases
 from ..study.cases import STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED, draw
 from ..study.references import VDD
-from ..study.run import error_ratio
+from ..study.run import EDGES, STRESS_THRESHOLDS, error_ratio
 from .rows import write_rows
-
-EDGES = ("rise", "fall")
-STRESS_THRESHOLDS = (0.3, 0.7)
-
 
 @dataclass
 class EdgeRow:

@@ -12,13 +12,12 @@ from ..lines.table import default_table
 from ..spice.errors import SimulationError
 from ..study.cases import STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED, draw
 from ..study.methods import COUPLED_METHODS
-from ..study.run import EDGES, EdgeRow, Setup, edge_thresholds, run_batch
+from ..study.run import DRIVER, EDGES, EdgeRow, Setup, edge_thresholds, run_batch
 from .rows import write_rows
 
 # the gated model and the paper's two-pole variants, reported beside it
 METHODS = COUPLED_METHODS
 GATED_METHOD = "proximity"
-DRIVER = ("inv_4", "A")
 
 
 def run(seed, count, workers=None, record_path=None, log=sys.stderr):

@@ -7,12 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from ..kit import KIT, LIBRARY, KitError, liberty_header, liberty_path, pdk_root
+from ..kit import KIT, LIBRARY, KitError, liberty_header, liberty_path
 from ..spice.cache import cache_key, read_entry, write_entry
 from ..spice.errors import SimulationError, SpiceError
 from ..spice.ngspice import DECK_NAME, run_ngspice
 from ..spice.pool import Job, run_jobs
-from .thresholds import cell_spec, model_sections, models_path, netlist_path, subckt_ports
+from .thresholds import (cell_spec, instance_ports, kit_reference, model_sections, models_path, netlist_path,
+                         subckt_ports)
 
 TEMPLATE = Path(__file__).parent / "decks" / "nldm_table.sp"
 POINTS_FILE = "nldm_points.txt"
@@ -30,8 +31,6 @@ MAX_POINTS = 15
 RELATIVE_BOUND = 0.02
 ABSOLUTE_BOUND = 1e-12
 
-GROUND_PORTS = ("VGND", "VNB")
-SUPPLY_PORTS = ("VPWR", "VPB")
 
 # Settling estimate, per unit of the kit's drive-strength suffix. a222oi_1
 # pulling up through three single PMOS is the weakest of our cells per unit
@@ -263,32 +262,6 @@ def short(value):
     return float(f"{value:.6g}")
 
 
-def kit_reference(path):
-    """A kit file named through $PDK_ROOT, as ngspice and the cache both expand it."""
-    return "$PDK_ROOT/" + Path(path).relative_to(pdk_root()).as_posix()
-
-
-def instance_ports(cell, pin, side, kit_ports):
-    spec = cell_spec(cell)
-    levels = dict(side)
-    expected = set(spec.inputs) | {spec.output} | set(GROUND_PORTS) | set(SUPPLY_PORTS)
-    if sorted(kit_ports) != sorted(expected):
-        raise KitError(f"the kit's {cell} has ports {kit_ports}, not the table's {sorted(expected)}")
-    nodes = []
-    for port in kit_ports:
-        if port in GROUND_PORTS:
-            nodes.append("0")
-        elif port in SUPPLY_PORTS:
-            nodes.append("vdd")
-        elif port == pin:
-            nodes.append("in")
-        elif port == spec.output:
-            nodes.append("out")
-        else:
-            nodes.append("high" if levels[port] else "0")
-    return nodes
-
-
 @dataclass(frozen=True)
 class DeckSpec:
     cell: str
@@ -324,7 +297,7 @@ def render_deck(spec, thresholds, corner="tt", vdd=1.8, temp=25, kit=KIT, librar
     models = models_path(kit)
     if corner not in model_sections(models):
         raise KitError(f"{models} has no section {corner!r}")
-    ports = instance_ports(spec.cell, spec.pin, spec.side, subckt_ports(netlist, subckt))
+    ports = instance_ports(spec.cell, spec.pin, spec.side, subckt_ports(netlist, subckt), high="high")
     start, end = (0.0, vdd) if spec.input_edge == "rise" else (vdd, 0.0)
 
     def column(values):

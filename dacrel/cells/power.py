@@ -10,8 +10,8 @@ from ..kit import KIT, LIBRARY, KitError
 from ..spice.cache import cache_key, read_entry, write_entry
 from ..spice.errors import SpiceError
 from ..spice.ngspice import run_ngspice
-from .thresholds import (GROUND_PORTS, SUPPLY_PORTS, cell_spec, describe_side, model_sections, models_path,
-                         netlist_path, number, side_levels, subckt_ports)
+from .thresholds import (cell_spec, check_kit_ports, describe_side, model_sections, models_path, netlist_path,
+                         number, side_levels, subckt_ports)
 
 DECKS = Path(__file__).parent / "decks"
 PIN_TEMPLATE = DECKS / "power_pin_capacitance.sp"
@@ -155,10 +155,7 @@ def kit_fields(cell, corner, kit, library):
 
 def cell_nodes(cell, kit_ports, inputs, bulk="vpwr"):
     """Nodes for the kit's port list; inputs maps each input port to its node."""
-    spec = cell_spec(cell)
-    expected = set(spec.inputs) | {spec.output} | set(GROUND_PORTS) | set(SUPPLY_PORTS)
-    if sorted(kit_ports) != sorted(expected):
-        raise KitError(f"the kit's {cell} has ports {kit_ports}, not the table's {sorted(expected)}")
+    spec = check_kit_ports(cell, kit_ports)
     nodes = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": bulk, spec.output: "out", **inputs}
     return " ".join(nodes[port] for port in kit_ports)
 

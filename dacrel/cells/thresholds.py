@@ -143,13 +143,23 @@ def side_levels(cell, pin, side_state=None):
     return tuple((name, int(given[name])) for name in others)
 
 
-def instance_ports(cell, pin, side, kit_ports):
-    """Nodes for the kit's port list: supplies, the swept input, the output and the side levels."""
+def check_kit_ports(cell, kit_ports):
+    """The kit's subcircuit must have exactly the table's pins and the four supply ports."""
     spec = cell_spec(cell)
-    levels = dict(side)
     expected = set(spec.inputs) | {spec.output} | set(GROUND_PORTS) | set(SUPPLY_PORTS)
     if sorted(kit_ports) != sorted(expected):
         raise KitError(f"the kit's {cell} has ports {kit_ports}, not the table's {sorted(expected)}")
+    return spec
+
+
+def instance_ports(cell, pin, side, kit_ports, high="vdd"):
+    """Nodes for the kit's port list: supplies, the swept input, the output and the side levels.
+
+    A side input held high goes to the node `high`, which a deck may drive from
+    its own source so that the supply carries the cell's current alone.
+    """
+    spec = check_kit_ports(cell, kit_ports)
+    levels = dict(side)
     nodes = []
     for port in kit_ports:
         if port in GROUND_PORTS:
@@ -161,7 +171,7 @@ def instance_ports(cell, pin, side, kit_ports):
         elif port == spec.output:
             nodes.append("out")
         else:
-            nodes.append("vdd" if levels[port] else "0")
+            nodes.append(high if levels[port] else "0")
     return nodes
 
 

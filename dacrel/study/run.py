@@ -14,6 +14,8 @@ from .references import VDD, failed, glitch_peaks, reference_delays
 
 EDGES = ("rise", "fall")
 STRESS_THRESHOLDS = (0.3, 0.7)
+# the cell whose unity-gain thresholds gate the coupled edges
+DRIVER = ("inv_4", "A")
 FLOOR_S = 2e-12
 RELATIVE = 0.05
 
