@@ -371,6 +371,13 @@ def test_pool_failure_names_the_job(tmp_path):
         run_jobs(jobs, workers=2, run_root=tmp_path)
 
 
+def test_pool_can_keep_a_failure_in_its_place(tmp_path):
+    jobs = [Job(f"job-{i}", fail_on_second, {"index": i}) for i in range(3)]
+    results = run_jobs(jobs, workers=2, run_root=tmp_path, keep_errors=True)
+    assert results[0] == 0 and results[2] == 2
+    assert isinstance(results[1], JobError) and "job-1 failed: SimulationError: planted failure" in str(results[1])
+
+
 def test_line_cases_come_back_in_input_order(tmp_path):
     short, long = line("short", length_um=1000.0), line("long", length_um=5000.0)
     forward = run_line_cases([short, long], workers=2, cache_dir=tmp_path / "cache",
