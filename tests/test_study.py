@@ -194,6 +194,12 @@ class Peak:
         return False
 
 
+class NoisyPeak:
+    """A same-direction glitch that reaches 30% of the swing on a rising victim."""
+    def crosses(self, threshold, vdd, edge):
+        return edge == "rise" and threshold <= 0.3
+
+
 def fake_ladders(failing):
     """Stand-ins for the pool: delays grow with the case's length; the named case's same ladders fail."""
     def references(jobs, **_):
@@ -207,7 +213,8 @@ def fake_ladders(failing):
         return found
 
     def peaks(jobs, **_):
-        return {(case.name, edge, shape): Peak() for case, edge, _, shape in jobs}
+        return {(case.name, edge, shape): NoisyPeak() if case.name in ("c1", "c2") else Peak()
+                for case, edge, _, shape in jobs}
     return references, peaks
 
 
@@ -222,6 +229,8 @@ def test_a_failed_case_is_counted_and_the_rest_are_scored(monkeypatch, capsys):
                   methods=("elmore", "elmore_switch"), shapes=("exp", "ramp"))
     outcome = run_study(cases, setup, batch_size=2)
     assert list(outcome.failed) == ["c1"] and "planted" in outcome.failed["c1"]
+    # c1 and c2 are noise failures at 30%; only the case that was scored counts
+    assert {name for name, *_ in outcome.noise_edges} == {"c2"}
     assert [case.name for case in outcome.cases] == ["c0", "c2"]
     assert {row.case for row in outcome.rows} == {"c0", "c2"}
     # Elmore: 2 cases, 3 scenarios, 2 edges, 2 shapes, 2 methods, at 50% only

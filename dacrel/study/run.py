@@ -78,7 +78,6 @@ class Outcome:
     orders: dict = field(default_factory=dict)
     noise_edges: list = field(default_factory=list)
     references: dict = field(default_factory=dict)
-    model_seconds: dict = field(default_factory=dict)
     ladder_seconds: float = 0.0
 
     def extend(self, other):
@@ -91,8 +90,6 @@ class Outcome:
             self.orders.setdefault(method, []).extend(used)
         self.noise_edges += other.noise_edges
         self.references.update(other.references)
-        for method, seconds in other.model_seconds.items():
-            self.model_seconds[method] = self.model_seconds.get(method, 0.0) + seconds
         self.ladder_seconds += other.ladder_seconds
 
 
@@ -104,8 +101,7 @@ def first_failure(failures, name, result):
 def run_batch(cases, setup, log=None):
     """Ladders, then every method, for a list of unaligned cases."""
     log = log or sys.stderr
-    outcome = Outcome(fit_errors={m: [] for m in setup.methods}, orders={m: [] for m in setup.methods},
-                      model_seconds={m: 0.0 for m in setup.methods})
+    outcome = Outcome(fit_errors={m: [] for m in setup.methods}, orders={m: [] for m in setup.methods})
     thresholds = setup.thresholds
     ladders = dict(record=setup.record, workers=setup.workers, cache_dir=setup.cache_dir, run_root=setup.run_root)
     started = time.monotonic()
@@ -153,8 +149,9 @@ def run_batch(cases, setup, log=None):
     outcome.ladder_seconds = time.monotonic() - started
     live = [case for case in live if case.name not in outcome.failed]
     outcome.cases = live
-    outcome.references = {key: result for key, result in references.items()
-                          if key[0] in {case.name for case in live}}
+    names = {case.name for case in live}
+    outcome.references = {key: result for key, result in references.items() if key[0] in names}
+    outcome.noise_edges = [edge for edge in outcome.noise_edges if edge[0] in names]
 
     for case in live:
         geometry = setup.record[case.geometry]
@@ -162,15 +159,12 @@ def run_batch(cases, setup, log=None):
                                        for x in scored[(case.name, scenario, edge, shape)]})
                      for scenario in SCENARIOS}
         for method in setup.methods:
-            clock = time.perf_counter()
             try:
                 delays, used = model_delays(case, geometry, method, setup.table, fractions, setup.reading)
             except FitError as error:
                 outcome.fit_errors[method].append(case.name)
                 print(f"study: {method} has no delay for {case.name}: {error}", file=log)
                 continue
-            finally:
-                outcome.model_seconds[method] += time.perf_counter() - clock
             outcome.orders[method].extend(used)
             outcome.rows += method_rows(case, method, delays, scored, setup, references)
     return outcome
@@ -207,8 +201,7 @@ def progress_line(batch, count, done, failed_count, elapsed_s):
 def run_study(cases, setup, batch_size, log=None):
     """run_batch over the cases in batches, with one progress line on log after each."""
     log = log or sys.stderr
-    outcome = Outcome(fit_errors={m: [] for m in setup.methods}, orders={m: [] for m in setup.methods},
-                      model_seconds={m: 0.0 for m in setup.methods})
+    outcome = Outcome(fit_errors={m: [] for m in setup.methods}, orders={m: [] for m in setup.methods})
     chunks = batches(list(cases), batch_size)
     started = time.monotonic()
     done = 0
