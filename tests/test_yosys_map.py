@@ -1,7 +1,11 @@
 import json
 import os
 import re
+import shutil
+import signal
 import subprocess
+import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,6 +48,12 @@ ABC_SCRIPT = "+strash; &get -n; &fraig -x; &put; dc2; dretime; strash; &get -n; 
 NO_TWO_INPUT_GATE = "cannot detect the AND2, NAND2, OR2, and NOR2 gate"
 UNMATCHED_NODE = "Nf_ManCutMatch"
 
+# abc's echoed `source` line fits its 80 columns up to a TMPDIR of 35 characters
+TMPDIR_LENGTH = 24
+
+# a failure detector for a hung yosys, not a limit on any computation
+WATCHDOG_SECONDS = 300
+
 
 class YosysError(RuntimeError):
     pass
@@ -68,6 +78,18 @@ class Proof:
     log: str
 
 
+def short_temporary_folder():
+    # With TERM unset or dumb, yosys-abc's line editor scrolls an echoed command line longer than its
+    # 80 columns and prints it cut ("\r<..."). yosys 0.69 then never sees the echo of its own `source`
+    # command and waits on the pipe for good, even after YOSYS_ABC_DONE. That line holds the script path
+    # under TMPDIR, which pytest's folders make too long, so each run gets a short TMPDIR under /tmp.
+    folder = Path(tempfile.mkdtemp(prefix="ys", dir="/tmp"))
+    if len(str(folder)) > TMPDIR_LENGTH:
+        shutil.rmtree(folder)
+        raise YosysError(f"the temporary folder {folder} is longer than {TMPDIR_LENGTH} characters")
+    return folder
+
+
 def run_yosys(commands, folder, name):
     script = folder / f"{name}.ys"
     log = folder / f"{name}.log"
@@ -75,11 +97,23 @@ def run_yosys(commands, folder, name):
 
     # abc caches the Liberty as SCL under TMPDIR, keyed by path and valid by whole-second mtime, so a
     # library rewritten within the second could be read stale; each run gets its own TMPDIR instead
-    environment = dict(os.environ, TMPDIR=str(folder))
-    result = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+    temporary = short_temporary_folder()
+    environment = dict(os.environ, TMPDIR=str(temporary))
+    # yosys runs in a session of its own, so that a hung yosys and its yosys-abc are killed together
+    process = subprocess.Popen(["yosys", "-q", "-l", str(log), "-s", str(script)], cwd=folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=WATCHDOG_SECONDS)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise YosysError(f"yosys ran {name}.ys for {WATCHDOG_SECONDS} s without ending and was killed as hung; "
+                         f"these designs map in about a second (TMPDIR {temporary}, "
+                         f"TERM {os.environ.get('TERM', 'unset')})") from None
+    finally:
+        shutil.rmtree(temporary, ignore_errors=True)
     text = log.read_text() if log.is_file() else ""
-    return result.returncode, text + result.stdout + result.stderr
+    return process.returncode, text + stdout + stderr
 
 
 def require(path):
@@ -304,3 +338,40 @@ def test_without_the_two_input_gate_abc_cannot_map(tmp_path):
     assert "and2_1" not in library.read_text()
     with pytest.raises(NoTwoInputGate):
         map_design(DESIGN, tmp_path, library)
+
+
+# the caller's terminal
+
+@pytest.mark.parametrize("term", [None, "dumb", "xterm"])
+def test_mapping_ends_whatever_the_terminal(tmp_path, monkeypatch, term):
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    mapping = map_design(DESIGN, tmp_path)
+    assert warnings(mapping.log) == [] and mapping.area > 0
+
+
+def test_a_long_temporary_folder_hangs_abc_without_a_terminal(tmp_path, monkeypatch):
+    # the hang that short_temporary_folder avoids, caught by the watchdog
+    long = tmp_path / ("x" * 40)
+    long.mkdir()
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.setattr(sys.modules[__name__], "short_temporary_folder", lambda: Path(tempfile.mkdtemp(dir=long)))
+    monkeypatch.setattr(sys.modules[__name__], "WATCHDOG_SECONDS", 10)
+    with pytest.raises(YosysError, match="killed as hung"):
+        map_design(DESIGN, tmp_path)
+
+
+def test_the_watchdog_ends_a_stuck_yosys(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "WATCHDOG_SECONDS", 2)
+    with pytest.raises(YosysError, match="killed as hung"):
+        run_yosys(["! sleep 60"], tmp_path, "stuck")
+
+
+def test_the_temporary_folder_is_short():
+    folder = short_temporary_folder()
+    try:
+        assert len(str(folder)) <= TMPDIR_LENGTH and folder.is_dir()
+    finally:
+        shutil.rmtree(folder)
