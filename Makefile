@@ -28,9 +28,9 @@ extract:
 	$(PYTHON) -m dacrel.geometry draw --out build/geometry/layouts
 	$(PYTHON) -m dacrel.geometry extract --out build/geometry/rc_record.csv
 
-# signoff's [[rebuilt]] holds the sample against lib/sample/
+# one pass on the committed axes; signoff's [[rebuilt]] holds the sample against lib/sample/
 sample:
-	$(PYTHON) -m dacrel.cells lib --corner tt --sample --out build/lib
+	$(PYTHON) -m dacrel.cells lib --corner tt --sample --axes lib/arcs_tt.csv --out build/lib
 	$(PYTHON) -m dacrel.cells thresholds --all --corner tt --csv build/lib/thresholds_tt.csv
 
 benches:

@@ -76,7 +76,7 @@ Before design work the plan was broken on concrete cases (Magic extractions, num
    * - 11
      - Grid refinement has no floor where a delay crosses zero (inv_4 cell_fall from -53.7 to 1034 ps).
      - medium
-     - Refine on the larger of 2% and 1 ps, at most 15 points per axis; a table at the cap keeps its measured mid-cell miss in ``lib/arcs_tt.csv``.
+     - Refine on the larger of 2% and 1 ps. The cap of 15 points per axis and the rule that added whole centres were replaced by rows 44 and 45.
      - ``tests/test_nldm.py`` (refinement across a zero crossing, the bound just inside and past, the cap)
      - now
    * - 12
@@ -339,3 +339,56 @@ Rows 37 to 42 are findings 20 to 25 of the review of the driver, Liberty, output
      - The library also holds and2_1, characterised and signed off as the others are. ABC needs it present and did not use it in our design. nand2_1 was tried first and failed signoff's check between grid points (cell_fall from A, 33.36 against 35.64 ps at 2.35 ns and 3 fF), so it is not in the library.
      - ``tests/test_yosys_map.py`` (the design maps and is proved equivalent; a copy without and2_1 fails to map)
      - now
+
+Review of the refinement
+------------------------
+
+Rows 44 and 45 are findings 26 and 27 of the review that took the parts of the plan changed in its third turn (grid refinement with check points, the five-line check, real cells on the lines). Its figures come from the refinement rule run on our own simulator for inv_4, nand3_2 and clkinv_1. The review's other findings belong to the five-line check and to the drivers on the lines, and come into this table with those parts. Row 46 was found while building this part, and rows 47 to 49 in the tt library that ``make lib`` wrote.
+
+.. list-table:: Review of the refinement
+   :header-rows: 1
+   :widths: 4 30 8 30 24 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+     - when
+   * - 44
+     - Rounds of up to 25 values with a check point in every cell break the CI budget. inv_4 A, nand3_2 A and clkinv_1 A each reached 25 x 25 in 9 rounds and 4134 to 4206 transients an arc, and the CI sample would have taken 46 to 74 min on 2 cores.
+     - high
+     - An axis gains values only where its own edge midpoints miss the larger of 2% and 1 ps, the worst two a round, up to 25. A side state that is never the slowest in the first round drops out of the later rounds. CI rebuilds the sample on the committed axes in one pass, and the rounds and check points run in ``make lib`` only.
+     - ``tests/test_nldm.py`` (the worst two edges in both orders, a gain just past and inside the bound, the cap, a dropped state simulated again at new grid points and checks, the one pass); CI prints the sample's transients and wall time
+     - now
+   * - 45
+     - A check at a third of each cell passes tables whose known centres miss (inv_4 A after the rounds: 11 cell_fall centres past 5% or 2 ps, worst -6.21 ps in ngspice against -8.44 ps interpolated at 9.36 ns and 62.4 fF, while all 576 third points passed).
+     - medium
+     - Every simulated point off the finished grid counts, and two check points a cell at one and two thirds of its width in the logarithm of both axes, each at every side state. An arc with a point past the larger of 5% and 2 ps is left out of the library and listed as ``arc:CELL:PIN:TABLE``.
+     - ``tests/test_nldm.py`` (a centre at 5.5% past with its checks inside, a check point just past and just inside); ``tests/test_library.py`` (the committed report against the library and the pending list)
+     - now
+   * - 46
+     - The Yosys map tests hung whenever TERM was unset or dumb, as in CI: yosys-abc's line editor cut the echo of a command line longer than 80 columns, and the script path under pytest's TMPDIR made it so, after which yosys waited on the pipe for good (a TMPDIR of 36 characters or more hung, 35 passed).
+     - high
+     - Each yosys run gets a TMPDIR of 15 characters under /tmp, and a watchdog kills a yosys that runs 300 s and fails the test with a message.
+     - ``tests/test_yosys_map.py`` (the map with TERM unset, dumb and xterm; a long TMPDIR caught by the watchdog; a stuck yosys killed)
+     - now
+   * - 47
+     - A transition table takes the slew of the side state whose delay is slowest, and where two states' delays cross, the slew steps: mux2i_2 S fall_transition from 2070 ps at 9.15 ns to 915 ps at 9.57 ns (249 fF), a222oi_1 B1 fall_transition from 705.1 to 587.9 ps between 0.653 and 0.659 fF at 10 ns. No grid interpolates a step (worst ratios 17.6, 2.83, 4.01 and 2.16).
+     - high
+     - Open. The three arcs are left out and listed as ``arc:mux2i_2:S:*`` and ``arc:a222oi_1:B1:*``, ``B2:*``. A ``when`` arc per side state would make each table smooth, and the architecture writes each arc once without ``when``, so it needs its own review.
+     - ``make lib`` of 2026-12-20 (``lib/arcs_tt.csv``)
+     - open
+   * - 48
+     - The refinement spends an axis on a step it cannot resolve: a222oi_1 B1 put 14 of its 18 gained transition values above 8.2 ns, reached 25, and left the cell from 4.87 to 6.58 ns unsplit, where cell_fall misses by 1.67 times the bound (1.06 for B2).
+     - medium
+     - Open. A rule that stops splitting an edge whose ends hold different slowest states would need its own test on a step; the arcs stay out until then.
+     - ``make lib`` of 2026-12-20 (``lib/arcs_tt.csv``)
+     - open
+   * - 49
+     - A cell with an arc left out keeps its other arcs, so a path through the left-out pin is not timed: OpenSTA 3.1.0 gave ``No paths found`` from mux2i_2 S with no warning, and ABC maps onto mux2i_2 and a222oi_1 without one.
+     - medium
+     - As issue 12 asks: a cell is left out whole only when no arc reaches an output. The output pin names its left-out arcs in a comment, the Liberty writer fails a function input that has neither an arc nor a left-out record, and the pending rows name each arc.
+     - ``tests/test_liberty.py`` (an arc missing with no record, left out and written, left out twice, a stranger, every arc left out; the comment written)
+     - now
+

@@ -10,7 +10,7 @@ from liberty.types import select_cell, select_pin
 from dacrel.cells.liberty import (LIMITS, Arc, Cell, Leakage, Library, LibertyError, Pin, area_from_lef, bilinear,
                                   liberty_number, liberty_text, operating_conditions_name, output_limits,
                                   write_liberty)
-from dacrel.cells.thresholds import netlist_path, subckt_ports
+from dacrel.cells.kitcells import netlist_path, subckt_ports
 from dacrel.kit import HEADER_ATTRIBUTES, KitError, liberty_header, liberty_path
 
 CASES = Path(__file__).parent / "cases" / "cells"
@@ -32,7 +32,8 @@ def build_cell(record):
                 pins=tuple(Pin(**pin) for pin in record["pins"]),
                 leakage=tuple(Leakage(**state) for state in record["leakage"]),
                 cell_leakage_power=record["cell_leakage_power"],
-                arcs=tuple(Arc(**arc) for arc in record["arcs"]))
+                arcs=tuple(Arc(**arc) for arc in record["arcs"]),
+                left_out=tuple(tuple(pair) for pair in record.get("left_out", ())))
 
 
 def build_library(case, thresholds=None):
@@ -327,6 +328,11 @@ def inverter_arc(case):
     return cell_record(case, "inv_4")["arcs"][0]
 
 
+def drop_mux_arc(case, related):
+    record = cell_record(case, "mux2i_2")
+    record["arcs"] = [arc for arc in record["arcs"] if arc["related_pin"] != related]
+
+
 def set_entry(table, row, column, value):
     return lambda case: inverter_arc(case)[table][row].__setitem__(column, value)
 
@@ -361,7 +367,17 @@ GARBLED = {
     "related not an input": (set_arc("related_pin", "B"), "'B' is not an input"),
     "arc twice": (lambda case: cell_record(case, "inv_4")["arcs"].append(copy.deepcopy(inverter_arc(case))),
                   "the arc is given twice"),
-    "arc missing": (set_cell("arcs", []), r"the function uses \['A'\] but arcs come from \[\]"),
+    "arc missing": (set_cell("arcs", []), "Y: no arc is written to the output"),
+    "arc missing, others written": (lambda case: drop_mux_arc(case, "S"), r"no arc from \['S'\]"),
+    "left out and written": (lambda case: cell_record(case, "mux2i_2").__setitem__("left_out", [["Y", "S"]]),
+                             "Y from S: the arc is both written and left out"),
+    "left out twice": (lambda case: (drop_mux_arc(case, "S"), cell_record(case, "mux2i_2").__setitem__(
+        "left_out", [["Y", "S"], ["Y", "S"]])), "Y from S: the arc is left out twice"),
+    "left out from a stranger": (lambda case: (drop_mux_arc(case, "S"), cell_record(case, "mux2i_2").__setitem__(
+        "left_out", [["Y", "B"]])), r"left-out arc \('Y', 'B'\) is not an \(output, input\) pair"),
+    "every arc left out": (lambda case: (cell_record(case, "inv_4").__setitem__("arcs", []),
+                                         cell_record(case, "inv_4").__setitem__("left_out", [["Y", "A"]])),
+                           "Y: no arc is written to the output"),
     "function names a stranger": (set_cell("functions", {"Y": "!(A&B)"}), "names B, which are not inputs"),
     "function unbalanced": (set_cell("functions", {"Y": "!(A"}), "unbalanced parentheses"),
     "function missing": (set_cell("functions", {}), "functions are given for"),
@@ -413,6 +429,18 @@ def test_values_just_inside_the_limits_pass(mutate):
     case = load_case()
     mutate(case)
     build_library(case)
+
+
+def test_a_left_out_arc_is_named_in_its_output_pin(tmp_path):
+    case = load_case()
+    drop_mux_arc(case, "S")
+    cell_record(case, "mux2i_2")["left_out"] = [["Y", "S"]]
+    path = write_liberty(build_library(case), tmp_path / "left_out.lib")
+    text = path.read_text()
+    assert text.count("No timing arc from S: left out") == 1
+    assert "arcs_tt.csv" in text
+    pin = select_pin(select_cell(parse_liberty(text), "sky130_fd_sc_hd__mux2i_2"), "Y")
+    assert sorted(str(timing["related_pin"]).strip('"') for timing in pin.get_groups("timing")) == ["A0", "A1"]
 
 
 def test_limits_are_the_ones_tested():

@@ -9,7 +9,7 @@ from dacrel.cells.logic import (NEGATIVE, NON_UNATE, POSITIVE, LogicError, Truth
                                 input_vectors, logic_level, read_table, render_table_deck, sense,
                                 sensitising_states, table_deck, table_levels, threshold_states, timing_sense,
                                 truth_table)
-from dacrel.cells.thresholds import CELLS
+from dacrel.cells.kitcells import CELLS
 from dacrel.kit import KitError, liberty_path
 from dacrel.spice.errors import SimulationError
 from dacrel.spice.pool import Job, run_jobs

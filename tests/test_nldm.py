@@ -1,4 +1,3 @@
-import itertools
 import math
 import re
 from pathlib import Path
@@ -8,8 +7,9 @@ import pytest
 from dacrel.cells import nldm
 from dacrel.cells.nldm import (ABSOLUTE_BOUND, MAX_POINTS, NEGATIVE, NON_UNATE, POSITIVE, TABLES, ArcSimulator,
                                DeckSpec, EdgeResult, NldmError, PointPlan, PointResult, arc_sense, cached_points,
-                               centre, check_states, characterise_arc, edge_results, measure_names, output_edge,
-                               pick_point, plan_point, read_points, refine, render_deck, slowest, start_axis, take)
+                               check_points, check_states, characterise_arc, edge_results, grid_points,
+                               measure_names, output_edge, pick_point, plan_point, read_points, refine, render_deck,
+                               slowest, start_axis, table_accuracy, worst_intervals)
 from dacrel.kit import KitError, liberty_header, liberty_path, pdk_root
 from dacrel.spice.ngspice import run_ngspice
 
@@ -38,7 +38,7 @@ def synthetic(function, **others):
     def value(table, point):
         return others.get(table, function)(*point)
 
-    def evaluate(points):
+    def evaluate(points, states=None):
         calls.append(list(points))
         return {point: PointResult(0, EdgeResult(value("cell_rise", point), value("rise_transition", point), 0, 1),
                                    0, EdgeResult(value("cell_fall", point), value("fall_transition", point), 0, 1))
@@ -56,100 +56,84 @@ def bumped(base, point, bump):
     return lambda x, y: base(x, y) + (bump if (x, y) == point else 0.0)
 
 
-def bump_for(ratio, value):
-    """The bump that puts a value at ratio times 2% of the bumped value."""
-    return ratio * nldm.RELATIVE_BOUND * value / (1 - ratio * nldm.RELATIVE_BOUND)
+def bump_for(ratio, value, bound=nldm.RELATIVE_BOUND):
+    """The bump that puts a value at ratio times the relative bound of the bumped value."""
+    return ratio * bound * value / (1 - ratio * bound)
 
 
-def mid_cell_misses(function, transitions, loads):
-    """(miss over bound, miss) at every cell centre, against bilinear lookup at that centre."""
-    found = []
-    for (x0, x1), (y0, y1) in itertools.product(zip(transitions, transitions[1:]), zip(loads, loads[1:])):
-        x, y = centre((x0, x1), (y0, y1), 0, 0)
-        u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
-        lookup = ((1 - u) * (1 - v) * function(x0, y0) + (1 - u) * v * function(x0, y1)
-                  + u * (1 - v) * function(x1, y0) + u * v * function(x1, y1))
-        miss = abs(function(x, y) - lookup)
-        found.append((miss / max(0.02 * abs(function(x, y)), PS), miss))
-    return found
+def accuracy_of(evaluate, transitions, loads):
+    """Refine, then hold the tables to their off-grid points and check points, as characterise_arc does."""
+    found = refine(evaluate, transitions, loads)
+    grid = {point: found.values[point] for point in grid_points(found.transitions, found.loads)}
+    off_grid = {point: value for point, value in found.values.items() if point not in grid}
+    checks = evaluate(check_points(found.transitions, found.loads))
+    return found, table_accuracy(grid, found.transitions, found.loads, off_grid, checks)
 
 
-# refinement bound
+# refinement rounds
 
 def test_bilinear_surface_needs_no_point():
     evaluate = synthetic(bilinear)
-    grid = refine(evaluate, start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE))
-    assert (len(grid.transitions), len(grid.loads)) == (7, 7)
-    assert len(evaluate.calls) == 1 and len(evaluate.calls[0]) == 49 + 36
-    assert all(not miss.over_bound and miss.absolute < 1e-6 * PS for miss in grid.misses.values())
+    found = refine(evaluate, start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE))
+    assert (len(found.transitions), len(found.loads), found.rounds) == (7, 7, 1)
+    # grid, transition-edge and load-edge midpoints, centres
+    assert [len(batch) for batch in evaluate.calls] == [49 + 42 + 42 + 36]
 
 
 @pytest.mark.parametrize("table", TABLES)
-def test_miss_just_past_two_percent_adds_the_centre_to_both_axes(table):
-    point = centre(SMALL_TRANSITIONS, SMALL_LOADS, 0, 0)
+def test_transition_edge_just_past_two_percent_adds_a_transition(table):
+    point = (nldm.midpoint(*SMALL_TRANSITIONS[:2]), SMALL_LOADS[1])
     base = bilinear(*point)
     assert nldm.RELATIVE_BOUND * base > ABSOLUTE_BOUND
     evaluate = synthetic(bilinear, **{table: bumped(bilinear, point, bump_for(1.001, base))})
-    grid = refine(evaluate, SMALL_TRANSITIONS, SMALL_LOADS)
-
-    # a bump at the centre alone leaves both edge midpoints on the line, so both axes gain it
-    assert grid.transitions == tuple(sorted(SMALL_TRANSITIONS + (point[0],)))
-    assert grid.loads == tuple(sorted(SMALL_LOADS + (point[1],)))
-    # grid and centres, edge midpoints, then two new grid points and eight new centres
-    assert [len(batch) for batch in evaluate.calls] == [9 + 4, 4, 2 + 8]
-    assert not any(miss.over_bound for miss in grid.misses.values())
+    found = refine(evaluate, SMALL_TRANSITIONS, SMALL_LOADS)
+    assert found.transitions == tuple(sorted(SMALL_TRANSITIONS + (point[0],)))
+    assert found.loads == SMALL_LOADS
+    # the first round, then the new transition edges' midpoints and the new cells' centres
+    assert [len(batch) for batch in evaluate.calls] == [9 + 6 + 6 + 4, 2 * 3 + 2 * 2]
 
 
 @pytest.mark.parametrize("table", TABLES)
-def test_miss_just_inside_two_percent_keeps_the_grid(table):
-    point = centre(SMALL_TRANSITIONS, SMALL_LOADS, 0, 0)
+def test_load_edge_just_past_two_percent_adds_a_load(table):
+    point = (SMALL_TRANSITIONS[2], nldm.midpoint(*SMALL_LOADS[1:]))
     base = bilinear(*point)
-    bump = bump_for(0.999, base)
-    grid = refine(synthetic(bilinear, **{table: bumped(bilinear, point, bump)}), SMALL_TRANSITIONS, SMALL_LOADS)
-    assert (grid.transitions, grid.loads) == (SMALL_TRANSITIONS, SMALL_LOADS)
-    miss = grid.misses[table]
-    assert miss.absolute == pytest.approx(bump, rel=1e-9)
-    assert miss.relative == pytest.approx(0.999 * nldm.RELATIVE_BOUND, rel=1e-6)
-    assert miss.ratio == pytest.approx(0.999, rel=1e-6)
-    assert (miss.transition, miss.load, miss.over_bound, miss.centres_over, miss.centres) == \
-        (point[0], point[1], False, 0, 4)
+    evaluate = synthetic(bilinear, **{table: bumped(bilinear, point, bump_for(1.001, base))})
+    found = refine(evaluate, SMALL_TRANSITIONS, SMALL_LOADS)
+    assert (found.transitions, found.loads) == (SMALL_TRANSITIONS, tuple(sorted(SMALL_LOADS + (point[1],))))
+
+
+@pytest.mark.parametrize("table", TABLES)
+def test_edge_just_inside_two_percent_keeps_the_grid(table):
+    point = (nldm.midpoint(*SMALL_TRANSITIONS[:2]), SMALL_LOADS[1])
+    base = bilinear(*point)
+    found = refine(synthetic(bilinear, **{table: bumped(bilinear, point, bump_for(0.999, base))}),
+                   SMALL_TRANSITIONS, SMALL_LOADS)
+    assert (found.transitions, found.loads, found.rounds) == (SMALL_TRANSITIONS, SMALL_LOADS, 1)
+
+
+def test_a_centre_alone_adds_no_value():
+    # a bump at a centre leaves both axes' edge midpoints on their lines
+    point = nldm.centre(SMALL_TRANSITIONS, SMALL_LOADS, 0, 0)
+    evaluate = synthetic(bilinear, cell_rise=bumped(bilinear, point, bump_for(3, bilinear(*point))))
+    found = refine(evaluate, SMALL_TRANSITIONS, SMALL_LOADS)
+    assert (found.transitions, found.loads, found.rounds) == (SMALL_TRANSITIONS, SMALL_LOADS, 1)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("bump, refined", [(1.001 * PS, True), (0.999 * PS, False)])
 def test_one_picosecond_floor_where_the_delay_crosses_zero(sign, bump, refined):
-    # delay through zero at the centre of the first cell, negative below it
-    point = centre(SMALL_TRANSITIONS, SMALL_LOADS, 0, 0)
+    # delay through zero at a transition edge's midpoint, negative on one side of it
+    point = (nldm.midpoint(*SMALL_TRANSITIONS[:2]), SMALL_LOADS[0])
 
     def crossing(x, y):
         return sign * 100 * PS * (x - point[0]) / 1e-10 + 1e3 * (y - point[1])
 
     assert abs(crossing(*point)) < 1e-6 * PS
     assert crossing(SMALL_TRANSITIONS[0], SMALL_LOADS[0]) * crossing(SMALL_TRANSITIONS[1], SMALL_LOADS[0]) < 0
-    grid = refine(synthetic(crossing, cell_fall=bumped(crossing, point, sign * bump)),
-                  SMALL_TRANSITIONS, SMALL_LOADS)
-    assert (point[0] in grid.transitions) == refined
-    assert (point[1] in grid.loads) == refined
-    assert grid.misses["cell_fall"].over_bound is False
-
-
-def test_smooth_delay_through_zero_is_not_held_to_two_percent():
-    # centre misses: 0.25 c = 0.75 ps beside zero, c = 3 ps beside 157 ps (bound 3.1 ps)
-    curvature = 3 * PS
-
-    def delay(x, y):
-        u = (x - 1.49e-10) / 1e-10
-        return 100 * PS * u + curvature * u * u
-
-    flat = {table: (lambda x, y: 200 * PS) for table in TABLES if table != "cell_rise"}
-    grid = refine(synthetic(delay, **flat), SMALL_TRANSITIONS, SMALL_LOADS[:2])
-    assert (grid.transitions, grid.loads) == (SMALL_TRANSITIONS, SMALL_LOADS[:2])
-    # the worst for its bound is the 3 ps miss; the 0.75 ps one is 75% of its value but inside the floor
-    miss = grid.misses["cell_rise"]
-    assert miss.absolute == pytest.approx(curvature, rel=1e-6)
-    middle = delay(*centre(grid.transitions, grid.loads, 1, 0))
-    assert miss.ratio == pytest.approx(curvature / (nldm.RELATIVE_BOUND * middle), rel=1e-6)
-    assert not miss.over_bound
+    found = refine(synthetic(crossing, cell_fall=bumped(crossing, point, sign * bump)),
+                   SMALL_TRANSITIONS, SMALL_LOADS)
+    assert (point[0] in found.transitions) == refined
+    assert found.loads == SMALL_LOADS
 
 
 def test_curvature_along_one_axis_refines_that_axis_only():
@@ -159,69 +143,57 @@ def test_curvature_along_one_axis_refines_that_axis_only():
     def along_load(x, y):
         return 1e-10 + 1e-10 * math.log(y / 1e-16) + 0.1 * x
 
-    grid = refine(synthetic(along_transition), start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE))
-    assert len(grid.transitions) > 7 and len(grid.loads) == 7
-    grid = refine(synthetic(along_load), start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE))
-    assert len(grid.transitions) == 7 and len(grid.loads) > 7
+    found = refine(synthetic(along_transition), start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE))
+    assert len(found.transitions) > 7 and len(found.loads) == 7
+    found = refine(synthetic(along_load), start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE))
+    assert len(found.transitions) == 7 and len(found.loads) > 7
 
 
-def test_refinement_simulates_only_new_points():
+def test_an_axis_gains_at_most_two_values_a_round():
     def along_transition(x, y):
         return 1e-10 * math.log(x / 1e-12) + 1e3 * y
 
     evaluate = synthetic(along_transition)
-    refine(evaluate, start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE))
+    found = refine(evaluate, start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE))
+    # each round after the first adds two transitions and simulates their edges and cells alone
+    assert len(found.transitions) == 7 + 2 * (found.rounds - 1)
     asked = [point for batch in evaluate.calls for point in batch]
-    assert len(asked) == len(set(asked))
+    assert len(asked) == len(set(asked)) == len(found.values)
 
 
-# point cap
+@pytest.mark.parametrize("misses, expected", [
+    ({0: 1.5, 1: 3.0, 2: 2.0}, (1, 2)),
+    ({0: 2.0, 1: 3.0, 2: 1.5}, (1, 0)),
+    ({0: 1.001, 1: 1.0, 2: 0.5}, (0,)),
+    ({0: 1.0, 1: 0.999}, ()),
+])
+def test_the_worst_two_edges_split_their_intervals(misses, expected):
+    axis = (1.0, 2.0, 4.0, 8.0)
+    assert worst_intervals(misses, axis, room=5) == tuple(nldm.midpoint(axis[i], axis[i + 1]) for i in expected)
+
+
+@pytest.mark.parametrize("room, count", [(0, 0), (1, 1), (2, 2), (9, 2)])
+def test_room_left_on_an_axis_limits_the_gain(room, count):
+    assert len(worst_intervals({0: 3.0, 1: 2.0, 2: 4.0}, (1.0, 2.0, 4.0, 8.0), room)) == count
+
 
 def curved(x, y):
     return PS * math.exp(x / 1e-9) + 1e3 * y
 
 
-def test_axis_at_the_cap_stops_and_keeps_its_miss():
+def test_rounds_stop_when_the_axis_holds_its_cap():
     evaluate = synthetic(curved)
-    grid = refine(evaluate, start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE))
-    assert len(grid.transitions) == MAX_POINTS and len(grid.loads) == 7
-    assert grid.transitions_capped and not grid.loads_capped
-    found = mid_cell_misses(curved, grid.transitions, grid.loads)
-    ratio, miss = max(found)
-    for table in TABLES:
-        assert grid.misses[table].over_bound
-        assert (grid.misses[table].ratio, grid.misses[table].absolute) == pytest.approx((ratio, miss), rel=1e-12)
-        assert grid.misses[table].centres_over == sum(1 for ratio, _ in found if ratio > 1)
-    asked = {point[0] for batch in evaluate.calls for point in batch}
-    centres = {centre(grid.transitions, grid.loads, i, 0)[0] for i in range(len(grid.transitions) - 1)}
-    assert asked <= set(grid.transitions) | centres
+    found = refine(evaluate, start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE))
+    assert len(found.transitions) == MAX_POINTS == 25 and len(found.loads) == 7
+    assert found.transitions_capped and not found.loads_capped
+    misses = nldm.interval_misses(found.values, found.transitions, found.loads)
+    assert max(misses["transition"].values()) > 1
 
 
-def test_axis_one_short_of_the_cap_takes_one_point():
+def test_axis_one_short_of_the_cap_takes_one_value():
     transitions = start_axis(*nldm.TRANSITION_RANGE, count=MAX_POINTS - 1)
-    grid = refine(synthetic(curved), transitions, start_axis(*nldm.LOAD_RANGE))
-    assert len(grid.transitions) == MAX_POINTS and grid.transitions_capped
-
-
-def test_full_axis_gains_no_point():
-    # the load edges are still tried, and miss nothing, so the grid stays
-    transitions = start_axis(*nldm.TRANSITION_RANGE, count=MAX_POINTS)
-    loads = start_axis(*nldm.LOAD_RANGE)
-    evaluate = synthetic(curved)
-    grid = refine(evaluate, transitions, loads)
-    assert (grid.transitions, grid.loads) == (transitions, loads)
-    assert {point[0] for point in evaluate.calls[-1]} <= set(transitions)
-    assert grid.misses["cell_rise"].over_bound
-
-
-@pytest.mark.parametrize("wanted, room, expected", [
-    ({1.0: 3.0, 2.0: 5.0}, 1, (2.0,)),
-    ({1.0: 5.0, 2.0: 3.0}, 1, (1.0,)),
-    ({1.0: 5.0, 2.0: 3.0}, 2, (1.0, 2.0)),
-    ({1.0: 5.0}, 0, ()),
-])
-def test_worst_misses_take_the_room_first(wanted, room, expected):
-    assert take(wanted, room) == expected
+    found = refine(synthetic(curved), transitions, start_axis(*nldm.LOAD_RANGE))
+    assert len(found.transitions) == MAX_POINTS and found.rounds == 2
 
 
 def test_axis_past_the_cap_fails():
@@ -229,11 +201,144 @@ def test_axis_past_the_cap_fails():
         refine(synthetic(bilinear), start_axis(*nldm.TRANSITION_RANGE, count=MAX_POINTS + 1), SMALL_LOADS)
 
 
+@pytest.mark.parametrize("axis", [(1e-10,), (2e-10, 1e-10, 4e-10), (1e-10, 1e-10), (-1e-10, 1e-10)])
+def test_garbled_axis_fails(axis):
+    with pytest.raises(ValueError, match="axis must"):
+        refine(synthetic(bilinear), axis, SMALL_LOADS)
+
+
 def test_evaluator_that_drops_a_point_fails():
-    def short(points):
+    def short(points, states=None):
         return dict(list(synthetic(bilinear)(points).items())[1:])
-    with pytest.raises(NldmError, match="got 12 back"):
+    with pytest.raises(NldmError, match="got 24 back"):
         refine(short, SMALL_TRANSITIONS, SMALL_LOADS)
+
+
+# side states in the rounds
+
+def state_evaluator(delays):
+    """evaluate() over states whose rising delays are delays[state](x, y); falls copy the first state."""
+    calls = []
+
+    def evaluate(points, states=None):
+        states = states or {"rise": tuple(range(len(delays))), "fall": tuple(range(len(delays)))}
+        calls.append((list(points), states))
+        found = {}
+        for point in points:
+            rises = [EdgeResult(delays[state](*point), PS, 0, 1) for state in states["rise"]]
+            falls = [EdgeResult(delays[0](*point), PS, 0, 1) for _ in states["fall"]]
+            rise_state, rise = nldm.pick_from(states["rise"], rises)
+            fall_state, fall = nldm.pick_from(states["fall"], falls)
+            found[point] = PointResult(rise_state, rise, fall_state, fall)
+        return found
+
+    evaluate.calls = calls
+    return evaluate
+
+
+def test_a_state_never_slowest_drops_out_of_the_rounds():
+    delays = [lambda x, y: 100 * PS + 1e-10 * math.log(x / 1e-12), lambda x, y: 50 * PS + 0 * x,
+              lambda x, y: 100 * PS + 1e-10 * math.log(x / 1e-12) + (1 * PS if x > 1e-9 else 0)]
+    evaluate = state_evaluator(delays)
+    found = refine(evaluate, start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE), state_count=3)
+    assert found.kept == {"rise": (0, 2), "fall": (0,)}
+    assert found.rounds > 1
+    assert [states for _, states in evaluate.calls[1:]] == [{"rise": (0, 2), "fall": (0,)}] * (found.rounds - 1)
+    assert evaluate.calls[0][1] == {"rise": (0, 1, 2), "fall": (0, 1, 2)}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_merged_picks_keep_the_slowest_in_both_orders(order):
+    slow = PointResult(0, edge(80 * PS), 0, edge(30 * PS))
+    fast = PointResult(2, edge(60 * PS), 2, edge(45 * PS))
+    first, second = (slow, fast) if order == (0, 1) else (fast, slow)
+    merged = nldm.merge(first, second)
+    assert (merged.rise_state, merged.rise.delay, merged.fall_state, merged.fall.delay) == (0, 80 * PS, 2, 45 * PS)
+
+
+def test_merged_tie_keeps_the_lower_state():
+    merged = nldm.merge(PointResult(3, edge(10 * PS), 3, edge(10 * PS)),
+                        PointResult(1, edge(10 * PS), 5, edge(10 * PS)))
+    assert (merged.rise_state, merged.fall_state) == (1, 3)
+
+
+# accuracy of a finished table
+
+def test_smooth_bilinear_table_meets_the_bound_everywhere():
+    found, accuracy = accuracy_of(synthetic(bilinear), SMALL_TRANSITIONS, SMALL_LOADS)
+    assert all(result.passed and result.ratio < 1e-6 for result in accuracy.values())
+    # 12 edge midpoints and 4 centres off the grid, and two check points in each of the 4 cells
+    assert {(result.points, result.checks) for result in accuracy.values()} == {(16 + 8, 8)}
+
+
+def test_a_centre_past_five_percent_fails_while_its_checks_lie_inside():
+    point = nldm.centre(SMALL_TRANSITIONS, SMALL_LOADS, 1, 0)
+    base = bilinear(*point)
+    bump = bump_for(1.1, base, nldm.CHECK_RELATIVE_BOUND)
+    found, accuracy = accuracy_of(synthetic(bilinear, fall_transition=bumped(bilinear, point, bump)),
+                                  SMALL_TRANSITIONS, SMALL_LOADS)
+    assert (found.transitions, found.loads) == (SMALL_TRANSITIONS, SMALL_LOADS)
+    miss = accuracy["fall_transition"]
+    assert not miss.passed and miss.over == 1 and miss.kind == "off_grid"
+    assert (miss.transition, miss.load) == point
+    assert miss.ratio == pytest.approx(1.1, rel=1e-6) and miss.error == pytest.approx(-bump, rel=1e-6)
+    assert all(accuracy[table].passed for table in TABLES if table != "fall_transition")
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.001, False), (0.999, True)])
+def test_a_check_point_against_five_percent(ratio, passed):
+    point = check_points(SMALL_TRANSITIONS, SMALL_LOADS)[5]
+    base = bilinear(*point)
+    evaluate = synthetic(bilinear, cell_rise=bumped(bilinear, point, bump_for(ratio, base, nldm.CHECK_RELATIVE_BOUND)))
+    _, accuracy = accuracy_of(evaluate, SMALL_TRANSITIONS, SMALL_LOADS)
+    miss = accuracy["cell_rise"]
+    assert (miss.passed, miss.kind, (miss.transition, miss.load)) == (passed, "check", point)
+    assert miss.ratio == pytest.approx(ratio, rel=1e-6)
+
+
+@pytest.mark.parametrize("bump, passed", [(2.002 * PS, False), (1.998 * PS, True)])
+def test_a_check_point_near_zero_against_two_picoseconds(bump, passed):
+    point = check_points(SMALL_TRANSITIONS, SMALL_LOADS)[0]
+
+    def crossing(x, y):
+        return 100 * PS * (x - point[0]) / 1e-10 + 1e3 * (y - point[1])
+
+    _, accuracy = accuracy_of(synthetic(crossing, cell_fall=bumped(crossing, point, bump)),
+                              SMALL_TRANSITIONS, SMALL_LOADS)
+    assert accuracy["cell_fall"].passed == passed
+
+
+def test_check_points_lie_at_thirds_in_the_logarithm():
+    points = check_points((1e-11, 8e-11), (1e-15, 1e-12))
+    assert points == [(2e-11, 1e-14), (4e-11, 1e-13)]
+
+
+def test_no_point_off_the_grid_fails():
+    grid = synthetic(bilinear)(grid_points(SMALL_TRANSITIONS, SMALL_LOADS))
+    with pytest.raises(NldmError, match="no point off the grid"):
+        table_accuracy(grid, SMALL_TRANSITIONS, SMALL_LOADS, {}, {})
+
+
+# interpolation, off the grid in both axes and in the last interval
+
+def test_lookup_in_the_last_cell_by_hand():
+    transitions, loads = (1e-11, 1e-10, 1e-9), (1e-15, 1e-14, 1e-13)
+    corners = {(1e-10, 1e-14): 10 * PS, (1e-10, 1e-13): 30 * PS, (1e-9, 1e-14): 70 * PS, (1e-9, 1e-13): 150 * PS}
+    values = synthetic(lambda x, y: corners.get((x, y), 5 * PS))(grid_points(transitions, loads))
+    x = 1e-10 + 0.25 * 9e-10
+    y = 1e-14 + 0.6 * 9e-14
+    by_hand = 0.75 * 0.4 * 10 + 0.75 * 0.6 * 30 + 0.25 * 0.4 * 70 + 0.25 * 0.6 * 150
+    assert nldm.interpolate(values, transitions, loads, (x, y))["cell_rise"] == pytest.approx(by_hand * PS, rel=1e-12,
+                                                                                            abs=0)
+    assert nldm.interpolate(values, transitions, loads, (1e-9, 1e-13))["cell_fall"] == 150 * PS
+
+
+@pytest.mark.parametrize("point", [(2e-9, 1e-14), (1e-10, 2e-13), (5e-12, 1e-14), (1e-10, 5e-16)])
+def test_lookup_off_the_axes_fails(point):
+    transitions, loads = (1e-11, 1e-10, 1e-9), (1e-15, 1e-14, 1e-13)
+    values = synthetic(bilinear)(grid_points(transitions, loads))
+    with pytest.raises(ValueError, match="lies off index_"):
+        nldm.interpolate(values, transitions, loads, point)
 
 
 # slowest side state
@@ -271,12 +376,13 @@ def test_arc_tables_hold_each_edge_of_its_own_state(monkeypatch):
             return (100 * PS if state == 0 else 120 * PS) + 0.1 * x + 1e3 * y
         return (90 * PS if state == 0 else 80 * PS) + 0.2 * x + 2e3 * y
 
-    def measure(self, points):
-        self.transients += 4 * len(points)
+    def measure(self, points, states=None):
+        chosen = self.wanted(states)
+        self.transients += sum(len(chosen[output]) for output in chosen) * len(points)
         return {(state, output): [EdgeResult(delay(state, output, x, y), 2 * delay(state, output, x, y),
                                              (state + 1) * (FF if output == "rise" else -0.1 * FF),
                                              (state + 1) * 1e-9) for x, y in points]
-                for state in (0, 1) for output in ("rise", "fall")}
+                for output in ("rise", "fall") for state in chosen[output]}
 
     monkeypatch.setattr(ArcSimulator, "measure", measure)
     arc = characterise_arc("mux2i_2", "S", states, thresholds=THRESHOLDS)
@@ -295,8 +401,65 @@ def test_arc_tables_hold_each_edge_of_its_own_state(monkeypatch):
     assert (arc.rise_charge == 2 * FF).all() and (arc.rise_window == 2e-9).all()
     assert (arc.fall_charge == -0.1 * FF).all() and (arc.fall_window == 1e-9).all()
     assert not arc.transitions_capped and not arc.loads_capped
-    assert not any(miss.over_bound for miss in arc.misses.values())
-    assert arc.transients == 4 * (49 + 36)
+    assert arc.failed_tables == () and arc.rounds == 1
+    # state 0 never rises slowest and state 1 never falls slowest, but the grid needs no round after the first;
+    # the first round and the check points run every state
+    assert arc.kept == {"rise": (1,), "fall": (0,)}
+    assert arc.transients == 4 * (49 + 42 + 42 + 36) + 4 * 2 * 36
+
+
+def recording_measure(delay):
+    """ArcSimulator.measure for two states that records the points and states of each call."""
+    def measure(self, points, states=None):
+        chosen = self.wanted(states)
+        self.calls.append((list(points), chosen))
+        self.transients += sum(len(chosen[output]) for output in chosen) * len(points)
+        return {(state, output): [EdgeResult(delay(state, output, x, y), PS, 0, 1e-9) for x, y in points]
+                for output in ("rise", "fall") for state in chosen[output]}
+    return measure
+
+
+def test_dropped_states_run_again_at_new_grid_points_and_checks(monkeypatch):
+    # state 1 falls slower only between 15 and 16 ps, where the rounds add a transition and no first-round
+    # point lies
+    states = [({"A0": 1, "A1": 0}, POSITIVE), ({"A0": 0, "A1": 1}, NEGATIVE)]
+
+    def delay(state, output, x, y):
+        curve = 1e-10 * math.log(x / 1e-12) + 1e3 * y
+        if output == "fall":
+            return curve + (5 * PS if state == 1 and 15 * PS < x < 16 * PS else 0.0)
+        return curve + (0.0 if state == 0 else -1 * PS)
+
+    monkeypatch.setattr(ArcSimulator, "calls", [], raising=False)
+    monkeypatch.setattr(ArcSimulator, "measure", recording_measure(delay))
+    arc = characterise_arc("mux2i_2", "S", states, thresholds=THRESHOLDS)
+    assert arc.kept == {"rise": (0,), "fall": (0,)} and arc.rounds > 1
+    calls = ArcSimulator.calls
+    assert calls[0][1] == {"rise": (0, 1), "fall": (0, 1)}
+    assert all(chosen == {"rise": (0,), "fall": (0,)} for _, chosen in calls[1:arc.rounds])
+    later, rest = calls[arc.rounds]
+    first = set(calls[0][0])
+    assert rest == {"rise": (1,), "fall": (1,)}
+    assert sorted(later) == sorted(point for point in grid_points(arc.index_1, arc.index_2) if point not in first)
+    checks, every = calls[arc.rounds + 1]
+    assert every == {"rise": (0, 1), "fall": (0, 1)}
+    assert checks == check_points(arc.index_1, arc.index_2)
+    # the dropped state is slowest at a grid point added in the rounds, and the table holds it there
+    i = next(k for k, x in enumerate(arc.index_1) if 15 * PS < x < 16 * PS)
+    assert (arc.fall_state[i] == 1).all() and (arc.index_1[i], arc.index_2[0]) not in first
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_one_pass_on_given_axes_simulates_the_grid_alone(monkeypatch, count):
+    states = [({"A0": 1, "A1": 0}, POSITIVE), ({"A0": 0, "A1": 1}, NEGATIVE)][:count]
+    monkeypatch.setattr(ArcSimulator, "calls", [], raising=False)
+    monkeypatch.setattr(ArcSimulator, "measure", recording_measure(lambda state, output, x, y: x + 1e3 * y))
+    transitions = start_axis(*nldm.TRANSITION_RANGE, count=9)
+    arc = characterise_arc("mux2i_2", "S", states, thresholds=THRESHOLDS, transitions=transitions,
+                           loads=SMALL_LOADS, refined=False)
+    assert (arc.index_1, arc.index_2, arc.accuracy, arc.rounds) == (transitions, SMALL_LOADS, None, 0)
+    assert arc.transients == 9 * 3 * count * 2
+    assert [sorted(points) for points, _ in ArcSimulator.calls] == [sorted(grid_points(transitions, SMALL_LOADS))]
 
 
 def test_simulator_picks_each_edge_across_states():
@@ -304,7 +467,7 @@ def test_simulator_picks_each_edge_across_states():
               ({"A2": 1, "B1": 0, "B2": 0, "C1": 0, "C2": 0}, NEGATIVE)]
 
     class Fake(ArcSimulator):
-        def measure(self, points):
+        def measure(self, points, states=None):
             return {(0, "rise"): [edge(60 * PS) for _ in points], (0, "fall"): [edge(40 * PS) for _ in points],
                     (1, "rise"): [edge(55 * PS) for _ in points], (1, "fall"): [edge(54 * PS) for _ in points]}
 

@@ -1,3 +1,4 @@
+import io
 import json
 import math
 import os
@@ -6,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -16,7 +18,7 @@ from dacrel.spice.errors import (CacheError, ConvergenceError, IncludeError, Job
 from dacrel.spice.ladder import (LineCase, check_final_value, double_until_settled, line_delays,
                                  render_line_deck, run_line_cases, settled, stop_time)
 from dacrel.spice.ngspice import parse_measures, run_deck
-from dacrel.spice.pool import Job, run_jobs
+from dacrel.spice.pool import Job, Pool, core_count, run_jobs
 
 CASES = Path(__file__).parent / "cases" / "spice"
 PS = 1e-12
@@ -377,6 +379,38 @@ def test_pool_can_keep_a_failure_in_its_place(tmp_path):
     assert results[0] == 0 and results[2] == 2
     assert isinstance(results[1], JobError) and "job-1 failed: SimulationError: planted failure" in str(results[1])
 
+
+
+def test_pool_prints_counts_done_and_left(tmp_path):
+    log = io.StringIO()
+    jobs = [Job(f"job-{i}", report_folder, {"index": i, "pause": 0.0}) for i in range(3)]
+    with Pool(2, tmp_path) as pool:
+        pool.run(jobs, label="lib: inv_4 A batch 1", log=log)
+    assert log.getvalue().splitlines() == [f"lib: inv_4 A batch 1: {i} of 3 done, {3 - i} left (job-{i - 1})"
+                                           for i in range(1, 4)]
+
+
+def test_one_pool_serves_several_threads(tmp_path):
+    with Pool(2, tmp_path) as pool:
+        def batch(first):
+            return pool.run([Job(f"job-{first + i}", report_folder, {"index": first + i, "pause": 0.05})
+                             for i in range(4)])
+
+        with ThreadPoolExecutor(max_workers=3) as threads:
+            found = list(threads.map(batch, (0, 10, 20)))
+    assert [[index for index, _ in results] for results in found] == [[0, 1, 2, 3], [10, 11, 12, 13],
+                                                                      [20, 21, 22, 23]]
+    assert {folder for results in found for _, folder in results} <= {"worker-0", "worker-1"}
+
+
+def test_a_pool_without_a_count_takes_a_worker_a_core(tmp_path):
+    with Pool(None, tmp_path) as pool:
+        assert pool.workers == core_count()
+
+
+def test_a_pool_of_no_workers_fails(tmp_path):
+    with pytest.raises(ValueError, match="at least one worker"):
+        Pool(-1, tmp_path)
 
 def test_line_cases_come_back_in_input_order(tmp_path):
     short, long = line("short", length_um=1000.0), line("long", length_um=5000.0)

@@ -4,11 +4,11 @@ from pathlib import Path
 import pytest
 
 from dacrel.cells.__main__ import main, write_thresholds
-from dacrel.cells.thresholds import (CELLS, Thresholds, ThresholdError, cached_sweep, instance_ports, kit_reference,
-                                     models_path, netlist_path, parse_transfer_functions, peak_gain, ramp_thresholds,
-                                     read_ramp, read_sweep, render_ramp_deck, render_sweep_deck, side_levels,
-                                     small_signal_gains, subckt_ports, sweep_inputs, unity_gain_crossings,
-                                     unity_gain_thresholds)
+from dacrel.cells.kitcells import (CELLS, instance_ports, kit_reference, models_path, netlist_path, side_levels,
+                                   subckt_ports)
+from dacrel.cells.thresholds import (Thresholds, ThresholdError, cached_sweep, parse_transfer_functions, peak_gain,
+                                     ramp_thresholds, read_ramp, read_sweep, render_ramp_deck, render_sweep_deck,
+                                     small_signal_gains, sweep_inputs, unity_gain_crossings, unity_gain_thresholds)
 from dacrel.kit import KitError
 from dacrel.spice.cache import included_files
 from dacrel.spice.errors import SimulationError

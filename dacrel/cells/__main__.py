@@ -8,9 +8,10 @@ from pathlib import Path
 from ..kit import KitError
 from ..spice.errors import SpiceError
 from ..spice.pool import Job, run_jobs
+from .kitcells import CELLS
 from .library import SAMPLE_CELLS, make_library
 from .logic import describe_state, threshold_states, truth_table
-from .thresholds import CELLS, describe_side, unity_gain_thresholds
+from .thresholds import describe_side, unity_gain_thresholds
 
 DEFAULT_CELL = "inv_4"
 CSV_COLUMNS = ["cell", "pin", "side_state", "v_il", "v_ih", "peak_gain"]
@@ -25,14 +26,14 @@ def side_argument(text):
 
 # thresholds
 
-def every_threshold(corner, cache_dir, run_root, workers):
+def every_threshold(corner, cache_dir, run_root, workers, log=None):
     """Thresholds of every input of every cell, at each of the pin's threshold states from the cell's truth table."""
     tables = run_jobs([Job(f"{cell} truth table", truth_table, {"cell": cell, "corner": corner, "cache_dir": cache_dir})
-                       for cell in CELLS], workers, run_root)
+                       for cell in CELLS], workers, run_root, label="thresholds: truth tables", log=log)
     sweeps = [Job(f"{table.cell} {pin} {describe_state(state)}", unity_gain_thresholds,
                   {"cell": table.cell, "pin": pin, "side_state": state, "corner": corner, "cache_dir": cache_dir})
               for table in tables for pin in table.inputs for state in threshold_states(table, pin)]
-    return run_jobs(sweeps, workers, run_root)
+    return run_jobs(sweeps, workers, run_root, label="thresholds: sweeps", log=log)
 
 
 def threshold_line(result):
@@ -60,7 +61,8 @@ def thresholds(arguments):
                   "--cell, --pin and --side", file=sys.stderr)
             return 2
         try:
-            results = every_threshold(arguments.corner, arguments.cache_dir, arguments.run_dir, arguments.workers)
+            results = every_threshold(arguments.corner, arguments.cache_dir, arguments.run_dir, arguments.workers,
+                                      sys.stderr)
         except (SpiceError, KitError, ValueError) as error:
             print(error, file=sys.stderr)
             return 1
@@ -101,10 +103,14 @@ def lib(arguments):
     if unknown:
         print(f"no such cell: {', '.join(unknown)}; the cells are {', '.join(CELLS)}", file=sys.stderr)
         return 2
+    if arguments.axes and not arguments.sample:
+        print("--axes simulates the committed axes once and writes the sample only, so it needs --sample",
+              file=sys.stderr)
+        return 2
     try:
         _, written = make_library(cells, arguments.out, arguments.corner, cache_dir=arguments.cache_dir,
                                   run_root=arguments.run_root, workers=arguments.workers, sample=arguments.sample,
-                                  log=sys.stderr)
+                                  axes=arguments.axes, log=sys.stderr)
     except (SpiceError, KitError, ValueError) as error:
         print(f"lib: {error}", file=sys.stderr)
         return 1
@@ -135,6 +141,8 @@ def main(argv=None):
     command.add_argument("--corner", choices=("tt",), default="tt")
     command.add_argument("--sample", action="store_true", help=f"only the sample library ({', '.join(SAMPLE_CELLS)})")
     command.add_argument("--cells", nargs="+", default=None, help="a subset of the cells, for trying out")
+    command.add_argument("--axes", default=None, metavar="REPORT",
+                         help="simulate once on the axes of this committed arc report instead of refining")
     command.add_argument("--out", default="lib")
     command.add_argument("--workers", type=int, default=None)
     command.add_argument("--cache-dir", default="build/cache")

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from ..kit import HEADER_ATTRIBUTES, KIT, LIBRARY, KitError, kit_path
-from .thresholds import netlist_path, subckt_ports
+from .kitcells import netlist_path, subckt_ports
 
 GENERATOR = "python3 -m dacrel.cells lib --corner {corner}"
 
@@ -46,6 +46,8 @@ SUPPLIES = (
 DIGITS = 6
 
 UNEVEN_NOTE = "/* The arcs end at different loads or input transitions, so the least of each is given. */"
+LEFT_OUT_NOTE = ("/* No timing arc from {pins}: left out, because a table of it misses the accuracy bound "
+                 "between grid points (arcs_{corner}.csv beside this library). Paths through it are not timed. */")
 
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 BOOLEAN_TEXT = re.compile(r"^[\w\s!&|^*+()']+$")
@@ -95,6 +97,8 @@ class Cell:
     leakage: tuple
     cell_leakage_power: float
     arcs: tuple
+    # (pin, related_pin) of every arc left out because its tables miss the accuracy bound between grid points
+    left_out: tuple = ()
 
     def __post_init__(self):
         check_cell(self)
@@ -307,13 +311,26 @@ def check_cell(cell):
         if (arc.pin, arc.related_pin) in pairs:
             raise LibertyError(f"{name} {arc.pin} from {arc.related_pin}: the arc is given twice")
         pairs.add((arc.pin, arc.related_pin))
+    left = set()
+    for pair in cell.left_out:
+        if not (isinstance(pair, tuple) and len(pair) == 2 and pair[0] in outputs and pair[1] in inputs):
+            raise LibertyError(f"{name}: left-out arc {pair!r} is not an (output, input) pair of the cell")
+        if pair in pairs:
+            raise LibertyError(f"{name} {pair[0]} from {pair[1]}: the arc is both written and left out")
+        if pair in left:
+            raise LibertyError(f"{name} {pair[0]} from {pair[1]}: the arc is left out twice")
+        left.add(pair)
     for output in outputs:
         timed = {related for pin, related in pairs if pin == output}
-        if timed != used[output]:
-            missing = sorted(used[output] - timed)
-            extra = sorted(timed - used[output])
+        absent = {related for pin, related in left if pin == output}
+        if not timed:
+            raise LibertyError(f"{name} {output}: no arc is written to the output")
+        if timed | absent != used[output]:
+            missing = sorted(used[output] - timed - absent)
+            extra = sorted((timed | absent) - used[output])
             raise LibertyError(f"{name} {output}: the function uses {sorted(used[output])} but arcs come from "
-                               f"{sorted(timed)} (no arc from {missing}, an arc from {extra} outside it)")
+                               f"{sorted(timed)} and are left out from {sorted(absent)} (no arc from {missing}, "
+                               f"an arc from {extra} outside it)")
 
 
 def check_library(library):
@@ -527,7 +544,7 @@ def _template_lines(group, variables, names):
     return lines
 
 
-def _cell_lines(cell, delay, energy):
+def _cell_lines(cell, delay, energy, corner):
     body = [f"area : {liberty_number(cell.area)};",
             f"cell_leakage_power : {liberty_number(cell.cell_leakage_power / NANOWATT)};"]
     for state in cell.leakage:
@@ -560,6 +577,9 @@ def _cell_lines(cell, delay, energy):
             lines += [f"max_capacitance : {liberty_number(limits.max_capacitance / PICOFARAD)};",
                       f"max_transition : {liberty_number(limits.max_transition / NANOSECOND)};"]
         lines += related
+        absent = sorted(related_pin for output, related_pin in cell.left_out if output == pin.name)
+        if absent:
+            lines.append(LEFT_OUT_NOTE.format(pins=", ".join(absent), corner=corner))
         arcs = [arc for arc in cell.arcs if arc.pin == pin.name]
         for arc in arcs:
             axes = _arc_axes(cell, arc)
@@ -618,7 +638,7 @@ def liberty_text(library, command=None):
     body += _template_lines("power_lut_template", ("input_transition_time", "total_output_net_capacitance"),
                             energy)
     for cell in library.cells:
-        body += [""] + _cell_lines(cell, delay, energy)
+        body += [""] + _cell_lines(cell, delay, energy, library.corner)
 
     lines = [f'library ("{library.name}") {{', *("  " + line if line else "" for line in body), "}"]
     return "\n".join(lines) + "\n"

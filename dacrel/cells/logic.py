@@ -9,8 +9,9 @@ from ..kit import KIT, LIBRARY, KitError
 from ..spice.cache import cache_key, read_entry, resolve, write_entry
 from ..spice.errors import SpiceError
 from ..spice.ngspice import run_ngspice
-from .thresholds import (DECKS, GROUND_PORTS, SUPPLY_PORTS, cell_spec, describe_side, kit_reference, model_sections,
-                         models_path, netlist_path, number, subckt_ports)
+from .kitcells import (GROUND_PORTS, SUPPLY_PORTS, cell_spec, kit_reference, model_sections, models_path, netlist_path,
+                       subckt_ports)
+from .thresholds import DECKS, describe_side, number
 
 TABLE_TEMPLATE = DECKS / "truth_table.sp"
 TABLE_FILE = "truth_table.txt"

@@ -12,8 +12,9 @@ from ..spice.cache import cache_key, read_entry, write_entry
 from ..spice.errors import SimulationError, SpiceError
 from ..spice.ngspice import DECK_NAME, run_ngspice
 from ..spice.pool import Job, run_jobs
-from .thresholds import (cell_spec, instance_ports, kit_reference, model_sections, models_path, netlist_path,
-                         subckt_ports)
+from .kitcells import (cell_spec, instance_ports, kit_reference, model_sections, models_path, netlist_path,
+                       side_levels, subckt_ports)
+from .liberty import bilinear
 
 TEMPLATE = Path(__file__).parent / "decks" / "nldm_table.sp"
 POINTS_FILE = "nldm_points.txt"
@@ -27,9 +28,17 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TRANSITION_RANGE = (10e-12, 10e-9)
 LOAD_RANGE = (0.5e-15, 3e-12)
 START_POINTS = 7
-MAX_POINTS = 15
+MAX_POINTS = 25
+GAINS_PER_ROUND = 2
+
+# an edge midpoint past this adds a value to its axis
 RELATIVE_BOUND = 0.02
 ABSOLUTE_BOUND = 1e-12
+
+# every point off the finished grid must meet this, or the arc is left out
+CHECK_RELATIVE_BOUND = 0.05
+CHECK_ABSOLUTE_BOUND = 2e-12
+CHECK_FRACTIONS = (1 / 3, 2 / 3)
 
 
 # Settling estimate, per unit of the kit's drive-strength suffix. a222oi_1
@@ -88,23 +97,6 @@ class PointResult:
                 "cell_fall": self.fall.delay, "fall_transition": self.fall.transition}
 
 
-@dataclass(frozen=True)
-class TableMiss:
-    """The centre that misses bilinear lookup by the most for its bound: the miss (s), the miss over the
-    simulated value, the miss over the bound, where it lies, and how many of the centres exceed their bound."""
-    absolute: float
-    relative: float
-    ratio: float
-    transition: float
-    load: float
-    centres_over: int
-    centres: int
-
-    @property
-    def over_bound(self):
-        return self.ratio > 1
-
-
 @dataclass(frozen=True, eq=False)
 class ArcTables:
     """Tables are [transition, load] arrays in seconds, the picked states index the arc's states, and
@@ -126,21 +118,20 @@ class ArcTables:
     rise_window: np.ndarray
     fall_charge: np.ndarray
     fall_window: np.ndarray
-    misses: dict
+    accuracy: dict
+    kept: dict
+    rounds: int
     transitions_capped: bool
     loads_capped: bool
     transients: int
     transients_run: int
 
-
-@dataclass(frozen=True)
-class Grid:
-    transitions: tuple
-    loads: tuple
-    values: dict
-    misses: dict
-    transitions_capped: bool
-    loads_capped: bool
+    @property
+    def failed_tables(self):
+        """Tables with a point off the grid past the accuracy bound; None when the arc was not held to them."""
+        if self.accuracy is None:
+            return None
+        return tuple(table for table in TABLES if not self.accuracy[table].passed)
 
 
 # side states and timing sense
@@ -150,18 +141,11 @@ def check_states(cell, pin, states):
     spec = cell_spec(cell)
     if pin not in spec.inputs:
         raise ValueError(f"{cell} has no input {pin!r}; its inputs are {', '.join(spec.inputs)}")
-    others = sorted(name for name in spec.inputs if name != pin)
     checked = []
     for state, sense in states:
         if sense not in (POSITIVE, NEGATIVE):
             raise ValueError(f"{cell} {pin}: sense {sense!r} is neither {POSITIVE} nor {NEGATIVE}")
-        if sorted(state) != others:
-            raise ValueError(f"{cell} {pin} needs a level on exactly {others or 'no other input'}, "
-                             f"got {sorted(state)}")
-        for name, level in state.items():
-            if isinstance(level, bool) or level not in (0, 1):
-                raise ValueError(f"{cell} {pin}: side input {name} must be 0 or 1, got {level!r}")
-        checked.append((tuple((name, int(state[name])) for name in others), sense))
+        checked.append((side_levels(cell, pin, state), sense))
     if not checked:
         raise ValueError(f"{cell} {pin}: no side states")
     sides = [side for side, _ in checked]
@@ -462,11 +446,18 @@ def chunks(items, size):
     return [items[bounds[k]:bounds[k + 1]] for k in range(count)]
 
 
+def every_state(count):
+    return {edge: tuple(range(count)) for edge in EDGES}
+
+
 class ArcSimulator:
-    """Every side state and both input edges at a batch of points, picked down to the slowest state per output edge."""
+    """Side states and both input edges at a batch of points, picked down to the slowest state per output edge.
+
+    states names, for each output edge, the indices of the arc's states to simulate; None is every state.
+    """
 
     def __init__(self, cell, pin, states, thresholds, corner="tt", vdd=1.8, temp=25, cache_dir="build/cache",
-                 run_root="build/run/cells", workers=None, kit=KIT, library=LIBRARY):
+                 run_root="build/run/cells", workers=None, kit=KIT, library=LIBRARY, pool=None, log=None):
         self.cell = cell
         self.pin = pin
         self.states = check_states(cell, pin, states)
@@ -479,29 +470,47 @@ class ArcSimulator:
         self.workers = workers
         self.kit = kit
         self.library = library
+        self.pool = pool
+        self.log = log
         self.transients = 0
         self.transients_run = 0
+        self.batches = 0
 
-    def specs(self, points):
+    def wanted(self, states):
+        chosen = every_state(len(self.states)) if states is None else states
+        for edge in EDGES:
+            if any(not 0 <= index < len(self.states) for index in chosen.get(edge, ())):
+                raise ValueError(f"{self.cell} {self.pin}: no state {chosen[edge]} among {len(self.states)}")
+        return chosen
+
+    def specs(self, points, states=None):
+        chosen = self.wanted(states)
         specs = []
-        for side, sense in self.states:
+        for index, (side, sense) in enumerate(self.states):
             for input_edge in EDGES:
+                if index not in chosen.get(output_edge(sense, input_edge), ()):
+                    continue
                 plans = [plan_point(self.cell, transition, load, self.thresholds, input_edge)
                          for transition, load in points]
                 for part in chunks(plans, POINTS_PER_DECK):
                     specs.append(DeckSpec(self.cell, self.pin, side, sense, input_edge, tuple(part)))
         return specs
 
-    def measure(self, points):
-        """{(state index, output edge): [EdgeResult per point]}"""
+    def measure(self, points, states=None):
+        """{(state index, output edge): [EdgeResult per point]} for the states asked for"""
         points = list(points)
-        specs = self.specs(points)
+        specs = self.specs(points, states)
         decks = [render_deck(spec, self.thresholds, self.corner, self.vdd, self.temp, self.kit, self.library)
                  for spec in specs]
         jobs = [Job(spec.describe(), deck_job, {"deck_text": deck, "spec": spec, "cache_dir": str(self.cache_dir)})
                 for spec, deck in zip(specs, decks)]
+        self.batches += 1
+        label = f"{self.cell} {self.pin} batch {self.batches}"
         try:
-            answers = run_jobs(jobs, self.workers, self.run_root)
+            if self.pool is not None:
+                answers = self.pool.run(jobs, label=label, log=self.log)
+            else:
+                answers = run_jobs(jobs, self.workers, self.run_root)
         except SpiceError as error:
             raise NldmError(str(error)) from None
 
@@ -515,166 +524,282 @@ class ArcSimulator:
                 self.transients_run += len(spec.plans)
         return found
 
-    def __call__(self, points):
+    def __call__(self, points, states=None):
         points = list(points)
-        found = self.measure(points)
-        count = len(self.states)
+        chosen = self.wanted(states)
+        if not chosen["rise"] or not chosen["fall"]:
+            raise ValueError(f"{self.cell} {self.pin}: each output edge needs a state to pick from")
+        found = self.measure(points, chosen)
         picked = {}
         for k, point in enumerate(points):
-            rises = [found[(index, "rise")][k] for index in range(count)]
-            falls = [found[(index, "fall")][k] for index in range(count)]
-            picked[point] = pick_point(rises, falls)
+            rise_state, rise = pick_from(chosen["rise"], [found[(index, "rise")][k] for index in chosen["rise"]])
+            fall_state, fall = pick_from(chosen["fall"], [found[(index, "fall")][k] for index in chosen["fall"]])
+            picked[point] = PointResult(rise_state, rise, fall_state, fall)
         return picked
 
 
-# refinement
+def pick_from(indices, results):
+    """(state index, result) of the slowest of the results, which belong to the ascending state indices"""
+    if list(indices) != sorted(set(indices)):
+        raise ValueError(f"state indices {indices} must ascend without repeats")
+    position, result = slowest(results)
+    return indices[position], result
+
+
+def merge(first, second):
+    """One pick from two picks over separate sets of states, the pick that the union of the sets would give."""
+    def later(state, result, other_state, other):
+        if other.delay > result.delay or (other.delay == result.delay and other_state < state):
+            return other_state, other
+        return state, result
+
+    rise_state, rise = later(first.rise_state, first.rise, second.rise_state, second.rise)
+    fall_state, fall = later(first.fall_state, first.fall, second.fall_state, second.fall)
+    return PointResult(rise_state, rise, fall_state, fall)
+
+
+# grid geometry
 
 def start_axis(low, high, count=START_POINTS):
     return tuple(short(value) for value in np.geomspace(low, high, count))
 
 
+def midpoint(low, high):
+    return short((low + high) / 2)
+
+
 def centre(transitions, loads, i, j):
-    return (short((transitions[i] + transitions[i + 1]) / 2), short((loads[j] + loads[j + 1]) / 2))
+    return (midpoint(transitions[i], transitions[i + 1]), midpoint(loads[j], loads[j + 1]))
 
 
-def interpolate(values, transitions, loads, i, j, point):
-    """Bilinear lookup of every table at a point of cell (i, j), from the cell's corners."""
-    x, y = point
-    along_transition = (x - transitions[i]) / (transitions[i + 1] - transitions[i])
-    along_load = (y - loads[j]) / (loads[j + 1] - loads[j])
-    weights = {(i, j): (1 - along_transition) * (1 - along_load), (i, j + 1): (1 - along_transition) * along_load,
-               (i + 1, j): along_transition * (1 - along_load), (i + 1, j + 1): along_transition * along_load}
-    found = dict.fromkeys(TABLES, 0.0)
-    for (a, b), weight in weights.items():
-        corner = values[(transitions[a], loads[b])].table_values()
-        for table in TABLES:
-            found[table] += weight * corner[table]
-    return found
+def cells_of(transitions, loads):
+    return [(i, j) for i in range(len(transitions) - 1) for j in range(len(loads) - 1)]
 
 
-def bound(value):
+def grid_points(transitions, loads):
+    return [(x, y) for x in transitions for y in loads]
+
+
+def transition_midpoints(transitions, loads):
+    return [(midpoint(transitions[i], transitions[i + 1]), y) for i in range(len(transitions) - 1) for y in loads]
+
+
+def load_midpoints(transitions, loads):
+    return [(x, midpoint(loads[j], loads[j + 1])) for x in transitions for j in range(len(loads) - 1)]
+
+
+def centres(transitions, loads):
+    return [centre(transitions, loads, i, j) for i, j in cells_of(transitions, loads)]
+
+
+def round_points(transitions, loads):
+    """Grid points, the midpoints of the grid's edges and the cell centres."""
+    return (grid_points(transitions, loads) + transition_midpoints(transitions, loads)
+            + load_midpoints(transitions, loads) + centres(transitions, loads))
+
+
+def check_points(transitions, loads):
+    """Two points a cell, at one and two thirds of its width along both axes in the logarithm of each."""
+    def along(low, high, fraction):
+        return short(low * (high / low) ** fraction)
+
+    return [(along(transitions[i], transitions[i + 1], fraction), along(loads[j], loads[j + 1], fraction))
+            for i, j in cells_of(transitions, loads) for fraction in CHECK_FRACTIONS]
+
+
+def check_axis(name, axis, cap):
+    if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+        raise ValueError(f"the {name} axis must rise through at least two points, got {axis}")
+    if any(not (math.isfinite(value) and value > 0) for value in axis):
+        raise ValueError(f"the {name} axis must hold positive values, got {axis}")
+    if len(axis) > cap:
+        raise ValueError(f"the {name} axis has {len(axis)} points, more than the cap of {cap}")
+
+
+# interpolation and bounds
+
+def table_arrays(values, transitions, loads):
+    """{table: [transition, load] array} of the values at the grid points"""
+    return {table: np.array([[values[(x, y)].table_values()[table] for y in loads] for x in transitions])
+            for table in TABLES}
+
+
+def interpolate(values, transitions, loads, point, arrays=None):
+    """Bilinear lookup of every table at a point on the axes, as OpenSTA makes it; a point off them is an error."""
+    arrays = arrays if arrays is not None else table_arrays(values, transitions, loads)
+    return {table: bilinear(transitions, loads, arrays[table], *point, extrapolate=False) for table in TABLES}
+
+
+def refinement_bound(value):
     return max(RELATIVE_BOUND * abs(value), ABSOLUTE_BOUND)
 
 
-def missed(values, transitions, loads, i, j, point):
-    """The greatest ratio of a table's miss at a point of cell (i, j) to its bound; above one is a miss."""
+def accuracy_bound(value):
+    return max(CHECK_RELATIVE_BOUND * abs(value), CHECK_ABSOLUTE_BOUND)
+
+
+def edge_miss(values, low, high, point):
+    """The greatest ratio over the tables of a midpoint's miss of linear interpolation between the edge's ends
+    to the refinement bound; above one is a miss."""
     simulated = values[point].table_values()
-    interpolated = interpolate(values, transitions, loads, i, j, point)
-    return max(abs(simulated[table] - interpolated[table]) / bound(simulated[table]) for table in TABLES)
+    ends = values[low].table_values(), values[high].table_values()
+    axis = 0 if low[0] != high[0] else 1
+    along = (point[axis] - low[axis]) / (high[axis] - low[axis])
+    ratio = 0.0
+    for table in TABLES:
+        line = ends[0][table] + along * (ends[1][table] - ends[0][table])
+        ratio = max(ratio, abs(simulated[table] - line) / refinement_bound(simulated[table]))
+    return ratio
 
 
-def refine(evaluate, transitions, loads, cap=MAX_POINTS):
-    """Grid of points refined until every cell centre meets bilinear interpolation of its corners, or the cap.
+def interval_misses(values, transitions, loads):
+    """{axis name: {interval index: worst edge-midpoint ratio along that axis}}"""
+    along_transition = {}
+    for i in range(len(transitions) - 1):
+        x = midpoint(transitions[i], transitions[i + 1])
+        along_transition[i] = max(edge_miss(values, (transitions[i], y), (transitions[i + 1], y), (x, y))
+                                  for y in loads)
+    along_load = {}
+    for j in range(len(loads) - 1):
+        y = midpoint(loads[j], loads[j + 1])
+        along_load[j] = max(edge_miss(values, (x, loads[j]), (x, loads[j + 1]), (x, y)) for x in transitions)
+    return {"transition": along_transition, "load": along_load}
 
-    evaluate(list of (transition, load)) returns {point: PointResult} for exactly those points.
+
+def worst_intervals(misses, axis, room, count=GAINS_PER_ROUND):
+    """Midpoints of the intervals whose edge midpoints miss the most, at most count of them and room left."""
+    ranked = sorted((-ratio, index) for index, ratio in misses.items() if ratio > 1)
+    added = []
+    for _, index in ranked:
+        if len(added) >= min(count, room):
+            break
+        value = midpoint(axis[index], axis[index + 1])
+        if axis[index] < value < axis[index + 1]:
+            added.append(value)
+    return tuple(added)
+
+
+# refinement
+
+@dataclass(frozen=True)
+class Refinement:
+    """The refined axes, every point simulated on the way with its pick, the points simulated at every state,
+    the states the rounds kept for each output edge, and the number of rounds."""
+    transitions: tuple
+    loads: tuple
+    values: dict
+    every_state: frozenset
+    kept: dict
+    rounds: int
+    transitions_capped: bool
+    loads_capped: bool
+
+
+def kept_states(values, count):
+    """For each output edge, the states picked as slowest at one or more of the points."""
+    kept = {"rise": sorted({value.rise_state for value in values}),
+            "fall": sorted({value.fall_state for value in values})}
+    if any(not 0 <= index < count for edge in EDGES for index in kept[edge]):
+        raise NldmError(f"a pick names a state outside the arc's {count}")
+    return {edge: tuple(kept[edge]) for edge in EDGES}
+
+
+def refine(evaluate, transitions, loads, state_count=1, cap=MAX_POINTS, log=None, name="arc"):
+    """Axes refined where the midpoints of their own edges miss linear interpolation.
+
+    evaluate(list of (transition, load), states) returns {point: PointResult} for exactly those points; states is
+    None for every state, or the state indices of each output edge.
     """
     transitions = tuple(short(value) for value in transitions)
     loads = tuple(short(value) for value in loads)
-    for name, axis in (("transition", transitions), ("load", loads)):
-        if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
-            raise ValueError(f"the {name} axis must rise through at least two points, got {axis}")
-        if len(axis) > cap:
-            raise ValueError(f"the {name} axis has {len(axis)} points, more than the cap of {cap}")
+    check_axis("transition", transitions, cap)
+    check_axis("load", loads, cap)
     values = {}
 
-    def ensure(points):
+    def ensure(points, states):
         new = [point for point in dict.fromkeys(points) if point not in values]
         if new:
-            found = evaluate(new)
+            found = evaluate(new, states)
             if sorted(found) != sorted(new):
                 raise NldmError(f"asked for {len(new)} points, got {len(found)} back")
             values.update(found)
+        return len(new)
 
-    def cells():
-        return [(i, j) for i in range(len(transitions) - 1) for j in range(len(loads) - 1)]
+    simulated = ensure(round_points(transitions, loads), None)
+    full = frozenset(values)
+    kept = kept_states(values.values(), state_count)
+    states = None if all(len(kept[edge]) == state_count for edge in EDGES) else kept
+    rounds = 1
+    if log:
+        print(f"lib: {name} round 1: {len(transitions)} x {len(loads)} grid, {simulated} points at every state; "
+              f"states kept rise {len(kept['rise'])} and fall {len(kept['fall'])} of {state_count}",
+              file=log, flush=True)
 
-    def grid_points():
-        return [(x, y) for x in transitions for y in loads]
-
-    batch = grid_points() + [centre(transitions, loads, i, j) for i, j in cells()]
     while True:
-        ensure(batch)
-
-        # centres
-        failing = []
-        for i, j in cells():
-            ratio = missed(values, transitions, loads, i, j, centre(transitions, loads, i, j))
-            if ratio > 1:
-                failing.append((ratio, i, j))
-        if not failing:
-            break
-
-        # A failing cell adds its centre transition when the midpoint of either of its
-        # transition edges misses linear interpolation along that edge, and its centre
-        # load likewise; when neither edge midpoint misses, it adds both. An axis at
-        # the cap is left out, and its edge midpoints are not simulated.
-        transition_room = cap - len(transitions)
-        load_room = cap - len(loads)
-        if transition_room <= 0 and load_room <= 0:
-            break
-        edge_points = []
-        for _, i, j in failing:
-            x, y = centre(transitions, loads, i, j)
-            if transition_room > 0:
-                edge_points += [(x, loads[j]), (x, loads[j + 1])]
-            if load_room > 0:
-                edge_points += [(transitions[i], y), (transitions[i + 1], y)]
-        ensure(edge_points)
-
-        wanted_transitions = {}
-        wanted_loads = {}
-        for ratio, i, j in failing:
-            x, y = centre(transitions, loads, i, j)
-            along_transition = transition_room > 0 and any(
-                missed(values, transitions, loads, i, j, (x, load)) > 1 for load in (loads[j], loads[j + 1]))
-            along_load = load_room > 0 and any(
-                missed(values, transitions, loads, i, j, (transition, y)) > 1
-                for transition in (transitions[i], transitions[i + 1]))
-            if not along_transition and not along_load and transition_room > 0 and load_room > 0:
-                along_transition = along_load = True
-            if along_transition:
-                wanted_transitions[x] = max(ratio, wanted_transitions.get(x, 0))
-            if along_load:
-                wanted_loads[y] = max(ratio, wanted_loads.get(y, 0))
-
-        added_transitions = take(wanted_transitions, transition_room)
-        added_loads = take(wanted_loads, load_room)
+        misses = interval_misses(values, transitions, loads)
+        added_transitions = worst_intervals(misses["transition"], transitions, cap - len(transitions))
+        added_loads = worst_intervals(misses["load"], loads, cap - len(loads))
         if not added_transitions and not added_loads:
             break
         transitions = tuple(sorted(transitions + added_transitions))
         loads = tuple(sorted(loads + added_loads))
-        batch = grid_points() + [centre(transitions, loads, i, j) for i, j in cells()]
+        rounds += 1
+        simulated = ensure(round_points(transitions, loads), states)
+        if log:
+            print(f"lib: {name} round {rounds}: {len(transitions)} x {len(loads)} grid, {simulated} new points",
+                  file=log, flush=True)
 
-    return Grid(transitions, loads, {point: values[point] for point in grid_points()},
-                table_misses(values, transitions, loads),
-                len(transitions) >= cap, len(loads) >= cap)
-
-
-def take(wanted, room):
-    """The coordinates of the worst misses first, as many as there is room for."""
-    if room <= 0:
-        return ()
-    ranked = sorted(wanted, key=lambda value: (-wanted[value], value))
-    return tuple(ranked[:room])
+    return Refinement(transitions, loads, values, full, kept, rounds, len(transitions) >= cap, len(loads) >= cap)
 
 
-def table_misses(values, transitions, loads):
+# accuracy of a finished table
+
+@dataclass(frozen=True)
+class TableAccuracy:
+    """Every point off the grid held to the accuracy bound: how many, how many past it, and the worst,
+    as the miss over the bound, the ngspice value, the interpolated value and where it lies."""
+    points: int
+    checks: int
+    over: int
+    ratio: float
+    simulated: float
+    interpolated: float
+    transition: float
+    load: float
+    kind: str
+
+    @property
+    def passed(self):
+        return self.ratio <= 1
+
+    @property
+    def error(self):
+        return self.interpolated - self.simulated
+
+
+def table_accuracy(grid, transitions, loads, off_grid, checks):
+    """{table: TableAccuracy} of the grid's values against every simulated point off the grid and the checks."""
+    on_grid = set(grid_points(transitions, loads))
+    points = [(point, result, "off_grid") for point, result in off_grid.items() if point not in on_grid]
+    points += [(point, result, "check") for point, result in checks.items()]
+    if not points:
+        raise NldmError("no point off the grid to hold the tables to")
+    arrays = table_arrays(grid, transitions, loads)
+    lookups = [interpolate(grid, transitions, loads, point, arrays) for point, _, _ in points]
     found = {}
     for table in TABLES:
         worst = None
         over = 0
-        cells = [(i, j) for i in range(len(transitions) - 1) for j in range(len(loads) - 1)]
-        for i, j in cells:
-            point = centre(transitions, loads, i, j)
-            simulated = values[point].table_values()[table]
-            miss = abs(simulated - interpolate(values, transitions, loads, i, j, point)[table])
-            ratio = miss / bound(simulated)
+        for (point, result, kind), lookup in zip(points, lookups):
+            simulated = result.table_values()[table]
+            interpolated = lookup[table]
+            ratio = abs(interpolated - simulated) / accuracy_bound(simulated)
             over += ratio > 1
-            if worst is None or ratio > worst.ratio:
-                relative = miss / abs(simulated) if simulated else math.inf
-                worst = TableMiss(miss, relative, ratio, point[0], point[1], 0, len(cells))
-        found[table] = TableMiss(worst.absolute, worst.relative, worst.ratio, worst.transition, worst.load,
-                                 over, len(cells))
+            if worst is None or ratio > worst[0]:
+                worst = (ratio, simulated, interpolated, point, kind)
+        ratio, simulated, interpolated, point, kind = worst
+        found[table] = TableAccuracy(len(points), len(checks), over, ratio, simulated, interpolated,
+                                     point[0], point[1], kind)
     return found
 
 
@@ -682,23 +807,60 @@ def table_misses(values, transitions, loads):
 
 def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir="build/cache",
                      run_root="build/run/cells", workers=None, thresholds=None, kit=KIT, library=LIBRARY,
-                     transitions=None, loads=None, cap=MAX_POINTS):
-    """NLDM tables of one arc of a cell; states is a list of ({side pin: 0 or 1}, sense)."""
+                     transitions=None, loads=None, cap=MAX_POINTS, refined=True, pool=None, log=None):
+    """NLDM tables of one arc of a cell; states is a list of ({side pin: 0 or 1}, sense).
+
+    With refined, the axes are refined from the given start and the finished tables are held to their
+    off-grid points and check points. Without it, the given axes are simulated in one pass at every state.
+    """
     if thresholds is None:
         thresholds = liberty_header(liberty_path(library=library, kit=kit))
     simulator = ArcSimulator(cell, pin, states, thresholds, corner, vdd, temp, cache_dir, run_root, workers,
-                             kit, library)
-    grid = refine(simulator, transitions or start_axis(*TRANSITION_RANGE),
-                  loads or start_axis(*LOAD_RANGE), cap)
+                             kit, library, pool, log)
+    count = len(simulator.states)
+    start_transitions = transitions or start_axis(*TRANSITION_RANGE)
+    start_loads = loads or start_axis(*LOAD_RANGE)
+    name = f"{cell} {pin}"
+
+    if refined:
+        refinement = refine(simulator, start_transitions, start_loads, count, cap, log, name)
+        transitions, loads = refinement.transitions, refinement.loads
+        grid = {point: refinement.values[point] for point in grid_points(transitions, loads)}
+
+        # the states that the rounds left out, at the grid points added after the first round
+        dropped = {edge: tuple(index for index in range(count) if index not in refinement.kept[edge])
+                   for edge in EDGES}
+        later = [point for point in grid if point not in refinement.every_state]
+        if later and any(dropped[edge] for edge in EDGES):
+            rest = {edge: dropped[edge] or refinement.kept[edge] for edge in EDGES}
+            for point, result in simulator(later, rest).items():
+                grid[point] = merge(grid[point], result)
+
+        checks = simulator(check_points(transitions, loads), None)
+        off_grid = {point: result for point, result in refinement.values.items() if point not in grid}
+        accuracy = table_accuracy(grid, transitions, loads, off_grid, checks)
+        kept, rounds = refinement.kept, refinement.rounds
+        capped = (refinement.transitions_capped, refinement.loads_capped)
+        if log:
+            worst = max(accuracy.values(), key=lambda found: found.ratio)
+            print(f"lib: {name} done: {len(transitions)} x {len(loads)} grid in {rounds} rounds, "
+                  f"{simulator.transients} transients, worst off-grid ratio {worst.ratio:.3g}", file=log, flush=True)
+    else:
+        transitions = tuple(short(value) for value in start_transitions)
+        loads = tuple(short(value) for value in start_loads)
+        check_axis("transition", transitions, cap)
+        check_axis("load", loads, cap)
+        grid = simulator(grid_points(transitions, loads), None)
+        accuracy, kept, rounds, capped = None, every_state(count), 0, (False, False)
 
     def table(read):
-        return np.array([[read(grid.values[(x, y)]) for y in grid.loads] for x in grid.transitions])
+        return np.array([[read(grid[(x, y)]) for y in loads] for x in transitions])
 
     senses = tuple(sense for _, sense in simulator.states)
     return ArcTables(
         cell=cell, pin=pin, timing_sense=arc_sense(senses),
         states=tuple(side for side, _ in simulator.states), senses=senses,
-        index_1=grid.transitions, index_2=grid.loads,
+        index_1=transitions, index_2=loads,
         cell_rise=table(lambda point: point.rise.delay),
         rise_transition=table(lambda point: point.rise.transition),
         cell_fall=table(lambda point: point.fall.delay),
@@ -709,5 +871,6 @@ def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir
         rise_window=table(lambda point: point.rise.window),
         fall_charge=table(lambda point: point.fall.charge),
         fall_window=table(lambda point: point.fall.window),
-        misses=grid.misses, transitions_capped=grid.transitions_capped, loads_capped=grid.loads_capped,
+        accuracy=accuracy, kept=kept, rounds=rounds,
+        transitions_capped=capped[0], loads_capped=capped[1],
         transients=simulator.transients, transients_run=simulator.transients_run)

@@ -10,8 +10,9 @@ from ..kit import KIT, LIBRARY, KitError
 from ..spice.cache import cache_key, read_entry, write_entry
 from ..spice.errors import SpiceError
 from ..spice.ngspice import run_ngspice
-from .thresholds import (cell_spec, check_kit_ports, describe_side, model_sections, models_path, netlist_path,
-                         number, side_levels, subckt_ports)
+from .kitcells import (cell_spec, check_kit_ports, model_sections, models_path, netlist_path, side_levels,
+                       subckt_ports)
+from .thresholds import describe_side, number
 
 DECKS = Path(__file__).parent / "decks"
 PIN_TEMPLATE = DECKS / "power_pin_capacitance.sp"

@@ -34,37 +34,60 @@ def call(job):
     return job.function(**job.arguments, run_dir=worker_folder)
 
 
-def run_jobs(jobs, workers=None, run_root="build/run", keep_errors=False):
-    """Results of the jobs in input order.
+class Pool:
+    """Worker processes that outlive one batch, so that several callers (threads) can share the cores."""
 
-    The first failing job raises JobError, unless keep_errors is set, in which
-    case a failed job's place holds its JobError and the others run on.
-    """
-    jobs = list(jobs)
-    if not jobs:
-        return []
-    workers = min(workers or core_count(), len(jobs))
-    if workers < 1:
-        raise ValueError(f"a pool needs at least one worker, got {workers}")
+    def __init__(self, workers=None, run_root="build/run"):
+        self.workers = workers or core_count()
+        if self.workers < 1:
+            raise ValueError(f"a pool needs at least one worker, got {self.workers}")
+        context = multiprocessing.get_context()
+        numbers = context.Queue()
+        for number in range(self.workers):
+            numbers.put(number)
+        self.executor = ProcessPoolExecutor(max_workers=self.workers, mp_context=context, initializer=claim_folder,
+                                            initargs=(run_root, numbers, os.getpid()))
 
-    context = multiprocessing.get_context()
-    numbers = context.Queue()
-    for number in range(workers):
-        numbers.put(number)
+    def __enter__(self):
+        return self
 
-    with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=claim_folder,
-                             initargs=(run_root, numbers, os.getpid())) as pool:
-        futures = [pool.submit(call, job) for job in jobs]
+    def __exit__(self, *exc):
+        self.close()
+
+    def close(self):
+        self.executor.shutdown(cancel_futures=True)
+
+    def run(self, jobs, keep_errors=False, label=None, log=None):
+        """Results of the jobs in input order.
+
+        The first failing job raises JobError, unless keep_errors is set, in which
+        case a failed job's place holds its JobError and the others run on. With
+        a log, a line for each finished job gives the counts done and left.
+        """
+        jobs = list(jobs)
+        futures = [self.executor.submit(call, job) for job in jobs]
         results = []
-        for job, future in zip(jobs, futures):
+        for done, (job, future) in enumerate(zip(jobs, futures), start=1):
             try:
                 results.append(future.result())
             except Exception as error:
                 failure = JobError(f"job {job.name} failed: {type(error).__name__}: {error}")
-                if keep_errors:
-                    results.append(failure)
-                    continue
-                for pending in futures:
-                    pending.cancel()
-                raise failure from error
-    return results
+                if not keep_errors:
+                    for pending in futures:
+                        pending.cancel()
+                    raise failure from error
+                results.append(failure)
+            if log:
+                print(f"{label or 'pool'}: {done} of {len(jobs)} done, {len(jobs) - done} left ({job.name})",
+                      file=log, flush=True)
+        return results
+
+
+def run_jobs(jobs, workers=None, run_root="build/run", keep_errors=False, label=None, log=None):
+    """Results of the jobs in input order, from a pool of their own (see Pool.run)."""
+    jobs = list(jobs)
+    if not jobs:
+        return []
+    workers = min(workers or core_count(), len(jobs))
+    with Pool(workers, run_root) as pool:
+        return pool.run(jobs, keep_errors, label, log)

@@ -11,9 +11,9 @@ Both commands do all set-up on a fresh machine, from the project root.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages, then runs the study: every method on the 100 cases of the study draw against the same ngspice ladders. It writes `doc/results.md`, and the CSVs and histograms under `build/study/` |
-| `make test` | installs, runs pytest, the fixed build (extraction, the characterisation sample of inv_4 and nand3_2 with every cell's thresholds, and the geometry, line and proximity benches, which fill the ngspice cache) and `signoff run signoff/dacrel.toml` |
+| `make test` | installs, runs pytest, the fixed build (extraction, the characterisation sample of inv_4 and nand3_2 in one pass on the committed axes, every cell's thresholds, and the geometry, line and proximity benches, which fill the ngspice cache) and `signoff run signoff/dacrel.toml` |
 
-Other targets: `make lib` characterises the cells and writes the committed library, its sample and `lib/arcs_tt.csv`, `make layouts` redraws the committed Magic layouts, `make tune` runs both readings of equation 3.16 and the reduction rules of the coupled model on the tuning draw, and `make clean` removes `build/`. The benches run alone as `python3 -m dacrel.bench geometry|line|proximity`. The study takes its own cases with `python3 -m dacrel study --cases FILE` (the format of `build/study/study_cases.csv`) or another draw with `--seed` and `--count`, and then writes its report under `build/study/`.
+Other targets: `make lib` characterises the cells, refining each arc's grid and holding it to points off the grid, and writes the committed library, its sample and `lib/arcs_tt.csv` (about 5 hours on 8 cores from a cold cache: 262664 transients in 4 h 51 min plus 9 min 41 s after a restart, in the run of 2026-12-20 that `doc/cells.md` describes; progress lines on stderr), `make layouts` redraws the committed Magic layouts, `make tune` runs both readings of equation 3.16 and the reduction rules of the coupled model on the tuning draw, and `make clean` removes `build/`. The benches run alone as `python3 -m dacrel.bench geometry|line|proximity`. The study takes its own cases with `python3 -m dacrel study --cases FILE` (the format of `build/study/study_cases.csv`) or another draw with `--seed` and `--count`, and then writes its report under `build/study/`.
 
 The package is run as `python3 -m dacrel ...` from the root and is never installed, so a copy of the project runs its own code.
 

@@ -41,33 +41,58 @@ buf_8, and mux2i_2 S with A0/A1 = 1/0, pass the input through two stages (at tha
 
 Each arc is characterised with a straight-ramp input (0 to 100% in the 20 to 80% time over 0.6) and a lumped capacitor load. One deck per pin, side state and input edge sweeps a list of grid points in a `.control` loop, because loading the models costs about 5 s and a transient 0.25 to 0.43 s. Delay runs from the input's 50% to the output's 50%, and the transition is the output's 20 to 80% time. Delays may be negative at a slow input and a small load, and are kept.
 
-Every sensitising state is simulated at every grid point and at every mid-cell point that the refinement tries. cell_rise and rise_transition take the state whose rising output is slowest at that point, and cell_fall and fall_transition the state whose falling output is slowest, because one state is rarely the slowest for both edges. Each arc is written once, without `when`. mux2i_2 S is non-unate, so each output edge takes the slowest of both input edges over both states.
+cell_rise and rise_transition take, at each point, the side state whose rising output is slowest there, and cell_fall and fall_transition the state whose falling output is slowest, because one state is rarely the slowest for both edges. Each arc is written once, without `when`. mux2i_2 S is non-unate, so each output edge takes the slowest of both input edges over both states.
 
-The input transition axis runs from 10 ps to 10 ns and the load axis from 0.5 fF to 3 pF for every cell. inv_4 into 5 mm of minimum-pitch met1 slews 6.2 to 6.4 ns at the far end and loads its driver with up to 2.3 pF, and `tests/test_cell_axes.py` holds the study's worst net against both axes. The grid starts from seven geometric points per axis. Wherever a simulated mid-cell value misses bilinear interpolation by more than the larger of 2% and 1 ps, the cell's centre is added to the axes, up to 15 points per axis. The 1 ps floor keeps the rule finite where a delay crosses zero. A table that reaches the cap keeps its measured worst mid-cell miss in `lib/arcs_tt.csv`.
+The input transition axis runs from 10 ps to 10 ns and the load axis from 0.5 fF to 3 pF for every cell. inv_4 into 5 mm of minimum-pitch met1 slews 6.2 to 6.4 ns at the far end and loads its driver with up to 2.3 pF, and `tests/test_cell_axes.py` holds the study's worst net against both axes.
 
-The run of `python3 -m dacrel.cells lib --corner tt` that wrote the committed library gave the grids below. Every table reached the cap of 15 points on both axes. The miss shown is at the cell centre that lies furthest past the refinement bound, so its absolute figure is in ps at that point (`lib/arcs_tt.csv` also gives it relative to the simulated value).
+### Refinement
 
-| cell | pin | sense | states | grid | worst mid-cell miss, cell_rise / rise_transition / cell_fall / fall_transition (ps) |
-|---|---|---|---|---|---|
-| buf_8 | A | positive_unate | 1 | 15 x 15 | 3.93 / 0.747 / 4.28 / 18.1 |
-| inv_4 | A | negative_unate | 1 | 15 x 15 | 67.9 / 30.1 / 11.2 / 12.5 |
-| nand3_2 | A | negative_unate | 1 | 15 x 15 | 36.2 / 12.3 / 7.15 / 11.4 |
-| nand3_2 | B | negative_unate | 1 | 15 x 15 | 35 / 11.7 / 7.48 / 20.1 |
-| nand3_2 | C | negative_unate | 1 | 15 x 15 | 34 / 29.9 / 7.1 / 23.6 |
-| a222oi_1 | A1 | negative_unate | 9 | 15 x 15 | 3.02 / 2.07 / 2.61 / 362 |
-| a222oi_1 | A2 | negative_unate | 9 | 15 x 15 | 10.5 / 75.3 / 2.3 / 1.09 |
-| a222oi_1 | B1 | negative_unate | 9 | 15 x 15 | 94.1 / 40.7 / 3.51 / 52.3 |
-| a222oi_1 | B2 | negative_unate | 9 | 15 x 15 | 3.58 / 3.21 / 4.58 / 28.6 |
-| a222oi_1 | C1 | negative_unate | 9 | 15 x 15 | 105 / 49.7 / 11.7 / 367 |
-| a222oi_1 | C2 | negative_unate | 9 | 15 x 15 | 102 / 49.4 / 12.3 / 44.1 |
-| mux2i_2 | A0 | negative_unate | 2 | 15 x 15 | 154 / 79 / 6.41 / 28.1 |
-| mux2i_2 | A1 | negative_unate | 2 | 15 x 15 | 154 / 79 / 6.41 / 28.1 |
-| mux2i_2 | S | non_unate | 2 | 15 x 15 | 5.57 / 5.37 / 83.6 / 528 |
-| clkinv_1 | A | negative_unate | 1 | 15 x 15 | 56.7 / 13.9 / 3.72 / 373 |
-| and2_1 | A | positive_unate | 1 | 15 x 15 | 4.01 / 0.899 / 4.11 / 0.601 |
-| and2_1 | B | positive_unate | 1 | 15 x 15 | 4.08 / 0.983 / 4.55 / 7.44 |
+The grid starts from seven geometric points per axis. The first round simulates the grid, the midpoint of every grid edge and every cell centre, at every sensitising state. After it, a state that was never the slowest for an output edge at any of those points drops out for that edge. Each later round looks at the edge midpoints alone. A transition interval whose midpoints (one per load) miss linear interpolation between the edge's ends by more than the larger of 2% and 1 ps is a candidate, and the two worst candidates of each axis are split at their midpoints. The round then simulates the new edge midpoints and cell centres, with the states kept. Rounds stop when no edge misses or when every axis that still misses holds 25 values. The 1 ps floor keeps the rule finite where a delay crosses zero, and looking at each axis's own edges keeps a table that is linear along one axis from spending values on it.
 
-Twenty of the 68 tables keep a worst centre past the larger of 5% and 2 ps. Thirteen are cell_fall tables, one for every inverting arc but mux2i_2 S, where the falling delay passes through zero at slow inputs (inv_4 A: 11.2 ps, 27%). The others are mux2i_2 S rise_transition and fall_transition (528 ps, 27.8%), the cell_rise of buf_8 and of both and2_1 arcs, whose rising delay passes through zero at slow inputs in the same way (down to -380 and -450 ps at 10 ns and 0.5 fF), and a222oi_1 B1 and B2 fall_transition. They are listed together as `miss:nldm_midcell`. `signoff` checks each table at one grid point, one point between grid points and any sharp bend, and passed all 190 of its arcs items on this library in that same run.
+Once the rounds stop, the dropped states are simulated at the grid points added after the first round, so that every grid point holds the slowest of all states. Two check points in every cell, at one and two thirds of its width in the logarithm of both axes, are then simulated at every state.
+
+### Accuracy between grid points
+
+A finished table is held to every point off its grid that was simulated (the edge midpoints and cell centres of every round) and to its check points. Each must lie within the larger of 5% and 2 ps of bilinear interpolation on the finished grid, the lookup that OpenSTA makes. The check points alone would not do, because the interpolation error of a smooth table at a third of a cell is at most 0.89 of the error at its centre, and less in a wide cell (0.45 where the cell spans a factor of 10). An arc with any table past the bound is left out of the library and listed in `signoff/pending` as `arc:CELL:PIN:TABLE` with its worst point, and a cell left with no arc is left out whole.
+
+`lib/arcs_tt.csv` gives, for each arc and table, the grid and the number of rounds, the transients the arc took, the states kept for each edge, the count of points held off the grid and of check points, how many lie past the bound, the worst ratio (miss over the bound) with its point, its ngspice and interpolated values, whether the arc is written, and the axes themselves. `tests/test_library.py` reads the committed file and fails when a written table has a worst ratio above 1 or a left-out arc has no pending row. That test is the gate for points between grid points.
+
+CI does not refine. `make sample` simulates inv_4 and nand3_2 once on the axes of the committed report, at every state, and signoff's `[[rebuilt]]` holds the resulting sample library to `lib/sample/`, its figures within 1%. It prints its transient count and wall time.
+
+### The tt library
+
+The committed library, sample and report come from `make lib` in the working tree that became the commit closing issue 12, on 8 cores. That run was started cold at 18:46 UTC on 2026-12-20 at `nice -n 5`, beside other jobs on the machine, and was stopped at 23:38 (4 h 51 min wall) with every arc finished but a222oi_1 B2, whose check points were being simulated. The same command, run again on its deck cache, finished B2 in 9 min 41 s wall (3612 s user and 191 s system CPU), and a last run with the final code wrote the committed files from the cache alone (3 min 0 s wall, no transient simulated). The 17 arcs took 262664 transients. The CPU time of the cold run was lost with its process; re-running 48 of its 4377 NLDM decks from the cache, drawn at seed 20261220 and run one thread each, four at a time, took 1342 s of CPU for 2860 transients (0.469 s a transient), which puts the run at about 2054 CPU-minutes of ngspice, 4.4 times the first library's 467 CPU-minutes (15 points an axis at most, 6 cells on 6 cores). That estimate came from a script kept outside the project.
+
+The worst ratio is the largest miss over the bound (the larger of 5% and 2 ps) among a table's off-grid points and check points, so a value above 1 is a miss. States kept are those left in the rounds for the rising and the falling output, of the sensitising states. The table is read from `lib/arcs_tt.csv`.
+
+| cell | pin | states kept (rise, fall, of) | grid | rounds | transients | cell_rise | rise_transition | cell_fall | fall_transition | written |
+|---|---|---|---|---|---|---|---|---|---|---|
+| buf_8 | A | 1, 1, 1 | 19 x 20 | 8 | 4254 | 0.72 | 0.23 | 0.19 | 0.54 | yes |
+| inv_4 | A | 1, 1, 1 | 23 x 25 | 10 | 6522 | 0.33 | 0.45 | 0.88 | 0.36 | yes |
+| nand3_2 | A | 1, 1, 1 | 23 x 25 | 10 | 6522 | 0.33 | 0.38 | 0.70 | 0.38 | yes |
+| nand3_2 | B | 1, 1, 1 | 22 x 25 | 10 | 6230 | 0.22 | 0.35 | 0.83 | 0.22 | yes |
+| nand3_2 | C | 1, 1, 1 | 23 x 25 | 10 | 6522 | 0.22 | 0.34 | 0.64 | 0.17 | yes |
+| a222oi_1 | A1 | 1, 1, 9 | 21 x 21 | 8 | 25026 | 0.12 | 0.11 | 0.59 | 0.37 | yes |
+| a222oi_1 | A2 | 1, 1, 9 | 20 x 19 | 8 | 21678 | 0.11 | 0.11 | 0.58 | 0.48 | yes |
+| a222oi_1 | B1 | 1, 2, 9 | 25 x 25 | 10 | 38199 | 0.37 | 0.53 | **1.67** | **4.01** | no |
+| a222oi_1 | B2 | 1, 2, 9 | 25 x 25 | 10 | 38049 | 0.26 | 0.45 | **1.06** | **2.16** | no |
+| a222oi_1 | C1 | 1, 1, 9 | 23 x 25 | 10 | 32826 | 0.13 | 0.25 | 0.63 | 0.32 | yes |
+| a222oi_1 | C2 | 1, 1, 9 | 23 x 23 | 9 | 30338 | 0.13 | 0.16 | 0.69 | 0.49 | yes |
+| mux2i_2 | A0 | 1, 1, 2 | 23 x 24 | 10 | 9432 | 0.20 | 0.24 | 0.69 | 0.37 | yes |
+| mux2i_2 | A1 | 1, 1, 2 | 23 x 24 | 10 | 9432 | 0.20 | 0.24 | 0.69 | 0.37 | yes |
+| mux2i_2 | S | 2, 2, 2 | 25 x 25 | 10 | 14212 | 0.77 | **2.83** | 0.68 | **17.64** | no |
+| clkinv_1 | A | 1, 1, 1 | 19 x 25 | 11 | 5354 | 0.37 | 0.40 | 0.66 | 0.42 | yes |
+| and2_1 | A | 1, 1, 1 | 19 x 18 | 7 | 3814 | 0.84 | 0.25 | 0.16 | 0.35 | yes |
+| and2_1 | B | 1, 1, 1 | 20 x 19 | 8 | 4254 | 0.72 | 0.25 | 0.13 | 0.26 | yes |
+
+14 of the 17 arcs (56 of 68 tables) are written, every written table within 0.88 of the bound. The two points of the random probe that opened issue 12 lie inside it on the new tables: and2_1 A cell_rise at 6.96 ns and 10.1 fF interpolates to -38.72 ps against the probe's -37.34 ps in ngspice (ratio 0.69), and mux2i_2 A0 cell_fall at 4.62 ns and 12.2 fF to 102.61 ps against 103.95 ps (0.26). The probe gave its points to three figures, so these are the nearest points and not its exact ones.
+
+Three arcs are left out and stand in `signoff/pending` under `arc:`, with their worst points:
+
+* mux2i_2 S keeps both side states for each edge. The state whose output is slowest changes across the grid between A0/A1 = 0/1 and 1/0, and the two states' slews differ, so the transition tables step where the delays cross: rise_transition from 51.2 ps at 194.6 ps to 63.0 ps at 208.1 ps (0.91 fF), fall_transition from 2070 ps at 9.15 ns to 915 ps at 9.57 ns (249 fF). A step is not interpolated by any grid, and the worst ratios are 2.83 and 17.6.
+* a222oi_1 B1 and B2 keep two falling states, and fall_transition steps the same way (B1 at 10 ns, between the grid points at 0.653 and 0.659 fF: delays -476.63 and -476.13 ps, slews 705.1 and 587.9 ps; worst ratios 4.01 and 2.16). The refinement then spends its transition values on the step: B1 gained 14 of its 18 values above 8.2 ns, so its cell from 4.87 to 6.58 ns was never split, and cell_fall misses there by 1.67 (B1) and 1.06 (B2) times the bound where the delay crosses zero.
+
+The cells themselves stay in the library with their other arcs, and the output pin of each says in a comment which arcs are left out. A path through a222oi_1 B1 or B2 or through mux2i_2 S is not timed with this library. On a netlist of one mux2i_2 between ports, OpenSTA 3.1.0 with the committed library gave `No paths found` for `report_checks -from` S and printed nothing for `check_setup -verbose`, while the path from A0 was timed (a single run outside CI). Yosys and ABC still map onto both cells without a warning (`tests/test_yosys_map.py`), so a mapped netlist can hold such a pin. Design review rows 47 to 49 give the cause and what would bring these arcs in: `when` arcs per side state for the transition tables, or a refinement that stops splitting at a step. Neither is built.
 
 ## Capacitance, leakage and power
 
