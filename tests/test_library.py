@@ -192,6 +192,35 @@ def test_a_left_out_arc_needs_a_row_for_each_table_past_the_bound():
     assert report_faults(rows, {"arc:inv_4:A:cell_rise", "arc:inv_4:A:cell_fall"}) == []
 
 
+def test_a_pending_row_for_a_written_or_unknown_table_is_a_fault():
+    rows = arc_rows(["0.5", "0.5", "3", "0.5"], "False")
+    keys = {"arc:*", "arc:inv_4:A:cell_fall"}
+    assert report_faults(rows, keys) == []
+    assert report_faults(rows, keys | {"arc:inv_4:A:cell_rise"}) == \
+        ["arc:inv_4:A:cell_rise is on the pending list, but the report has no such table left out past the bound"]
+    assert report_faults(arc_rows(["0.5"] * 4, "True"), {"arc:inv_4:A:cell_rise"}) == \
+        ["arc:inv_4:A:cell_rise is on the pending list, but the report has no such table left out past the bound"]
+    assert len(report_faults(rows, keys | {"arc:nand3_2:A:cell_fall"})) == 1
+
+
+def test_the_library_names_each_left_out_arc_in_its_output_pin(report):
+    text = FULL.read_text()
+    cells = {}
+    for row in report:
+        if row["written"] == "False":
+            cells.setdefault(row["cell"], set()).add(row["pin"])
+    for cell in written_cells(report):
+        start = text.index(f'cell ("sky130_fd_sc_hd__{cell}")')
+        end = text.find("\n  cell (", start + 1)
+        body = text[start:end if end > 0 else len(text)]
+        notes = [line for line in body.splitlines() if "No timing arc from" in line]
+        if cell not in cells:
+            assert notes == []
+            continue
+        assert len(notes) == 1
+        assert notes[0].split("No timing arc from ")[1].split(":")[0] == ", ".join(sorted(cells[cell]))
+
+
 def test_a_left_out_arc_that_met_the_bound_is_a_fault():
     assert report_faults(arc_rows(["0.5", "1", "0.5", "0.5"], "False"), set()) == \
         ["inv_4 A is left out, yet each of its tables met the bound"]

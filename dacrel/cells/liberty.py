@@ -46,8 +46,9 @@ SUPPLIES = (
 DIGITS = 6
 
 UNEVEN_NOTE = "/* The arcs end at different loads or input transitions, so the least of each is given. */"
-LEFT_OUT_NOTE = ("/* No timing arc from {pins}: left out, because a table of it misses the accuracy bound "
-                 "between grid points (arcs_{corner}.csv beside this library). Paths through it are not timed. */")
+LEFT_OUT_NOTE = ("/* No timing arc from {pins}: left out, because each has a table that misses the accuracy "
+                 "bound between grid points (arcs_{corner}.csv beside this library). Paths from these pins are not "
+                 "timed. */")
 
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 BOOLEAN_TEXT = re.compile(r"^[\w\s!&|^*+()']+$")

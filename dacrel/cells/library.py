@@ -301,11 +301,16 @@ def committed_axes(path):
 
 def report_faults(rows, pending_keys):
     """What keeps the committed report from standing: a written table past the bound off its grid, a left-out
-    arc with no pending row for a table past it, or a left-out arc whose tables all met it."""
+    arc with no pending row for a table past it, a left-out arc whose tables all met it, or a pending row
+    arc:CELL:PIN:TABLE that names no left-out table past the bound."""
     faults = []
     arcs = {}
     for row in rows:
         arcs.setdefault((row["cell"], row["pin"]), []).append(row)
+    missed = {f"arc:{row['cell']}:{row['pin']}:{row['table']}" for row in rows
+              if row["written"] == "False" and float(row["worst_ratio"]) > 1}
+    faults += [f"{key} is on the pending list, but the report has no such table left out past the bound"
+               for key in sorted(pending_keys) if key.startswith("arc:") and "*" not in key and key not in missed]
     for (cell, pin), found in arcs.items():
         written = found[0]["written"] == "True"
         over = [row for row in found if float(row["worst_ratio"]) > 1]

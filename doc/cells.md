@@ -61,7 +61,7 @@ CI does not refine. `make sample` simulates inv_4 and nand3_2 once on the axes o
 
 ### The tt library
 
-The committed library, sample and report come from `make lib` in the working tree that became the commit closing issue 12, on 8 cores. That run was started cold at 18:46 UTC on 2026-12-20 at `nice -n 5`, beside other jobs on the machine, and was stopped at 23:38 (4 h 51 min wall) with every arc finished but a222oi_1 B2, whose check points were being simulated. The same command, run again on its deck cache, finished B2 in 9 min 41 s wall (3612 s user and 191 s system CPU), and a last run with the final code wrote the committed files from the cache alone (3 min 0 s wall, no transient simulated). The 17 arcs took 262664 transients. The CPU time of the cold run was lost with its process; re-running 48 of its 4377 NLDM decks from the cache, drawn at seed 20261220 and run one thread each, four at a time, took 1342 s of CPU for 2860 transients (0.469 s a transient), which puts the run at about 2054 CPU-minutes of ngspice, 4.4 times the first library's 467 CPU-minutes (15 points an axis at most, 6 cells on 6 cores). That estimate came from a script kept outside the project.
+The committed library, sample and report come from `make lib` in the working tree that became the commit closing issue 12, on 8 cores. That run was started cold at 18:46 UTC on 2026-12-20 at `nice -n 5`, beside other jobs on the machine, and was stopped at 23:38 (4 h 51 min wall) with every arc finished but a222oi_1 B2, whose check points were being simulated. The same command, run again on its deck cache, finished B2 in 9 min 41 s wall (3612 s user and 191 s system CPU), and a last run with the final code, on 6 cores, wrote the committed files from the cache alone (3 min 57 s wall, no transient simulated). The 17 arcs took 262664 transients. The CPU time of the cold run was lost with its process; re-running 48 of its 4377 NLDM decks from the cache, drawn at seed 20261220 and run one thread each, four at a time, took 1342 s of CPU for 2860 transients (0.469 s a transient), which puts the run at about 2054 CPU-minutes of ngspice, 4.4 times the first library's 467 CPU-minutes (15 points an axis at most, 6 cells on 6 cores). That estimate came from a script kept outside the project.
 
 The worst ratio is the largest miss over the bound (the larger of 5% and 2 ps) among a table's off-grid points and check points, so a value above 1 is a miss. States kept are those left in the rounds for the rising and the falling output, of the sensitising states. The table is read from `lib/arcs_tt.csv`.
 
