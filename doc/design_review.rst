@@ -374,10 +374,10 @@ Rows 44 and 45 are findings 26 and 27 of the review that took the parts of the p
      - ``tests/test_yosys_map.py`` (the map with TERM unset, dumb and xterm; a long TMPDIR caught by the watchdog; a stuck yosys killed)
      - now
    * - 47
-     - A transition table takes the slew of the side state whose delay is slowest, and where two states' delays cross, the slew steps: mux2i_2 S fall_transition from 2070 ps at 9.15 ns to 915 ps at 9.57 ns (249 fF), a222oi_1 B1 fall_transition from 705.1 to 587.9 ps between 0.653 and 0.659 fF at 10 ns. No grid interpolates a step (worst ratios 17.6, 2.83, 4.01 and 2.16).
+     - A transition table takes the slew of the side state whose delay is slowest, and where two states' delays cross, the slew steps: mux2i_2 S fall_transition from 2070 ps at 9.15 ns to 915 ps at 9.57 ns (249 fF), a222oi_1 B1 fall_transition from 705.1 to 587.9 ps between 0.653 and 0.659 fF at 10 ns. At 9855 ps and 254.8 fF the two mux2i_2 states fall 0.06 ps apart in delay and 2179 against 935 ps in slew. No grid interpolates a step (worst ratios 17.6, 2.83, 4.01 and 2.16).
      - high
      - Open. The three arcs are left out and listed as ``arc:mux2i_2:S:*`` and ``arc:a222oi_1:B1:*``, ``B2:*``. A ``when`` arc per side state would make each table smooth, and the architecture writes each arc once without ``when``, so it needs its own review.
-     - ``make lib`` of 2026-12-20 (``lib/arcs_tt.csv``)
+     - ``make lib`` of 2026-12-20 (``lib/arcs_tt.csv``); ``tests/test_library.py`` (the mux2i_2 point by a separate deck)
      - open
    * - 48
      - The refinement spends an axis on a step it cannot resolve: a222oi_1 B1 put 14 of its 18 gained transition values above 8.2 ns, reached 25, and left the cell from 4.87 to 6.58 ns unsplit, where cell_fall misses by 1.67 times the bound (1.06 for B2).

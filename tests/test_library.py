@@ -1,4 +1,6 @@
 import csv
+import re
+import subprocess
 import time
 import tomllib
 from pathlib import Path
@@ -21,6 +23,7 @@ SAMPLE = ROOT / "lib" / "sample" / "dacrel_hd_sample__tt_025C_1v80.lib"
 REPORT = ROOT / "lib" / "arcs_tt.csv"
 PENDING = ROOT / "signoff" / "pending"
 CONFIGURATION = ROOT / "signoff" / "dacrel.toml"
+HAND_DECK = ROOT / "tests" / "cases" / "cells" / "mux2i_2_S_hand.sp"
 
 
 @pytest.fixture(scope="module")
@@ -219,6 +222,36 @@ def test_the_library_names_each_left_out_arc_in_its_output_pin(report):
             continue
         assert len(notes) == 1
         assert notes[0].split("No timing arc from ")[1].split(":")[0] == ", ".join(sorted(cells[cell]))
+
+
+def run_hand_deck(folder, a0, a1, s_rises, transition_ps, load_ff):
+    """Delay and slew (s) of a falling Y from the separate deck, at one side state and S edge."""
+    low, high = "0", "1.8"
+    text = HAND_DECK.read_text().format(end_ns=f"{1 + transition_ps / 0.6 / 1000:.6g}", load_ff=f"{load_ff:.6g}",
+                                        a0_level=high if a0 else low, a1_level=high if a1 else low,
+                                        s_from=low if s_rises else high, s_to=high if s_rises else low)
+    deck = folder / f"hand_{a0}{a1}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    found = {name: float(value) for name, value in
+             re.findall(r"^(tin|tout|t20|t80)\s*=\s*(\S+)", done.stdout, re.MULTILINE)}
+    assert done.returncode == 0 and sorted(found) == ["t20", "t80", "tin", "tout"], done.stdout + done.stderr
+    return found["tout"] - found["tin"], found["t20"] - found["t80"]
+
+
+def test_the_worst_point_of_mux2i_2_s_by_a_separate_deck(report, tmp_path):
+    """The report's ngspice figure at the worst point of mux2i_2 S fall_transition, and its cause: two side states
+    whose falling delays lie within 1 ps while their slews differ more than twice."""
+    row = next(row for row in report if (row["cell"], row["pin"], row["table"]) == ("mux2i_2", "S", "fall_transition"))
+    assert row["written"] == "False" and float(row["worst_ratio"]) > 1
+    point = float(row["worst_transition_ps"]), float(row["worst_load_ff"])
+    # Y = !(A0 & !S | A1 & S) falls for A0/A1 = 0/1 with S rising and for 1/0 with S falling
+    first = run_hand_deck(tmp_path, 0, 1, True, *point)
+    second = run_hand_deck(tmp_path, 1, 0, False, *point)
+    slowest = max(first, second, key=lambda found: found[0])
+    assert slowest[1] * 1e12 == pytest.approx(float(row["worst_ngspice_ps"]), rel=0.005)
+    assert abs(first[0] - second[0]) < 1e-12
+    assert max(first[1], second[1]) > 2 * min(first[1], second[1])
 
 
 def test_a_left_out_arc_that_met_the_bound_is_a_fault():

@@ -89,7 +89,7 @@ The worst ratio is the largest miss over the bound (the larger of 5% and 2 ps) a
 
 Three arcs are left out and stand in `signoff/pending` under `arc:`, with their worst points:
 
-* mux2i_2 S keeps both side states for each edge. The state whose output is slowest changes across the grid between A0/A1 = 0/1 and 1/0, and the two states' slews differ, so the transition tables step where the delays cross: rise_transition from 51.2 ps at 194.6 ps to 63.0 ps at 208.1 ps (0.91 fF), fall_transition from 2070 ps at 9.15 ns to 915 ps at 9.57 ns (249 fF). A step is not interpolated by any grid, and the worst ratios are 2.83 and 17.6.
+* mux2i_2 S keeps both side states for each edge. The state whose output is slowest changes across the grid between A0/A1 = 0/1 and 1/0, and the two states' slews differ, so the transition tables step where the delays cross: rise_transition from 51.2 ps at 194.6 ps to 63.0 ps at 208.1 ps (0.91 fF), fall_transition from 2070 ps at 9.15 ns to 915 ps at 9.57 ns (249 fF). A step is not interpolated by any grid, and the worst ratios are 2.83 and 17.6. At the worst point of fall_transition (9855 ps, 254.8 fF) a separate deck with a piecewise-linear input and its own measures (`tests/cases/cells/mux2i_2_S_hand.sp`, run by `tests/test_library.py`) gives falling delays of 2359.18 ps (A0/A1 = 0/1, S rising) and 2359.24 ps (1/0, S falling), 0.06 ps apart, and slews of 2179.1 and 935.1 ps. The slower state's slew is the report's ngspice figure (935.2 ps), and the table's 1760 ps lies between the two states' slews.
 * a222oi_1 B1 and B2 keep two falling states, and fall_transition steps the same way (B1 at 10 ns, between the grid points at 0.653 and 0.659 fF: delays -476.63 and -476.13 ps, slews 705.1 and 587.9 ps; worst ratios 4.01 and 2.16). The refinement then spends its transition values on the step: B1 gained 14 of its 18 values above 8.2 ns, so its cell from 4.87 to 6.58 ns was never split, and cell_fall misses there by 1.67 (B1) and 1.06 (B2) times the bound where the delay crosses zero.
 
 The cells themselves stay in the library with their other arcs, and the output pin of each says in a comment which arcs are left out. A path through a222oi_1 B1 or B2 or through mux2i_2 S is not timed with this library. On a netlist of one mux2i_2 between ports, OpenSTA 3.1.0 with the committed library gave `No paths found` for `report_checks -from` S and printed nothing for `check_setup -verbose`, while the path from A0 was timed (a single run outside CI). Yosys and ABC still map onto both cells without a warning (`tests/test_yosys_map.py`), so a mapped netlist can hold such a pin. Design review rows 47 to 49 give the cause and what would bring these arcs in: `when` arcs per side state for the transition tables, or a refinement that stops splitting at a step. Neither is built.
