@@ -119,16 +119,20 @@ def instance_ports(cell, pin, side, kit_ports, high="vdd"):
     """
     spec = check_kit_ports(cell, kit_ports)
     levels = dict(side)
+    return port_nodes(kit_ports, spec.output, lambda port: "in" if port == pin else (high if levels[port] else "0"))
+
+
+def port_nodes(kit_ports, output, input_node):
+    """Deck nodes for the kit's port list: grounds to 0, supplies to vdd, the output to out, an input to
+    input_node(port)."""
     nodes = []
     for port in kit_ports:
         if port in GROUND_PORTS:
             nodes.append("0")
         elif port in SUPPLY_PORTS:
             nodes.append("vdd")
-        elif port == pin:
-            nodes.append("in")
-        elif port == spec.output:
+        elif port == output:
             nodes.append("out")
         else:
-            nodes.append(high if levels[port] else "0")
+            nodes.append(input_node(port))
     return nodes

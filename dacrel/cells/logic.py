@@ -10,7 +10,7 @@ from ..spice.cache import cache_key, read_entry, resolve, write_entry
 from ..spice.errors import SpiceError
 from ..spice.ngspice import run_ngspice
 from .kitcells import (GROUND_PORTS, SUPPLY_PORTS, cell_spec, kit_reference, model_sections, models_path, netlist_path,
-                       subckt_ports)
+                       port_nodes, subckt_ports)
 from .thresholds import DECKS, describe_side, number
 
 TABLE_TEMPLATE = DECKS / "truth_table.sp"
@@ -98,16 +98,7 @@ def table_deck(subckt, inputs, output, netlist, models, corner="tt", vdd=1.8, te
     if sorted(ports) != sorted(expected):
         raise KitError(f"{subckt} has ports {ports}, not {sorted(expected)}")
 
-    nodes = []
-    for port in ports:
-        if port in GROUND_PORTS:
-            nodes.append("0")
-        elif port in SUPPLY_PORTS:
-            nodes.append("vdd")
-        elif port == output:
-            nodes.append("out")
-        else:
-            nodes.append(input_node(port))
+    nodes = port_nodes(ports, output, input_node)
     sources = "\n".join(f"{source_name(pin)} {input_node(pin)} 0 0" for pin in inputs)
     return TABLE_TEMPLATE.read_text().format(subckt=subckt, corner=corner, vdd=number(vdd), temp=number(temp),
                                              models=models, netlist=netlist, sources=sources,
