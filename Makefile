@@ -1,18 +1,22 @@
-# Dacrel: `make` runs the study, `make test` the tests, the fixed build and signoff.
+# Dacrel: `make` runs the study and the five-line check, `make test` the tests, the fixed build and signoff.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all study install test pytest build extract sample benches signoff layouts tune lib clean
+.PHONY: all study five_line install test pytest build extract sample benches signoff layouts tune lib clean
 
-all: study
+all: study five_line
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 study: install
 	$(PYTHON) -m dacrel study
+
+# the whole five-line table, written into doc/geometry.md
+five_line: install
+	$(PYTHON) -m dacrel five-line
 
 test: install pytest build signoff
 

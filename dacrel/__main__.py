@@ -1,4 +1,4 @@
-"""python3 -m dacrel: the study and the tuning runs."""
+"""python3 -m dacrel: the study, the five-line table and the tuning runs."""
 
 import argparse
 import shutil
@@ -10,11 +10,13 @@ from pathlib import Path
 from .bench import line, proximity
 from .bench.rows import write_rows
 from .cells.thresholds import unity_gain_thresholds
+from .geometry.field import FieldError
 from .geometry.record import RecordError, load_record
+from .geometry.tech import TechError
 from .kit import KitError, delay_threshold, liberty_header, liberty_path
 from .lines.reduce import READINGS
 from .lines.table import default_table
-from .spice.errors import SimulationError
+from .spice.errors import SimulationError, SpiceError
 from .spice.ngspice import NGSPICE, version_line
 from .spice.pool import core_count
 from .study.cases import (STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED, CaseFileError, draw, read_cases,
@@ -22,11 +24,13 @@ from .study.cases import (STUDY_COUNT, STUDY_SEED, TUNING_COUNT, TUNING_SEED, Ca
 from .study.methods import METHODS
 from .study.references import SHAPES
 from .study.report import histograms, results_text, write_case_table
-from .study.run import DRIVER, EDGES, EdgeRow, Setup, batches, edge_thresholds, run_study
+from .study import five_line
+from .study.run import DRIVER, EDGES, EdgeRow, Setup, batches, edge_thresholds, gated_thresholds, run_study
 from .study.speed import measure_speed
 
 STUDY_REPORT = "doc/results.md"
 BATCH_SIZE = 10
+GEOMETRY_DOC = "doc/geometry.md"
 
 
 def _commit():
@@ -100,6 +104,44 @@ def preflight():
     liberty_path()
 
 
+def five_line_table(arguments):
+    """The whole five-line check, written into the geometry document between its markers."""
+    doc = Path(arguments.doc)
+    out = Path(arguments.out)
+    try:
+        preflight()
+        record = load_record()
+        text = doc.read_text()
+        five_line.replace_block(text, "")
+    except (KitError, RecordError, SimulationError, five_line.FiveLineError, OSError) as error:
+        print(f"five-line: {error}", file=sys.stderr)
+        return 2
+
+    header_threshold = delay_threshold(liberty_header(liberty_path()))
+    driver = unity_gain_thresholds(*DRIVER, cache_dir=arguments.cache_dir, run_dir=str(out / "run" / "main"))
+    thresholds = {edge: gated_thresholds(edge, driver, header_threshold) for edge in EDGES}
+    workers = arguments.workers or core_count()
+    started = time.monotonic()
+    try:
+        check = five_line.run(record, thresholds, workers=workers, cache_dir=arguments.cache_dir,
+                              run_root=str(out / "run"))
+    except (SpiceError, FieldError, TechError, five_line.FiveLineError) as error:
+        print(f"five-line: {error}", file=sys.stderr)
+        return 1
+    wall = time.monotonic() - started
+
+    write_rows(check.outer + check.three, out / "changes.csv", five_line.Change)
+    run_text = (f"Written by `python3 -m dacrel five-line` at {_commit()} with {version_line().split()[0]}: "
+                f"{check.five_nets} five-line and {check.three_nets} three-line nets, each ladder doubled until "
+                f"it settled, on {workers} workers in {wall:.0f} s. A rising victim is measured at inv_4's V_il "
+                f"({thresholds['rise'][0]:.4f} of vdd), a falling one at its V_ih ({thresholds['fall'][0]:.4f}), "
+                f"and both at the header's {header_threshold:.0%}.")
+    doc.write_text(five_line.replace_block(text, five_line.block_text(run_text, check.terms, check.outer,
+                                                                     check.three)))
+    print(f"five-line: wrote {doc} and {out / 'changes.csv'}", file=sys.stderr)
+    return 0
+
+
 def tune(arguments):
     for reading in READINGS:
         cases, rows, fit_errors, one_pole, _ = line.run(TUNING_SEED, TUNING_COUNT, reading, arguments.workers)
@@ -126,6 +168,12 @@ def main(argv=None):
     study_parser.add_argument("--batch", type=int, default=BATCH_SIZE, help="cases between progress lines")
     study_parser.add_argument("--cache-dir", default="build/cache")
     study_parser.add_argument("--workers", type=int, default=None)
+    table = commands.add_parser("five-line", help="the five-line check of every geometry, written into "
+                                                  f"{GEOMETRY_DOC}")
+    table.add_argument("--doc", default=GEOMETRY_DOC)
+    table.add_argument("--out", default="build/five_line")
+    table.add_argument("--cache-dir", default="build/cache")
+    table.add_argument("--workers", type=int, default=None)
     tuning = commands.add_parser("tune", help="both readings of equation 3.16 and the reduction rules on the "
                                               "tuning draw")
     tuning.add_argument("--workers", type=int, default=None)
@@ -135,6 +183,8 @@ def main(argv=None):
     Path("build").mkdir(exist_ok=True)
     if arguments.command == "study":
         return study(arguments)
+    if arguments.command == "five-line":
+        return five_line_table(arguments)
     return tune(arguments)
 
 

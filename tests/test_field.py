@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -240,3 +241,118 @@ def test_change_limit_and_largest_change_in_either_order():
     large_then_small = maxwell((0.04, 0.02 * 1.02, 0.04), 0.13, 0.13, 0.013 * 1.005)
     assert field.largest_change(base, small_then_large) == pytest.approx(0.02)
     assert field.largest_change(base, large_then_small) == pytest.approx(0.02)
+
+
+# five lines, and the plane of the layer above
+
+@pytest.fixture(scope="module")
+def five(record):
+    return {(name, covered): field.settled_matrix(field.cross_section(geometry, lines=5, covered=covered))[0]
+            for name, geometry in record.items() for covered in (False, True)}
+
+
+@pytest.fixture(scope="module")
+def covered(record):
+    return {name: field.settled_matrix(field.cross_section(geometry, covered=True))[0]
+            for name, geometry in record.items()}
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("plane", [False, True])
+def test_five_lines_give_a_maxwell_matrix(five, name, plane):
+    matrix = five[(name, plane)]
+    assert matrix.shape == (5, 5)
+    field.check_maxwell(matrix)
+    assert np.abs(matrix - matrix.T).max() <= 1e-9 * matrix.max()
+    assert np.all(matrix[~np.eye(5, dtype=bool)] < 0)
+    assert np.all(matrix.sum(axis=1) > 0)
+    # the cross-section is symmetric about the victim
+    assert matrix == pytest.approx(matrix[::-1, ::-1], rel=1e-6)
+
+
+# Adding a grounded conductor can only raise each self term and lower each coupling
+# (the maximum principle: the new potential lies at or below the old one everywhere).
+# The two solves are on different grids, settled to 1%, so each side gets 1%.
+GRID = 0.01
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("plane", [False, True])
+def test_middle_three_of_five_against_three_lines(record, settled, covered, five, name, plane):
+    three = covered[name] if plane else settled[name][0]
+    block = five[(name, plane)][1:4, 1:4]
+    assert np.all(np.diag(block) >= np.diag(three) * (1 - GRID))
+    assert np.all(np.abs(block[~np.eye(3, dtype=bool)]) <= np.abs(three[~np.eye(3, dtype=bool)]) * (1 + GRID))
+
+    # The outer pair stands behind lines 2 and 4, away from the gaps that carry
+    # most of the nearest coupling, so that coupling moves by under 10%.
+    _, near_five = field.terms(five[(name, plane)])
+    _, near_three = field.terms(three)
+    assert near_five[(2, 3)] == pytest.approx(near_three[(1, 2)], rel=0.10)
+    assert near_five[(3, 4)] == pytest.approx(near_three[(2, 3)], rel=0.10)
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("plane", [False, True])
+def test_second_neighbour_of_five_against_three_line_c13(settled, covered, five, name, plane):
+    # Lines 3 to 5 of five are the three-line cross-section with lines 1 and 2
+    # added as grounded conductors, so c35 can only be smaller than the three-line
+    # c13. Lines 1 and 2 stand on the far side of line 3 from line 5 and take only
+    # the field that wrapped round line 3's open side, which we hold to half of it.
+    _, three = field.terms(covered[name] if plane else settled[name][0])
+    _, coupling = field.terms(five[(name, plane)])
+    assert three[(1, 3)] / 2 <= coupling[(3, 5)] <= three[(1, 3)] * (1 + GRID)
+    assert coupling[(1, 3)] == pytest.approx(coupling[(3, 5)], rel=1e-6)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_plane_above_lowers_every_coupling_and_raises_every_self_term(settled, covered, name):
+    bare, plane = settled[name][0], covered[name]
+    assert np.all(np.diag(plane) > np.diag(bare))
+    assert np.all(np.abs(plane[~np.eye(3, dtype=bool)]) < np.abs(bare[~np.eye(3, dtype=bool)]))
+    # it takes more of the second neighbour's field than of the nearest
+    _, bare_coupling = field.terms(bare)
+    _, plane_coupling = field.terms(plane)
+    assert plane_coupling[(1, 3)] / plane_coupling[(1, 2)] < bare_coupling[(1, 3)] / bare_coupling[(1, 2)]
+
+
+def test_plane_sits_at_the_bottom_of_the_next_layer(record):
+    assert field.cross_section(record["met1_s0p14"], covered=True).plane_above_um == pytest.approx(2.0061)
+    assert field.cross_section(record["met2_s0p42"], covered=True).plane_above_um == pytest.approx(2.7861)
+    assert field.cross_section(record["met2_s0p42"]).plane_above_um is None
+
+
+def test_plane_grid_ends_at_the_plane_with_fine_steps():
+    section = CrossSection((0.14,) * 3, (0.14,) * 2, 1.3761, 0.36, 4.0, plane_above_um=2.0061)
+    _, y = field.grid(section, 0)
+    assert y[-1] == pytest.approx(2.0061, abs=1e-12)
+    assert y[-1] - y[-2] <= 0.14 / field.BASE_CELLS * 1.2
+
+
+def test_parallel_plate_under_a_plane_above():
+    # a wide plate between the substrate and a plane: two plates in parallel
+    permittivity, height, thickness, gap = 4.0, 0.2, 0.2, 0.3
+    values = {}
+    for width in (20.0, 40.0):
+        section = CrossSection((width,), (), height, thickness, permittivity, box_margin_um=100.0,
+                               plane_above_um=height + thickness + gap)
+        values[width], _ = field.settled_matrix(section)
+    plates = permittivity * field.EPSILON0_FF_PER_UM * 20.0 * (1 / height + 1 / gap)
+    assert values[40.0][0, 0] - values[20.0][0, 0] == pytest.approx(plates, rel=0.02)
+
+
+@pytest.mark.parametrize("plane", [1.7361, 1.5, float("nan"), float("inf")])
+def test_plane_at_or_below_the_conductors_fails(plane):
+    with pytest.raises(FieldError, match="plane above"):
+        CrossSection((0.14,) * 3, (0.14,) * 2, 1.3761, 0.36, 4.0, plane_above_um=plane)
+
+
+def test_plane_just_above_the_conductors_is_taken():
+    section = CrossSection((0.14,), (), 1.3761, 0.36, 4.0, plane_above_um=1.7361 + 1e-6)
+    assert section.lid_um == pytest.approx(1.7361 + 1e-6)
+
+
+def test_no_layer_above_is_an_error(record):
+    geometry = record["met1_s0p14"]
+    with pytest.raises(FieldError, match="no metal layer above nokit"):
+        field.cross_section(dataclasses.replace(geometry, layer="nokit"), covered=True)

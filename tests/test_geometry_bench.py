@@ -33,6 +33,16 @@ def test_bench_prints_numbers_for_every_geometry(capsys):
         for key in ("field_c12_over_magic", "field_c1g_over_magic", "field_c2g_over_magic"):
             assert f"{name}_{key}" in figures
 
+    # the five-line subset: 5 mm, inner pair with the victim, with and without the plane above
+    five = [figures[f"{name}_five_line_ratio{tail}"] for name in names for tail in ("", "_covered")]
+    quiet = [figures[f"{name}_quiet_outer_ratio{tail}"] for name in names for tail in ("", "_covered")]
+    assert figures["five_line_worst_ratio"] == max(five)
+    assert figures["quiet_outer_worst_ratio"] == max(quiet)
+    assert (figures["five_line_nets"], figures["three_line_nets"]) == (48, 16)
+    for name in names:
+        assert figures[f"{name}_c13_over_c12_covered"] < figures[f"{name}_c13_over_c12"]
+        assert figures[f"{name}_five_line_ratio_covered"] < figures[f"{name}_five_line_ratio"]
+
 
 @pytest.mark.parametrize("case", ["record_not_number.csv", "record_short_row.csv", "missing.csv"])
 def test_bench_fails_on_a_garbled_or_missing_record(capsys, case):

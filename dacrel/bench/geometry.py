@@ -1,12 +1,18 @@
-"""The geometry bench: the field solve's second neighbour and its second opinion on Magic's record."""
+"""The geometry bench: the field solve's second neighbour, its second opinion on Magic's record, and the
+five-line ladders at 5 mm."""
 
 import argparse
 import math
 import sys
 import time
 
+from ..cells.thresholds import unity_gain_thresholds
 from ..geometry import checks, field, tech
 from ..geometry.record import RECORD_PATH, RecordError, load_record
+from ..kit import KitError, delay_threshold, liberty_header, liberty_path
+from ..spice.errors import SpiceError
+from ..study import five_line
+from ..study.run import DRIVER, EDGES, gated_thresholds
 
 
 class BenchError(RuntimeError):
@@ -88,20 +94,35 @@ def run(record_path=RECORD_PATH, tech_path=None):
     return summary(per_geometry), per_geometry
 
 
+def five_line_figures(record_path=RECORD_PATH, tech_path=None, workers=None, log=sys.stderr):
+    """The five-line subset that CI runs: 5 mm, inner pair with the victim, with and without the plane above."""
+    record = load_record(record_path)
+    header_threshold = delay_threshold(liberty_header(liberty_path()))
+    driver = unity_gain_thresholds(*DRIVER)
+    thresholds = {edge: gated_thresholds(edge, driver, header_threshold) for edge in EDGES}
+    check = five_line.run(record, thresholds, lengths=five_line.CI_LENGTHS_UM, inners=five_line.CI_INNER,
+                          workers=workers, tech_path=tech_path, log=log)
+    return five_line.figures(check)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacrel.bench geometry")
     parser.add_argument("--record", default=str(RECORD_PATH), help="RC record to check")
+    parser.add_argument("--workers", type=int, default=None)
     arguments = parser.parse_args(argv)
 
     started = time.monotonic()
     try:
         totals, per_geometry = run(arguments.record)
-    except (RecordError, tech.TechError, field.FieldError, BenchError) as error:
+        print(f"geometry: {len(per_geometry)} field solves in {time.monotonic() - started:.1f} s", file=sys.stderr)
+        five = five_line_figures(arguments.record, workers=arguments.workers)
+    except (RecordError, tech.TechError, field.FieldError, BenchError, KitError, SpiceError,
+            five_line.FiveLineError) as error:
         print(f"geometry: {error}", file=sys.stderr)
         return 1
-    print(f"geometry: {len(per_geometry)} field solves in {time.monotonic() - started:.1f} s", file=sys.stderr)
+    print(f"geometry: done in {time.monotonic() - started:.1f} s", file=sys.stderr)
 
-    lines = list(totals.items())
+    lines = list(totals.items()) + list(five.items())
     for name, figures in per_geometry.items():
         lines += [(f"{name}_{key}", value) for key, value in figures.items()]
     for name, value in lines:

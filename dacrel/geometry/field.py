@@ -2,9 +2,11 @@
 
 The cross-section holds N rectangular conductors side by side in one dielectric, above a
 grounded plane (the substrate) and inside a grounded box whose sides and lid sit a fixed
-margin away from the conductors. We solve Laplace's equation by finite volumes on a graded
-rectangular grid, once with each conductor at 1 V and the others at 0 V, and read the Maxwell
-capacitance matrix per unit length from the net flux out of every conductor.
+margin away from the conductors. The lid can instead be brought down to a given height, where
+it stands for dense orthogonal routing on the metal layer above. We solve Laplace's equation by
+finite volumes on a graded rectangular grid, once with each conductor at 1 V and the others at
+0 V, and read the Maxwell capacitance matrix per unit length from the net flux out of every
+conductor.
 """
 
 from dataclasses import dataclass
@@ -14,6 +16,7 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import splu
 
 from dacrel.geometry import tech
+from dacrel.geometry.table import LAYER_ABOVE
 
 EPSILON0_FF_PER_UM = 8.8541878128e-3
 
@@ -44,6 +47,7 @@ class CrossSection:
     thickness_um: float
     relative_permittivity: float
     box_margin_um: float = BOX_MARGIN_UM
+    plane_above_um: float = None
 
     def __post_init__(self):
         if len(self.widths_um) < 1 or len(self.spacings_um) != len(self.widths_um) - 1:
@@ -53,6 +57,18 @@ class CrossSection:
                  self.relative_permittivity, self.box_margin_um)
         if not all(np.isfinite(size) and size > 0 for size in sizes):
             raise FieldError(f"every size and the permittivity must be finite and above zero ({self})")
+        if self.plane_above_um is not None:
+            top = self.height_um + self.thickness_um
+            if not (np.isfinite(self.plane_above_um) and self.plane_above_um > top):
+                raise FieldError(f"the plane above must lie above the conductors' top at {top} um, "
+                                 f"not at {self.plane_above_um} um")
+
+    @property
+    def lid_um(self):
+        """Height of the grounded lid: the plane above where there is one, else the box's."""
+        if self.plane_above_um is not None:
+            return self.plane_above_um
+        return self.height_um + self.thickness_um + self.box_margin_um
 
     def edges_um(self):
         """Left and right edge of every conductor, the first starting at zero."""
@@ -77,8 +93,16 @@ def relative_permittivity(layer, path=None):
     return area_ff_per_um2 * height / EPSILON0_FF_PER_UM
 
 
-def cross_section(geometry, lines=3, box_margin_um=BOX_MARGIN_UM, path=None):
-    """Cross-section of a record geometry, with height, thickness and dielectric from the tech file."""
+def cross_section(geometry, lines=3, box_margin_um=BOX_MARGIN_UM, path=None, covered=False):
+    """Cross-section of a record geometry, with height, thickness and dielectric from the tech file.
+
+    With `covered`, a grounded plane lies at the bottom of the next metal layer up.
+    """
+    plane = None
+    if covered:
+        if geometry.layer not in LAYER_ABOVE:
+            raise FieldError(f"no metal layer above {geometry.layer} is known")
+        plane, _ = tech.layer_height_um(LAYER_ABOVE[geometry.layer], path)
     height, thickness = tech.layer_height_um(geometry.layer, path)
     return CrossSection(
         widths_um=(geometry.width_um,) * lines,
@@ -87,6 +111,7 @@ def cross_section(geometry, lines=3, box_margin_um=BOX_MARGIN_UM, path=None):
         thickness_um=thickness,
         relative_permittivity=relative_permittivity(geometry.layer, path),
         box_margin_um=box_margin_um,
+        plane_above_um=plane,
     )
 
 
@@ -120,7 +145,11 @@ def graded_axis(breaks, fine, coarse, growth=GROWTH, largest=LARGEST_STEP_UM):
 
 def grid(section, refinement, growth=GROWTH, largest=LARGEST_STEP_UM):
     """x and y grid lines of the cross-section at one refinement level."""
-    smallest = min(*section.widths_um, *section.spacings_um, section.height_um, section.thickness_um)
+    bottom = section.height_um
+    top = bottom + section.thickness_um
+    lid = section.lid_um
+    gaps = () if section.plane_above_um is None else (lid - top,)
+    smallest = min(*section.widths_um, *section.spacings_um, section.height_um, section.thickness_um, *gaps)
     fine = smallest / (BASE_CELLS * 2 ** refinement)
 
     edges = section.edges_um()
@@ -129,10 +158,9 @@ def grid(section, refinement, growth=GROWTH, largest=LARGEST_STEP_UM):
     x_breaks = [left] + [value for edge in edges for value in edge] + [right]
     x = graded_axis(x_breaks, fine, {left, right}, growth, largest)
 
-    bottom = section.height_um
-    top = bottom + section.thickness_um
-    lid = top + section.box_margin_um
-    y = graded_axis([0.0, bottom, top, lid], fine, {lid}, growth, largest)
+    # A plane above is a conductor surface, so the grid is fine at it as well.
+    coarse = {lid} if section.plane_above_um is None else set()
+    y = graded_axis([0.0, bottom, top, lid], fine, coarse, growth, largest)
     return x, y
 
 

@@ -4,6 +4,9 @@ from dataclasses import dataclass
 
 LINES = 3
 
+# Magic type of the next routing layer up, whose bottom stands for dense orthogonal routing
+LAYER_ABOVE = {"met1": "met2", "met2": "met3"}
+
 # The short and long layout of each geometry. Their difference cancels the end fringes.
 LENGTHS_UM = (100, 200)
 

@@ -209,15 +209,29 @@ def share(k, sections):
     return 0.5 if k in (0, sections) else 1.0
 
 
+def line_lines(line, r_ohm_per_um, c_ff_per_um, length_um, sections):
+    """Series resistors and ground capacitors of one line's pi sections."""
+    resistance = r_ohm_per_um * length_um / sections
+    capacitance = c_ff_per_um * FEMTO * length_um / sections
+    return ([f"R{line}_{k + 1} {node(line, k, sections)} {node(line, k + 1, sections)} {number(resistance)}"
+             for k in range(sections)]
+            + [f"C{line}_{k} {node(line, k, sections)} 0 {number(share(k, sections) * capacitance)}"
+               for k in range(sections + 1)])
+
+
+def pair_lines(first, second, c_ff_per_um, length_um, sections):
+    """Coupling capacitors between matching nodes of two lines, or a comment where they are uncoupled."""
+    if c_ff_per_um == 0:
+        return [f"* no c{first}{second}"]
+    capacitance = c_ff_per_um * FEMTO * length_um / sections
+    return [f"Cc{first}{second}_{k} {node(first, k, sections)} {node(second, k, sections)} "
+            f"{number(share(k, sections) * capacitance)}" for k in range(sections + 1)]
+
+
 def ladder_text(case, sections):
     lines = []
     for line, r, c in zip(LINES, case.r_ohm_per_um, case.c_ground_ff_per_um):
-        resistance = r * case.length_um / sections
-        lines += [f"R{line}_{k + 1} {node(line, k, sections)} {node(line, k + 1, sections)} "
-                  f"{number(resistance)}" for k in range(sections)]
-        capacitance = c * FEMTO * case.length_um / sections
-        lines += [f"C{line}_{k} {node(line, k, sections)} 0 {number(share(k, sections) * capacitance)}"
-                  for k in range(sections + 1)]
+        lines += line_lines(line, r, c, case.length_um, sections)
     return "\n".join(lines)
 
 
@@ -225,19 +239,14 @@ def coupling_text(case, sections):
     pairs = [((1, 2), case.c12_ff_per_um), ((2, 3), case.c23_ff_per_um), ((1, 3), case.c13_ff_per_um)]
     lines = []
     for (first, second), value in pairs:
-        if value == 0:
-            lines.append(f"* no c{first}{second}")
-            continue
-        capacitance = value * FEMTO * case.length_um / sections
-        lines += [f"Cc{first}{second}_{k} {node(first, k, sections)} {node(second, k, sections)} "
-                  f"{number(share(k, sections) * capacitance)}" for k in range(sections + 1)]
+        lines += pair_lines(first, second, value, case.length_um, sections)
     return "\n".join(lines)
 
 
-def loads_text(case):
+def loads_text(case, line_numbers=LINES):
     near_load, load_resistance, far_load = load_values(case)
     lines = []
-    for line in LINES:
+    for line in line_numbers:
         if case.load[0] == "pi":
             lines += [f"CLa{line} out{line} 0 {number(near_load)}",
                       f"RL{line} out{line} far{line} {number(load_resistance)}",
@@ -249,16 +258,24 @@ def loads_text(case):
     return "\n".join(lines)
 
 
+def crossing_lines(case, victim):
+    """Last crossings of every threshold at the victim's input and far end."""
+    lines = []
+    for x in case.thresholds:
+        label = threshold_label(x)
+        level = number(x * case.vdd)
+        lines.append(f".meas tran tin_{label} when v(in{victim})={level} cross=last")
+        lines.append(f".meas tran tout_{label} when v(out{victim})={level} cross=last")
+    return lines
+
+
 def measures_text(case):
     lines = []
     if case.scenario == "glitch":
         extreme = "max" if case.edge == "rise" else "min"
         lines.append(f".meas tran vpeak {extreme} v(out{VICTIM})")
-    for x in () if case.scenario == "glitch" else case.thresholds:
-        label = threshold_label(x)
-        level = number(x * case.vdd)
-        lines.append(f".meas tran tin_{label} when v(in{VICTIM})={level} cross=last")
-        lines.append(f".meas tran tout_{label} when v(out{VICTIM})={level} cross=last")
+    else:
+        lines += crossing_lines(case, VICTIM)
     for line in edges(case):
         lines.append(f".meas tran tsrc{line} when v(in{line})={number(case.vdd / 2)} cross=last")
     return "\n".join(lines)
@@ -362,7 +379,8 @@ def run_glitch_cases(cases, workers=None, cache_dir="build/cache", run_root="bui
     return run_jobs(jobs, workers=workers, run_root=run_root, keep_errors=keep_errors)
 
 
-def run_coupled_cases(cases, workers=None, cache_dir="build/cache", run_root="build/run", keep_errors=False):
+def run_coupled_cases(cases, workers=None, cache_dir="build/cache", run_root="build/run", keep_errors=False,
+                      label=None, log=None):
     """coupled_delays of every case on a pool of workers, in input order."""
     jobs = [Job(case.name, coupled_delays, {"case": case, "cache_dir": cache_dir}) for case in cases]
-    return run_jobs(jobs, workers=workers, run_root=run_root, keep_errors=keep_errors)
+    return run_jobs(jobs, workers=workers, run_root=run_root, keep_errors=keep_errors, label=label, log=log)

@@ -27,10 +27,15 @@ def error_ratio(model_s, reference_s):
     return abs(model_s - reference_s) / max(RELATIVE * abs(reference_s), FLOOR_S)
 
 
+def gated_thresholds(edge, driver_thresholds, header_threshold):
+    """V_il for a rising edge or V_ih for a falling one, then the header's, as fractions of vdd."""
+    unity = driver_thresholds.v_il if edge == "rise" else driver_thresholds.v_ih
+    return (round(unity / VDD, 6), header_threshold)
+
+
 def edge_thresholds(edge, driver_thresholds, header_threshold):
     """Gated thresholds first (V_il rising, V_ih falling, then the header's), then the stress pair."""
-    unity = driver_thresholds.v_il if edge == "rise" else driver_thresholds.v_ih
-    gated = (round(unity / VDD, 6), header_threshold)
+    gated = gated_thresholds(edge, driver_thresholds, header_threshold)
     return gated + tuple(x for x in STRESS_THRESHOLDS if x not in gated)
 
 
