@@ -67,6 +67,14 @@ The solve starts at refinement 0 and doubles the fine step count until no ground
 
 The solver is checked on a wide plate. Two plates 20 and 40 um wide, 0.2 um above the plane, share the same fringe, so their difference must be the parallel plate eps W/h of the extra 20 um, and `tests/test_field.py` holds it within 2%.
 
+### Five lines and the plane above
+
+The same solver takes any number of lines. For the second-neighbour check below we solve five equal lines at each geometry's pitch, which gives the 5x5 Maxwell matrix of a bus in which the victim (line 3) has two neighbours on each side. Dense routing at right angles on the next metal layer up is taken as a grounded plane at that layer's bottom, 2.0061 um over met1 (the bottom of met2) and 2.7861 um over met2 (the bottom of met3), both read from the technology file (`LAYER_ABOVE` in `dacrel/geometry/table.py` names the layer). The plane replaces the lid of the box, and the grid is fine at it as at the conductors. The gap up to it is 0.27 um over met1 and 0.42 um over met2. We keep the dielectric of the layer below throughout, so a solve with the plane estimates what routing above does and is not an extraction of it. Every five-line solve, with and without the plane, settles at refinement 2, as the three-line ones do.
+
+`tests/test_field.py` holds every five-line solve to the form of a Maxwell matrix and to the mirror symmetry of the cross-section, and compares it with the three-line solve. Adding a grounded conductor can only raise each self term and lower each coupling, because the new potential lies at or below the old one everywhere. The middle three lines of five are the three-line cross-section with lines 1 and 5 added as grounded conductors, so the tests hold their self terms at or above the three-line ones and their couplings at or below, within the 1% the grid is settled to. Their nearest couplings move by 5 to 8%, and the tests allow 10%. Lines 3 to 5 of five are likewise the three-line cross-section with lines 1 and 2 added, so the victim's coupling to its second neighbour, c35, can only be smaller than the three-line c13. We hold it above half of it, because lines 1 and 2 stand on the far side of the victim and take only the field that wrapped round its open side. It comes out at 0.63 to 0.77 of the three-line c13 (0.0090 against 0.0136 fF/um at minimum-pitch met1). With the plane above, every coupling falls and every self term rises, and the plane takes a larger share of the second neighbour's coupling than of the nearest. A wide plate between the substrate and the plane gives the two parallel plates within 2%.
+
+Under the plane the three-line c13/c12 is 0.044 to 0.082, inside the specification's 0.10. The gate stays on the drawn geometry, which has no routing above it.
+
 ### Figures against Magic
 
 `python3 -m dacrel.bench geometry` gave these figures, each at the settled refinement. Ratios are the field solve over Magic's record.
@@ -84,9 +92,46 @@ A boundary-element solve checks the finite-difference one at minimum-pitch met1 
 
 The second-neighbour coupling is 10 to 19% of the nearest coupling, and largest at the relaxed spacing, where the middle line shields least. The bench's `second_neighbour_ratio` is 0.187 (met2_s0p42), above the specification's limit of 0.10, so the record's c13 of zero leaves out a coupling that the field solve finds on every drawn geometry. The gate on that figure (`signoff/gates/geometry.toml`) is therefore not included in `signoff/dacrel.toml`, and `step1:second_neighbour` in `signoff/pending` carries the figure. The cause is the cross-section itself. Our lines sit 1.38 um (met1) and 2.01 um (met2) over the substrate at a pitch of 0.28 to 0.56 um, so much of the field of an outer line passes over the victim to the far line before it reaches the plane. The paper's lines (0.7 um wide at 0.7 um spacing, 0.5 to 2 um over the plane) had the plane far closer for their pitch.
 
+## Second neighbours in a bus
+
+The paper keeps three lines because, in its five-line simulation, switching lines 1 and 5 had a negligible effect on the delay of line 3 (Section 2, Figure 2-3). Its pair of 3.32 and 57.09 pF/m gives c13/c12 = 0.058. Our cross-sections give 0.105 to 0.187, so we repeat the simulation itself on them.
+
+Five equal lines carry the five-line solve's terms in an ngspice ladder (`dacrel/spice/decks/five_line_ladder.sp`, rendered by `dacrel/spice/five_line.py`). Each line's ground capacitance is its row sum of the 5x5 matrix, and every pair of lines is coupled at matching nodes, the third and fourth neighbours included. The ladder doubles its sections, caches its decks and runs on the pool exactly as the three-line ladder does. With lines 1 and 5 uncoupled and quiet it gives the three-line ladder's delay to the last digit on every scenario and edge of 1 mm of minimum-pitch met1 (`tests/test_five_line.py`).
+
+| parameter | values |
+|---|---|
+| geometry | the four drawn ones, each without and with the plane above |
+| length | 1, 3 and 5 mm |
+| load | pi of 100 ohm and 150/150 fF on every line |
+| inputs | 100 ps exponential edges (10 to 90%), all starting together |
+| inner pair (lines 2 and 4) | quiet, same direction, opposite direction |
+| outer pair (lines 1 and 5) | quiet, same direction, opposite direction |
+| victim (line 3) | rising at inv_4's V_il and falling at its V_ih, both also at 50% |
+
+The figure is the largest change in the victim's delay that the outer pair causes, over the larger of 5% and 2 ps of the delay with the outer pair quiet, so a value above one moves the victim past the project's bound. Beside it, the five-line net with the outer pair quiet is compared with the three-line ladder on the three-line solve of the same cross-section, which is the net that the proximity model describes. `make` writes the tables below with `python3 -m dacrel five-line` and leaves every change in `build/five_line/changes.csv`.
+
+<!-- five-line table: written by python3 -m dacrel five-line, do not edit by hand -->
+<!-- end of five-line table -->
+
+### What it means for the three-line model
+
+The outer pair moves the victim past the bound on every geometry at 5 mm and on all but the relaxed spacings under a plane at 3 mm. The worst case is always the inner pair switching with the victim and the outer pair against it. With its nearest neighbours moving along, the victim keeps only its small ground term and its coupling to the second neighbours, and the outer pair drives that coupling. On 5 mm of minimum-pitch met2 the rising delay at V_il goes from 1084 to 1453 ps, 6.8 times the bound. A plane above lowers the figure but leaves it at 4.2 to 4.9 at minimum pitch, and brings the relaxed spacings to 1.0 and 1.5 at 5 mm.
+
+A quiet outer pair matters as well. Lines 1 and 5 are resistive lines held at their near ends, not ground, and their coupling loads the inner pair. With the inner pair switching with the victim, the loaded inner pair lags and helps the victim less, so the victim in the bus is slower than in the three-line net, by up to 5.4 times the bound (5 mm of minimum-pitch met2, 853 against 1084 ps at V_il). The test that keeps lines 1 and 5 coupled to their neighbours and quiet, with every coupling beyond the nearest at zero, misses the three-line ladder by 2.6% at 1 mm, and stays in as the listed miss `miss:five_line_quiet_outer_pair`.
+
+The proximity model's figures therefore hold for a victim whose neighbours are the edges of a group of three, and, where the outer pair moves the victim past the bound, only while the second neighbours stay quiet. In a minimum-pitch bus of 3 mm or more even quiet second neighbours move the victim past the bound, so a team timing such a bus needs five lines in the model or a margin taken from these tables. `step1:second_neighbour` in `signoff/pending` keeps the c13/c12 figure and the five-line ratio. Both tables are findings of the study and gate nothing.
+
+### Hand check
+
+With all five lines switching together the coupling capacitors carry little charge, so the victim is a single line with only its own ground term. Sakurai's 50% formula for a distributed line into a lumped load, 0.377 RC + 0.693 R C_L, plus tau (1 - ln 2) for the lag of the exponential input, gives 1043.8 ps on 5 mm of minimum-pitch met2 (R = 4500 ohm, C = 55.5 fF from the victim's five-line ground term of 0.0111 fF/um, C_L = 300 fF, tau = 45.5 ps). The five-line ladder gives 1069.3 ps, 2.5% above. The same net is 1442 ps with the outer pair quiet and 1868 ps with it against the victim, 38% and 79% away, so the 5% that `tests/test_five_line.py` allows catches a quiet or swapped outer pair. Both edges give the same delay at 50%, as a linear net must.
+
+### In CI
+
+The geometry bench runs the 5 mm nets with the inner pair switching with the victim, every geometry without and with the plane, both edges and both thresholds (48 five-line and 16 three-line nets). Every geometry's worst case in the tables lies in that subset. It prints `five_line_worst_ratio` over all of them and, for each geometry, `GEOMETRY_five_line_ratio` and `GEOMETRY_five_line_ratio_covered` (with the plane), with `GEOMETRY_quiet_outer_ratio` and `_covered` beside them. No spec row holds them.
+
 ## Geometry bench
 
-`python3 -m dacrel.bench geometry` reads `layouts/rc_record.csv` (or `--record`) and the kit's technology file, runs the settled field solve of every geometry in the record, and prints `name = number` lines.
+`python3 -m dacrel.bench geometry` reads `layouts/rc_record.csv` (or `--record`) and the kit's technology file, runs the settled field solve of every geometry in the record and the five-line subset above, and prints `name = number` lines.
 
 | figure | meaning |
 |---|---|
@@ -100,5 +145,11 @@ The second-neighbour coupling is 10 to 19% of the nearest coupling, and largest 
 | `GEOMETRY_field_c12_ff_per_um` and the other field terms | field solve, fF/um |
 | `GEOMETRY_field_c12_over_magic` and the other ratios | field over Magic, couplings and each line's ground term |
 | `GEOMETRY_r_error_pct` | the resistance error of that geometry's worst line |
+| `GEOMETRY_c13_over_c12_covered` | field c13/c12 with the plane above |
+| `GEOMETRY_five_c35_over_c34`, `_covered` | the victim's second-neighbour over nearest coupling, five-line solve |
+| `GEOMETRY_five_line_ratio`, `_covered` | the outer pair's largest change of the victim's delay over the bound, 5 mm nets with the inner pair switching with the victim |
+| `GEOMETRY_quiet_outer_ratio`, `_covered` | the same nets with the outer pair quiet against the three-line ladder, over the bound |
+| `five_line_worst_ratio`, `quiet_outer_worst_ratio` | the largest of those two figures over the geometries |
+| `five_line_nets`, `three_line_nets` | nets simulated, each a ladder doubled until it settled |
 
-It exits with zero whenever it computed its figures, whatever they are, and with 1 and a message on stderr when the record or the technology file is missing or garbled, a ratio has a Magic term of zero below it, or the solve does not settle. Its four settled solves and four wide-box solves took 2.2 to 2.7 s on one core of the 8-core machine here, shared with other jobs, and the whole command about 3.1 to 3.7 s.
+It exits with zero whenever it computed its figures, whatever they are, and with 1 and a message on stderr when the record or the technology file is missing or garbled, a ratio has a Magic term of zero below it, a solve does not settle, or a ladder fails or does not settle. Its four settled solves and four wide-box solves took 2.2 to 2.7 s on one core of the 8-core machine here, shared with other jobs, and the whole command about 3.1 to 3.7 s.
