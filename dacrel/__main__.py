@@ -130,14 +130,13 @@ def five_line_table(arguments):
         return 1
     wall = time.monotonic() - started
 
-    write_rows(check.outer + check.three, out / "changes.csv", five_line.Change)
+    write_rows(check.changes, out / "changes.csv", five_line.Change)
     run_text = (f"Written by `python3 -m dacrel five-line` at {_commit()} with {version_line().split()[0]}: "
                 f"{check.five_nets} five-line and {check.three_nets} three-line nets, each ladder doubled until "
                 f"it settled, on {workers} workers in {wall:.0f} s. A rising victim is measured at inv_4's V_il "
                 f"({thresholds['rise'][0]:.4f} of vdd), a falling one at its V_ih ({thresholds['fall'][0]:.4f}), "
                 f"and both at the header's {header_threshold:.0%}.")
-    doc.write_text(five_line.replace_block(text, five_line.block_text(run_text, check.terms, check.outer,
-                                                                     check.three)))
+    doc.write_text(five_line.replace_block(text, five_line.block_text(run_text, check)))
     print(f"five-line: wrote {doc} and {out / 'changes.csv'}", file=sys.stderr)
     return 0
 

@@ -229,22 +229,26 @@ def test_uncoupled_outer_lines_give_the_three_line_ladder(against_three_lines):
     assert by_inner["same"] < by_inner["quiet"] < by_inner["opposite"]
 
 
-# Quiet outer lines coupled to the inner pair are resistive lines, not ground,
-# and they slow the inner pair: on this net +2.6% at 50% with the inner pair
-# switching with the victim. Kept as the listed miss miss:five_line_quiet_outer_pair.
-@pytest.mark.xfail(strict=True, reason="listed miss miss:five_line_quiet_outer_pair")
-def test_quiet_coupled_outer_lines_give_the_three_line_ladder(tmp_path):
+def test_quiet_coupled_outer_lines_give_the_grounded_three_line_ladder(tmp_path):
+    # Lines 1 and 5 keep their nearest coupling to the inner pair and stay quiet, every
+    # coupling beyond the nearest is zero, and the three-line ladder takes lines 2 to 4
+    # with their coupling to lines 1 and 5 as ground. A quiet line is not ground, so this
+    # holds only where it stays near ground, as on 1 mm; doc/geometry.md gives the bus
+    # against that ladder at every length.
     geometry = load_record()["met1_s0p14"]
     matrix, _ = field.settled_matrix(field.cross_section(geometry, lines=5))
     ground, coupling = field.terms(matrix)
     nearest = maxwell(ground, {pair: coupling[pair] for pair in ((1, 2), (2, 3), (3, 4), (4, 5))})
-    arguments = dict(cache_dir=tmp_path / "cache", run_dir=tmp_path / "run")
-    five = five_line.five_line_delays(case("nearest", nearest, inner="same", outer="quiet"), **arguments)
-    three = run_coupled_cases([three_line("three", geometry, tuple(ground[1:4]), coupling[(2, 3)],
-                                          coupling[(3, 4)], "same", "rise", (0.5,))],
-                              workers=1, cache_dir=tmp_path / "cache", run_root=tmp_path / "pool")[0]
-    assert settled_pair(five.delays_s[0.5], three.delays_s[0.5]), \
-        f"{five.delays_s[0.5] / PS:.2f} against {three.delays_s[0.5] / PS:.2f} ps"
+    terms = check.FieldTerms("met1_s0p14", False, 0.9, nearest, ())
+    five = check.five_line_case(terms, 1000.0, "same", "quiet", "rise", (0.3866, 0.5))
+    three = check.three_line_case(terms, 1000.0, "same", "rise", (0.3866, 0.5), "grounded")
+    assert three.c_ground_ff_per_um[0] == pytest.approx(ground[1] + coupling[(1, 2)], rel=1e-9)
+    assert three.c13_ff_per_um == 0.0
+    arguments = dict(workers=1, cache_dir=tmp_path / "cache", run_root=tmp_path / "run")
+    five_delays = run_five_line_cases([five], **arguments)[0].delays_s
+    three_delays = run_coupled_cases([three], **arguments)[0].delays_s
+    for x, delay in three_delays.items():
+        assert settled_pair(five_delays[x], delay), f"{x}: {five_delays[x] / PS:.2f} against {delay / PS:.2f} ps"
 
 
 # hand check: every line switching with the victim
@@ -275,12 +279,12 @@ def test_all_lines_together_leave_the_ground_term(all_same):
     # charge, so the victim is a single line with its own ground term (row sum)
     # into the 300 fF pi. R_L C_L2 (15 ps) is left out.
     # By hand: R = 0.9 ohm/um x 5 mm = 4500 ohm and C = 0.0111 fF/um x 5 mm = 55.5 fF,
-    # so 0.377 R C = 94.2 ps, 0.693 R C_L = 935.6 ps and tau (1 - ln 2) = 14.0 ps.
+    # so 0.377 R C = 94.1 ps, 0.693 R C_L = 935.6 ps and tau (1 - ln 2) = 14.0 ps.
     terms, delays = all_same
     length = 5000.0
     ground = sum(terms.five[2]) * 1e-15 * length
     hand = sakurai_half(terms.r_ohm_per_um * length, ground, 300e-15, 100 * PS / math.log(9))
-    assert hand == pytest.approx(1043.8 * PS, abs=0.5 * PS)
+    assert hand == pytest.approx(1043.6 * PS, abs=0.5 * PS)
 
     for edge in ("rise", "fall"):
         assert delays[("same", edge)] == pytest.approx(hand, rel=0.05)
@@ -292,6 +296,44 @@ def test_all_lines_together_leave_the_ground_term(all_same):
         assert delays[(outer, "fall")] == pytest.approx(delays[(outer, "rise")], abs=0.1 * PS)
 
 
+# the check's matrices
+
+def test_to_ground_moves_a_coupling_into_both_ground_terms():
+    moved = check.to_ground(BUS, ((1, 2), (3, 5)))
+    for line in range(5):
+        assert moved[line][line] == BUS[line][line]
+    assert moved[0][1] == moved[1][0] == moved[2][4] == moved[4][2] == 0.0
+    assert sum(moved[0]) == pytest.approx(GROUND[0] + COUPLINGS[(1, 2)])
+    assert sum(moved[2]) == pytest.approx(GROUND[2] + COUPLINGS[(3, 5)])
+    assert moved[1][2] == BUS[1][2] and moved[0][2] == BUS[0][2]
+
+
+def test_direct_variant_couples_the_outer_pair_to_the_victim_alone():
+    terms = check.FieldTerms("met1_s0p14", False, 0.9, BUS, ())
+    direct = check.five_matrix(terms, "direct")
+    assert [line + 1 for line in range(5) if direct[0][line] < 0] == [3]
+    assert [line + 1 for line in range(5) if direct[4][line] < 0] == [3]
+    assert direct[1][2] == BUS[1][2] and direct[1][3] == BUS[1][3]
+    assert check.five_matrix(terms, "bus") is BUS
+    with pytest.raises(FiveLineError, match="no five-line variant"):
+        check.five_matrix(terms, "nokit")
+
+
+def test_grounded_variant_is_the_middle_three_of_the_bus():
+    three = ((0.2, -0.13, -0.014), (-0.13, 0.28, -0.13), (-0.014, -0.13, 0.2))
+    terms = check.FieldTerms("met1_s0p14", False, 0.9, BUS, three)
+    item = check.three_line_case(terms, 1000.0, "same", "rise", (0.5,), "grounded")
+    assert item.c_ground_ff_per_um == pytest.approx((GROUND[1] + COUPLINGS[(1, 2)] + COUPLINGS[(2, 5)], GROUND[2]
+                                                     + COUPLINGS[(1, 3)] + COUPLINGS[(3, 5)],
+                                                     GROUND[3] + COUPLINGS[(1, 4)] + COUPLINGS[(4, 5)]))
+    assert (item.c12_ff_per_um, item.c23_ff_per_um, item.c13_ff_per_um) == \
+        pytest.approx((COUPLINGS[(2, 3)], COUPLINGS[(3, 4)], COUPLINGS[(2, 4)]))
+    group = check.three_line_case(terms, 1000.0, "same", "rise", (0.5,), "group")
+    assert group.c_ground_ff_per_um == pytest.approx((0.2 - 0.144, 0.02, 0.2 - 0.144))
+    with pytest.raises(FiveLineError, match="no three-line variant"):
+        check.three_matrix(terms, "nokit")
+
+
 # the check's figures
 
 def delays_by_outer(quiet, same, opposite, x=0.5):
@@ -299,8 +341,9 @@ def delays_by_outer(quiet, same, opposite, x=0.5):
                                                         ("opposite", opposite))}
 
 
-def five_delays(geometry="met1_s0p14", covered=False, length=5000.0, inner="same", edge="rise", **values):
-    return {(geometry, covered, length, inner, outer, edge): delays
+def five_delays(geometry="met1_s0p14", covered=False, length=5000.0, inner="same", edge="rise", variant="bus",
+                **values):
+    return {(geometry, covered, length, inner, outer, edge, variant): delays
             for outer, delays in delays_by_outer(**values).items()}
 
 
@@ -310,36 +353,52 @@ def test_outer_change_against_the_quiet_outer_pair_at_its_limits():
     assert [(item.outer, item.ratio) for item in changes] == \
         [("same", pytest.approx(0.99)), ("opposite", pytest.approx(1.01))]
     assert changes[1].reference_ps == pytest.approx(1000.0) and changes[1].delay_ps == pytest.approx(1050.5)
+    assert {item.comparison for item in changes} == {"outer"}
 
     # below 40 ps the 2 ps floor holds
     changes = check.outer_changes(five_delays(quiet=20.0, same=18.01, opposite=22.01))
     assert [item.ratio for item in changes] == [pytest.approx(0.995), pytest.approx(1.005)]
 
 
+def test_outer_change_keeps_its_variant_apart():
+    delays = {**five_delays(quiet=1000.0, same=900.0, opposite=1100.0),
+              **five_delays(quiet=1000.0, same=990.0, opposite=1020.0, variant="direct")}
+    bus = check.outer_changes(delays, "bus", "outer")
+    direct = check.outer_changes(delays, "direct", "direct")
+    assert [item.delay_ps for item in bus] == pytest.approx([900.0, 1100.0])
+    assert [item.delay_ps for item in direct] == pytest.approx([990.0, 1020.0])
+    assert {item.comparison for item in direct} == {"direct"}
+
+
 def test_outer_change_without_a_quiet_run_or_with_other_thresholds_fails():
     delays = five_delays(quiet=1000.0, same=900.0, opposite=1100.0)
-    del delays[("met1_s0p14", False, 5000.0, "same", "quiet", "rise")]
+    del delays[("met1_s0p14", False, 5000.0, "same", "quiet", "rise", "bus")]
     with pytest.raises(FiveLineError, match="outer pair quiet"):
         check.outer_changes(delays)
 
     delays = five_delays(quiet=1000.0, same=900.0, opposite=1100.0)
-    delays[("met1_s0p14", False, 5000.0, "same", "same", "rise")] = {0.3866: 900 * PS}
+    delays[("met1_s0p14", False, 5000.0, "same", "same", "rise", "bus")] = {0.3866: 900 * PS}
     with pytest.raises(FiveLineError, match="against a reference"):
         check.outer_changes(delays)
 
 
 def test_three_line_change_takes_the_three_line_ladder_as_reference():
     five = five_delays(quiet=1100.0, same=1000.0, opposite=1200.0)
-    changes = check.three_line_changes(five, {("met1_s0p14", False, 5000.0, "same", "rise"): {0.5: 1000 * PS}})
+    three = {("met1_s0p14", False, 5000.0, "same", "rise", "group"): {0.5: 1000 * PS},
+             ("met1_s0p14", False, 5000.0, "same", "rise", "grounded"): {0.5: 1200 * PS}}
+    changes = check.three_line_changes(five, three, "group", "group")
     assert len(changes) == 1
     assert (changes[0].reference_ps, changes[0].delay_ps) == pytest.approx((1000.0, 1100.0))
     assert changes[0].ratio == pytest.approx(2.0)
+    changes = check.three_line_changes(five, three, "grounded", "grounded")
+    assert (changes[0].comparison, changes[0].reference_ps, changes[0].ratio) == \
+        ("grounded", pytest.approx(1200.0), pytest.approx(100 / 60))
     with pytest.raises(FiveLineError, match="no five-line run"):
-        check.three_line_changes(five, {("met1_s0p14", False, 3000.0, "same", "rise"): {0.5: 1000 * PS}})
+        check.three_line_changes(five, {("met1_s0p14", False, 3000.0, "same", "rise", "group"): {0.5: 1000 * PS}})
 
 
-def change(ratio, geometry="met1_s0p14", covered=False, length=5000.0):
-    return Change(geometry, covered, length, "same", "opposite", "rise", 0.5, 1000.0, 1000.0, ratio)
+def change(ratio, geometry="met1_s0p14", covered=False, length=5000.0, comparison="outer"):
+    return Change(comparison, geometry, covered, length, "same", "opposite", "rise", 0.5, 1000.0, 1000.0, ratio)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -365,35 +424,47 @@ def terms(geometry, covered):
     return check.FieldTerms(geometry, covered, 0.9, BUS, three)
 
 
+def every_comparison(ratios):
+    """Changes of every comparison; ratios maps (geometry, covered) to one ratio, shifted per comparison."""
+    return [change(ratio + shift, geometry, covered, comparison=comparison)
+            for (geometry, covered), ratio in ratios.items()
+            for shift, comparison in zip((0.0, -3.0, -1.0, -4.0), check.COMPARISONS)]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_name_every_geometry_and_take_the_worst(order):
-    outer = [change(6.8, "met2_s0p14"), change(4.9, "met2_s0p14", True), change(6.5), change(4.2, covered=True)]
-    three = [change(5.4, "met2_s0p14"), change(3.0, "met2_s0p14", True), change(5.0), change(2.3, covered=True)]
+    ratios = {("met2_s0p14", False): 6.8, ("met2_s0p14", True): 4.9, ("met1_s0p14", False): 6.5,
+              ("met1_s0p14", True): 4.2}
     found = check.figures(check.Check([terms(name, covered) for name in ("met1_s0p14", "met2_s0p14")
-                                       for covered in (False, True)], outer[::order], three[::order], 48, 16))
-    assert found["five_line_worst_ratio"] == 6.8 and found["quiet_outer_worst_ratio"] == 5.4
+                                       for covered in (False, True)], every_comparison(ratios)[::order], 96, 32))
+    assert found["five_line_worst_ratio"] == 6.8 and found["three_line_group_worst_ratio"] == pytest.approx(5.8)
+    assert found["five_line_direct_worst_ratio"] == pytest.approx(3.8)
+    assert found["three_line_grounded_worst_ratio"] == pytest.approx(2.8)
     assert found["met1_s0p14_five_line_ratio"] == 6.5 and found["met1_s0p14_five_line_ratio_covered"] == 4.2
-    assert found["met2_s0p14_quiet_outer_ratio_covered"] == 3.0
+    assert found["met2_s0p14_three_line_group_ratio_covered"] == pytest.approx(3.9)
     assert found["met1_s0p14_five_c35_over_c34"] == pytest.approx(0.0089 / 0.123)
     assert found["met1_s0p14_c13_over_c12_covered"] == pytest.approx(0.014 / 0.13)
     assert "met1_s0p14_c13_over_c12" not in found
-    assert (found["five_line_nets"], found["three_line_nets"]) == (48, 16)
+    assert (found["five_line_nets"], found["three_line_nets"]) == (96, 32)
 
-    with pytest.raises(FiveLineError, match="met2_s0p42 has no five-line result"):
-        check.figures(check.Check([terms("met2_s0p42", False)], outer, three, 48, 16))
+    with pytest.raises(FiveLineError, match="met2_s0p42 has no outer result"):
+        check.figures(check.Check([terms("met2_s0p42", False)], every_comparison(ratios), 96, 32))
+    missing = [item for item in every_comparison(ratios) if item.comparison != "grounded"]
+    with pytest.raises(FiveLineError, match="no change to take the worst of"):
+        check.figures(check.Check([terms("met1_s0p14", False)], missing, 96, 32))
 
 
 def test_plan_covers_the_whole_table_and_the_ci_subset():
     all_terms = [terms(name, covered) for name in ("a", "b", "c", "d") for covered in (False, True)]
     thresholds = {"rise": (0.3866, 0.5), "fall": (0.4865, 0.5)}
     five, three = check.plan(all_terms, thresholds)
-    assert (len(five), len(three)) == (432, 144)
-    assert len({item.name for item in five.values()}) == 432
-    assert len({item.name for item in three.values()}) == 144
+    assert (len(five), len(three)) == (864, 288)
+    assert len({item.name for item in five.values()}) == 864
+    assert len({item.name for item in three.values()}) == 288
     assert {item.thresholds for item in five.values() if item.edge == "fall"} == {(0.4865, 0.5)}
 
     five, three = check.plan(all_terms, thresholds, check.CI_LENGTHS_UM, check.CI_INNER)
-    assert (len(five), len(three)) == (48, 16)
+    assert (len(five), len(three)) == (96, 32)
     assert {(item.length_um, item.inner) for item in five.values()} == {(5000.0, "same")}
     assert {item.load for item in five.values()} == {("pi", 100.0, 150.0, 150.0)}
 
@@ -417,10 +488,10 @@ def test_block_markers_missing_repeated_or_reversed_fail(text):
 def test_ratio_table_rows_and_a_missing_length():
     items = [change(1.2, length=1000.0), change(4.2, length=3000.0), change(6.6, length=5000.0),
              change(6.5, length=5000.0)]
-    table = check.ratio_table(items, check.LENGTHS_UM, "worst")
+    table = check.ratio_table(items, check.LENGTHS_UM)
     assert table.splitlines()[2].startswith("| met1_s0p14 | no | 1.20 | 4.20 | 6.60 | 5 mm, inner same, outer opposite")
     with pytest.raises(FiveLineError, match="no result at 3000 um"):
-        check.ratio_table([items[0], items[2]], check.LENGTHS_UM, "worst")
+        check.ratio_table([items[0], items[2]], check.LENGTHS_UM)
 
 
 @pytest.mark.parametrize("text", [None, "# Geometry\n\nno markers here\n"])

@@ -34,11 +34,10 @@ def test_bench_prints_numbers_for_every_geometry(capsys):
             assert f"{name}_{key}" in figures
 
     # the five-line subset: 5 mm, inner pair with the victim, with and without the plane above
-    five = [figures[f"{name}_five_line_ratio{tail}"] for name in names for tail in ("", "_covered")]
-    quiet = [figures[f"{name}_quiet_outer_ratio{tail}"] for name in names for tail in ("", "_covered")]
-    assert figures["five_line_worst_ratio"] == max(five)
-    assert figures["quiet_outer_worst_ratio"] == max(quiet)
-    assert (figures["five_line_nets"], figures["three_line_nets"]) == (48, 16)
+    for stem in ("five_line", "five_line_direct", "three_line_group", "three_line_grounded"):
+        ratios = [figures[f"{name}_{stem}_ratio{tail}"] for name in names for tail in ("", "_covered")]
+        assert figures[f"{stem}_worst_ratio"] == max(ratios)
+    assert (figures["five_line_nets"], figures["three_line_nets"]) == (96, 32)
     for name in names:
         assert figures[f"{name}_c13_over_c12_covered"] < figures[f"{name}_c13_over_c12"]
         assert figures[f"{name}_five_line_ratio_covered"] < figures[f"{name}_five_line_ratio"]
