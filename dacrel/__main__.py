@@ -117,6 +117,9 @@ def five_line_table(arguments):
         print(f"five-line: {error}", file=sys.stderr)
         return 2
 
+    cache = Path(arguments.cache_dir)
+    cached = sum(1 for _ in cache.iterdir()) if cache.is_dir() else 0
+    start = "from an empty deck cache" if cached == 0 else f"with {cached} decks in the cache at the start"
     header_threshold = delay_threshold(liberty_header(liberty_path()))
     driver = unity_gain_thresholds(*DRIVER, cache_dir=arguments.cache_dir, run_dir=str(out / "run" / "main"))
     thresholds = {edge: gated_thresholds(edge, driver, header_threshold) for edge in EDGES}
@@ -133,9 +136,9 @@ def five_line_table(arguments):
     write_rows(check.changes, out / "changes.csv", five_line.Change)
     run_text = (f"Written by `python3 -m dacrel five-line` at {_commit()} with {version_line().split()[0]}: "
                 f"{check.five_nets} five-line and {check.three_nets} three-line nets, each ladder doubled until "
-                f"it settled, on {workers} workers in {wall:.0f} s. A rising victim is measured at inv_4's V_il "
-                f"({thresholds['rise'][0]:.4f} of vdd), a falling one at its V_ih ({thresholds['fall'][0]:.4f}), "
-                f"and both at the header's {header_threshold:.0%}.")
+                f"it settled, on {workers} workers in {wall:.0f} s {start}. A rising victim is measured at "
+                f"inv_4's V_il ({thresholds['rise'][0]:.4f} of vdd), a falling one at its V_ih "
+                f"({thresholds['fall'][0]:.4f}), and both at the header's {header_threshold:.0%}.")
     doc.write_text(five_line.replace_block(text, five_line.block_text(run_text, check)))
     print(f"five-line: wrote {doc} and {out / 'changes.csv'}", file=sys.stderr)
     return 0
