@@ -343,7 +343,7 @@ Rows 37 to 42 are findings 20 to 25 of the review of the driver, Liberty, output
 Review of the refinement
 ------------------------
 
-Rows 44 and 45 are findings 26 and 27 of the review that took the parts of the plan changed in its third turn (grid refinement with check points, the five-line check, real cells on the lines). Its figures come from the refinement rule run on our own simulator for inv_4, nand3_2 and clkinv_1. The review's other findings belong to the five-line check and to the drivers on the lines, and come into this table with those parts. Row 46 was found while building this part, and rows 47 to 49 in the tt library that ``make lib`` wrote.
+Rows 44 and 45 are findings 26 and 27 of the review that took the parts of the plan changed in its third turn (grid refinement with check points, the five-line check, real cells on the lines). Its figures come from the refinement rule run on our own simulator for inv_4, nand3_2 and clkinv_1. Its findings on the drivers on the lines come into this table with that part. On the five-line check it raised no fault and found two things sound, which the five-line section below takes up. Row 46 was found while building this part, and rows 47 to 49 in the tt library that ``make lib`` wrote.
 
 .. list-table:: Review of the refinement
    :header-rows: 1
@@ -392,3 +392,44 @@ Rows 44 and 45 are findings 26 and 27 of the review that took the parts of the p
      - ``tests/test_liberty.py`` (an arc missing with no record, left out and written, left out twice, a stranger, every arc left out; the comment written)
      - now
 
+Review of the five-line check
+-----------------------------
+
+The same review of the plan's third turn found the five-line finding itself sound (its own 64-section ladders at 150/150 fF gave 6.2 to 6.5 times the bound at 5 mm), and the c13/c12 failure, whose 5% margin lies well above the field solve's 0.8% convergence. The five-line check is covered by ``make``, whose five-line table in ``doc/geometry.md`` (``python3 -m dacrel five-line`` at 46ba6be) gives 6.80 on 5 mm of minimum-pitch met2, and in CI by the geometry bench's subset of 5 mm nets. Once the check ran, it was broken the same way by a review that had no part in building it and went on the requirements and the code: a five-line ladder written apart from the project, and the cases below worked through both. The fixes are in the check, its tests and ``doc/geometry.md``.
+
+.. list-table:: Review of the five-line check
+   :header-rows: 1
+   :widths: 4 30 8 30 24 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+     - when
+   * - 50
+     - The test of quiet outer lines coupled to the inner pair built its three-line reference from the five-line ground terms alone, so the coupling of lines 2 and 4 to lines 1 and 5 vanished instead of going to ground. On 1 mm of met1_s0p14 with the inner pair switching with the victim it missed by 2.6% (212.24 against 206.95 ps at 50%), and the miss was listed against the model. The review's run put the same net with that coupling in ground at 212.25 ps.
+     - medium
+     - The reference takes the bus's middle three with their coupling to lines 1 and 5 as ground, and agrees within 0.01%. The listed miss is gone.
+     - ``tests/test_five_line.py`` (quiet coupled outer lines against the grounded three-line ladder)
+     - now
+   * - 51
+     - The bus with a quiet outer pair was compared with the three-line solve alone (up to 5.43 times the bound), which mixes a different cross-section with the outer lines' own response, and the first explanation had its sense wrong: quiet outer lines do not slow the inner pair against ground. With lines 1 and 5 taken as ground the three-line ladder is the slower one (5 mm of met2_s0p14 at V_il: 1202 against 1086 ps, 1.94 times the bound).
+     - medium
+     - A second reference, the bus's middle three with lines 1 and 5 as ground, stands beside the three-line solve, and ``doc/geometry.md`` explains the gap from both.
+     - ``make`` (the ``grounded`` table in ``doc/geometry.md``); the geometry bench's ``three_line_grounded`` figures in CI
+     - now
+   * - 52
+     - The outer pair's figure was explained as the outer pair driving the victim's coupling to its second neighbours. Most of it passes through the inner pair instead. In the review's run on 5 mm of met2_s0p14 (inner pair with the victim, rising at V_il), the figure is 1.01 with c13 and c35 as the outer pair's only coupling against 6.80 as solved, and still 5.14 with c13 and c35 moved to ground.
+     - medium
+     - The check runs the outer pair with c13 and c35 as its only coupling as a control (1.3 to 1.5 at 5 mm without a plane, its worst at a quiet inner pair), and the pending row and the document name both paths.
+     - ``make`` (the ``direct`` table); the geometry bench's ``five_line_direct`` figures in CI
+     - now
+   * - 53
+     - The hand check with all lines switching together is dominated by the load (936 of its 1044 ps), so it cannot see the victim's ground term: halving that term moves the estimate by 0.2%.
+     - low
+     - None. The check is there for the senses, and a quiet or opposite outer pair lands 38% and 79% away. The ground terms are held on the deck's elements.
+     - ``tests/test_five_line.py`` (the hand check and the deck elements)
+     - now
+
+Checked and found sound by the same review: the five-line deck against the ladder written apart from it (met2_s0p14, 5 mm, inner pair with the victim, N = 256: 1086.31 and 1455.33 ps at V_il with the outer pair quiet and against it, against the project's 1085.88 and 1455.04 ps at N = 16, ratio 6.79 against 6.80), which also agreed within 1 ps on the falling edge, the other inner scenarios, 1 mm and two geometries under the plane; N = 16 against 128 and 256 within 0.5 ps, and a ten times finer time step within 0.04 ps; the plane at the bottoms of met2 and met3, moved by one more doubling by 0.25 to 0.33% and by a gentler grading by 0.20 to 0.25%, and within 0.7% of a boundary-element solve between two planes; the single dielectric, where two dielectrics taken from Magic's overlap capacitances (eps_r of 4.08 and 4.09) moved the outer pair's figures by 0.02; the lines that switch, the thresholds per edge and the reference of every figure; and the CI subset, which holds each geometry's worst case of the outer pair. The review's scripts stayed outside the project, and Magic's extraction and the paper's own figures were not gone through again.

@@ -96,7 +96,7 @@ The second-neighbour coupling is 10 to 19% of the nearest coupling, and largest 
 
 The paper keeps three lines because, in its five-line simulation, switching lines 1 and 5 had a negligible effect on the delay of line 3 (Section 2, Figure 2-3). Its pair of 3.32 and 57.09 pF/m gives c13/c12 = 0.058. Our cross-sections give 0.105 to 0.187, so we repeat the simulation itself on them.
 
-Five equal lines carry the five-line solve's terms in an ngspice ladder (`dacrel/spice/decks/five_line_ladder.sp`, rendered by `dacrel/spice/five_line.py`). Each line's ground capacitance is its row sum of the 5x5 matrix, and every pair of lines is coupled at matching nodes, the third and fourth neighbours included. The ladder doubles its sections, caches its decks and runs on the pool exactly as the three-line ladder does. With lines 1 and 5 uncoupled and quiet it gives the three-line ladder's delay to the last digit on every scenario and edge of 1 mm of minimum-pitch met1 (`tests/test_five_line.py`).
+Five equal lines carry the five-line solve's terms in an ngspice ladder (`dacrel/spice/decks/five_line_ladder.sp`, rendered by `dacrel/spice/five_line.py`). Each line's ground capacitance is its row sum of the 5x5 matrix, and every pair of lines is coupled at matching nodes, the third and fourth neighbours included. The ladder doubles its sections, caches its decks and runs on the pool as the three-line ladder does. With lines 1 and 5 uncoupled and quiet it gives the three-line ladder's delay to the last digit on every scenario and edge of 1 mm of minimum-pitch met1 (`tests/test_five_line.py`).
 
 | parameter | values |
 |---|---|
@@ -108,26 +108,104 @@ Five equal lines carry the five-line solve's terms in an ngspice ladder (`dacrel
 | outer pair (lines 1 and 5) | quiet, same direction, opposite direction |
 | victim (line 3) | rising at inv_4's V_il and falling at its V_ih, both also at 50% |
 
-The figure is the largest change in the victim's delay that the outer pair causes, over the larger of 5% and 2 ps of the delay with the outer pair quiet, so a value above one moves the victim past the project's bound. Beside it, the five-line net with the outer pair quiet is compared with the three-line ladder on the three-line solve of the same cross-section, which is the net that the proximity model describes. `make` writes the tables below with `python3 -m dacrel five-line` and leaves every change in `build/five_line/changes.csv`.
+The figure is the largest change in the victim's delay that the outer pair causes, over the larger of 5% and 2 ps of the delay with the outer pair quiet, so a value above one moves the victim past the project's bound. Three controls stand beside it:
+
+| comparison | what it separates |
+|---|---|
+| direct | the outer pair switching with c13 and c35 as its only coupling, every other coupling of lines 1 and 5 moved to ground (the Maxwell diagonal kept), against the same bus with it quiet. This is the part of the effect that the second-neighbour coupling carries by itself |
+| group | the bus with its outer pair quiet against the three-line ladder on the three-line solve of the same cross-section, a group of three with open sides, which is what the proximity model describes |
+| grounded | the bus with its outer pair quiet against the three-line ladder on the bus's own middle three, with lines 1 and 5 taken as ground, so that the inner pair carries its coupling to them as ground capacitance |
+
+`make` writes the tables below with `python3 -m dacrel five-line` and leaves every change in `build/five_line/changes.csv`.
 
 <!-- five-line table: written by python3 -m dacrel five-line, do not edit by hand -->
+
+Written by `python3 -m dacrel five-line` at 46ba6be with ngspice-45: 864 five-line and 288 three-line nets, each ladder doubled until it settled, on 6 workers in 149 s from an empty deck cache. A rising victim is measured at inv_4's V_il (0.3866 of vdd), a falling one at its V_ih (0.4865), and both at the header's 50%.
+
+Largest change in the victim's delay, the outer pair switching, against the same bus with it quiet, over the larger of 5% and 2 ps of the reference:
+
+| geometry | plane above | 1 mm | 3 mm | 5 mm | worst case, reference to delay |
+|---|---|---|---|---|---|
+| met1_s0p14 | no | 1.16 | 4.18 | 6.57 | 5 mm, inner same, outer opposite, rise at 0.387: 1101 to 1463 ps |
+| met1_s0p14 | yes | 0.77 | 2.81 | 4.19 | 5 mm, inner same, outer opposite, rise at 0.387: 1272 to 1538 ps |
+| met1_s0p42 | no | 0.58 | 1.92 | 3.06 | 5 mm, inner same, outer opposite, rise at 0.387: 984 to 1135 ps |
+| met1_s0p42 | yes | 0.21 | 0.68 | 1.03 | 5 mm, inner same, outer opposite, rise at 0.387: 1300 to 1367 ps |
+| met2_s0p14 | no | 1.19 | 4.29 | 6.80 | 5 mm, inner same, outer opposite, rise at 0.387: 1086 to 1455 ps |
+| met2_s0p14 | yes | 0.88 | 3.23 | 4.93 | 5 mm, inner same, outer opposite, rise at 0.387: 1188 to 1480 ps |
+| met2_s0p42 | no | 0.64 | 2.11 | 3.38 | 5 mm, inner same, outer opposite, rise at 0.387: 962 to 1125 ps |
+| met2_s0p42 | yes | 0.28 | 0.96 | 1.50 | 5 mm, inner same, outer opposite, rise at 0.387: 1156 to 1243 ps |
+
+Largest change in the victim's delay, the outer pair switching with c13 and c35 its only coupling, against that bus with it quiet, over the larger of 5% and 2 ps of the reference:
+
+| geometry | plane above | 1 mm | 3 mm | 5 mm | worst case, reference to delay |
+|---|---|---|---|---|---|
+| met1_s0p14 | no | 0.50 | 1.01 | 1.31 | 5 mm, inner quiet, outer opposite, rise at 0.387: 2278 to 2428 ps |
+| met1_s0p14 | yes | 0.22 | 0.44 | 0.55 | 5 mm, inner quiet, outer opposite, rise at 0.387: 2384 to 2450 ps |
+| met1_s0p42 | no | 0.45 | 1.01 | 1.35 | 5 mm, inner quiet, outer opposite, rise at 0.387: 1565 to 1671 ps |
+| met1_s0p42 | yes | 0.14 | 0.30 | 0.38 | 5 mm, inner quiet, outer opposite, rise at 0.387: 1762 to 1796 ps |
+| met2_s0p14 | no | 0.53 | 1.09 | 1.41 | 5 mm, inner quiet, outer opposite, rise at 0.387: 2259 to 2419 ps |
+| met2_s0p14 | yes | 0.29 | 0.59 | 0.75 | 5 mm, inner quiet, outer opposite, rise at 0.387: 2313 to 2400 ps |
+| met2_s0p42 | no | 0.51 | 1.15 | 1.54 | 5 mm, inner quiet, outer opposite, rise at 0.387: 1548 to 1667 ps |
+| met2_s0p42 | yes | 0.20 | 0.43 | 0.57 | 5 mm, inner quiet, outer opposite, rise at 0.387: 1657 to 1704 ps |
+
+Largest change in the victim's delay, the bus with its outer pair quiet, against the three-line ladder on the three-line solve, over the larger of 5% and 2 ps of the reference:
+
+| geometry | plane above | 1 mm | 3 mm | 5 mm | worst case, reference to delay |
+|---|---|---|---|---|---|
+| met1_s0p14 | no | 0.94 | 3.49 | 4.99 | 5 mm, inner same, rise at 0.387: 881 to 1101 ps |
+| met1_s0p14 | yes | 0.50 | 1.76 | 2.34 | 5 mm, inner same, rise at 0.387: 1138 to 1272 ps |
+| met1_s0p42 | no | 0.35 | 1.14 | 1.71 | 5 mm, inner same, rise at 0.387: 907 to 984 ps |
+| met1_s0p42 | yes | 0.07 | 0.21 | 0.30 | 5 mm, inner same, rise at 0.387: 1281 to 1300 ps |
+| met2_s0p14 | no | 1.00 | 3.74 | 5.43 | 5 mm, inner same, rise at 0.387: 854 to 1086 ps |
+| met2_s0p14 | yes | 0.61 | 2.21 | 3.02 | 5 mm, inner same, rise at 0.387: 1032 to 1188 ps |
+| met2_s0p42 | no | 0.41 | 1.36 | 2.08 | 5 mm, inner same, rise at 0.387: 872 to 962 ps |
+| met2_s0p42 | yes | 0.11 | 0.37 | 0.53 | 5 mm, inner same, rise at 0.387: 1126 to 1156 ps |
+
+Largest change in the victim's delay, the bus with its outer pair quiet, against the three-line ladder on the bus's middle three with lines 1 and 5 as ground, over the larger of 5% and 2 ps of the reference:
+
+| geometry | plane above | 1 mm | 3 mm | 5 mm | worst case, reference to delay |
+|---|---|---|---|---|---|
+| met1_s0p14 | no | 0.07 | 0.80 | 1.87 | 5 mm, inner same, rise at 0.387: 1214 to 1101 ps |
+| met1_s0p14 | yes | 0.03 | 0.46 | 1.03 | 5 mm, inner same, rise at 0.387: 1341 to 1272 ps |
+| met1_s0p42 | no | 0.02 | 0.18 | 0.47 | 5 mm, inner same, rise at 0.387: 1008 to 984 ps |
+| met1_s0p42 | yes | 0.00 | 0.04 | 0.10 | 5 mm, inner same, rise at 0.387: 1306 to 1300 ps |
+| met2_s0p14 | no | 0.07 | 0.83 | 1.94 | 5 mm, inner same, rise at 0.387: 1202 to 1086 ps |
+| met2_s0p14 | yes | 0.04 | 0.56 | 1.28 | 5 mm, inner same, rise at 0.387: 1269 to 1188 ps |
+| met2_s0p42 | no | 0.02 | 0.21 | 0.55 | 5 mm, inner same, rise at 0.387: 989 to 962 ps |
+| met2_s0p42 | yes | 0.01 | 0.06 | 0.17 | 5 mm, inner same, rise at 0.387: 1165 to 1156 ps |
+
+Field terms of the five-line solve in fF/um (lines 4 and 5 mirror 2 and 1):
+
+| geometry | plane above | c1g | c2g | c3g | c12 | c23 | c13 | c24 | c14 | c15 | c35/c34 | three-line c13/c12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| met1_s0p14 | no | 0.03682 | 0.01450 | 0.01339 | 0.12966 | 0.12385 | 0.00899 | 0.00655 | 0.00410 | 0.00411 | 0.073 | 0.105 |
+| met1_s0p14 | yes | 0.08565 | 0.04566 | 0.04459 | 0.11977 | 0.11743 | 0.00418 | 0.00342 | 0.00141 | 0.00087 | 0.036 | 0.044 |
+| met1_s0p42 | no | 0.04159 | 0.02227 | 0.02069 | 0.05410 | 0.05072 | 0.00686 | 0.00563 | 0.00274 | 0.00217 | 0.135 | 0.164 |
+| met1_s0p42 | yes | 0.10271 | 0.07671 | 0.07556 | 0.03997 | 0.03921 | 0.00234 | 0.00216 | 0.00056 | 0.00017 | 0.060 | 0.064 |
+| met2_s0p14 | no | 0.03136 | 0.01208 | 0.01110 | 0.12911 | 0.12287 | 0.00952 | 0.00677 | 0.00460 | 0.00497 | 0.077 | 0.116 |
+| met2_s0p14 | yes | 0.06671 | 0.03175 | 0.03051 | 0.12248 | 0.11931 | 0.00540 | 0.00434 | 0.00189 | 0.00138 | 0.045 | 0.057 |
+| met2_s0p42 | no | 0.03484 | 0.01788 | 0.01640 | 0.05490 | 0.05094 | 0.00767 | 0.00615 | 0.00329 | 0.00268 | 0.151 | 0.187 |
+| met2_s0p42 | yes | 0.07936 | 0.05382 | 0.05252 | 0.04440 | 0.04320 | 0.00320 | 0.00286 | 0.00095 | 0.00043 | 0.074 | 0.082 |
+
 <!-- end of five-line table -->
 
 ### What it means for the three-line model
 
-The outer pair moves the victim past the bound on every geometry at 5 mm and on all but the relaxed spacings under a plane at 3 mm. The worst case is always the inner pair switching with the victim and the outer pair against it. With its nearest neighbours moving along, the victim keeps only its small ground term and its coupling to the second neighbours, and the outer pair drives that coupling. On 5 mm of minimum-pitch met2 the rising delay at V_il goes from 1084 to 1453 ps, 6.8 times the bound. A plane above lowers the figure but leaves it at 4.2 to 4.9 at minimum pitch, and brings the relaxed spacings to 1.0 and 1.5 at 5 mm.
+The outer pair moves the victim past the bound on every geometry at 5 mm, on all but the relaxed spacings under a plane at 3 mm, and on both minimum pitches without a plane even at 1 mm. The worst case is always the inner pair switching with the victim and the outer pair against it. On 5 mm of minimum-pitch met2 the rising delay at V_il goes from 1086 to 1455 ps, 6.8 times the bound. A plane above lowers the figure but leaves it at 4.2 to 4.9 at minimum pitch, and brings the relaxed spacings to 1.0 and 1.5 at 5 mm.
 
-A quiet outer pair matters as well. Lines 1 and 5 are resistive lines held at their near ends, not ground, and their coupling loads the inner pair. With the inner pair switching with the victim, the loaded inner pair lags and helps the victim less, so the victim in the bus is slower than in the three-line net, by up to 5.4 times the bound (5 mm of minimum-pitch met2, 853 against 1084 ps at V_il). The test that keeps lines 1 and 5 coupled to their neighbours and quiet, with every coupling beyond the nearest at zero, misses the three-line ladder by 2.6% at 1 mm, and stays in as the listed miss `miss:five_line_quiet_outer_pair`.
+Most of that effect does not pass through the second-neighbour coupling. Lines 1 and 5 couple to lines 2 and 4 as strongly as those couple to the victim (c12 = 0.129 against c23 = 0.123 fF/um at minimum-pitch met2), so an outer pair switching against the inner pair slows the inner pair, and the inner pair then helps the victim less. With c13 and c35 as the outer pair's only coupling the figure falls to 1.3 to 1.5 at 5 mm without a plane, and its worst case moves to a quiet inner pair. So the c13/c12 check of step 1 and the five-line figure answer different questions: c13 alone moves the victim by up to 1.5 times the bound, and the outer pair acting through the inner pair by up to 6.8.
 
-The proximity model's figures therefore hold for a victim whose neighbours are the edges of a group of three, and, where the outer pair moves the victim past the bound, only while the second neighbours stay quiet. In a minimum-pitch bus of 3 mm or more even quiet second neighbours move the victim past the bound, so a team timing such a bus needs five lines in the model or a margin taken from these tables. `step1:second_neighbour` in `signoff/pending` keeps the c13/c12 figure and the five-line ratio. Both tables are findings of the study and gate nothing.
+A quiet outer pair matters as well, and the two three-line references show why. Against the three-line solve, whose outer lines have one open side and a ground term of 0.034 to 0.044 fF/um without a plane, the bus is slower by up to 5.4 times the bound (5 mm of minimum-pitch met2, inner pair with the victim, 854 against 1086 ps at V_il). In a bus the inner lines also carry their coupling to lines 1 and 5, so when they switch with the victim they are slower and help it less. Taking lines 1 and 5 as ground puts that coupling into the inner lines' ground term, and the bus then comes within 1.94 times the bound at 5 mm and 0.07 at 1 mm, with the grounded three-line ladder the slower one (1202 against 1086 ps), because quiet resistive lines follow the inner pair part of the way. The test that keeps lines 1 and 5 coupled, quiet and nothing beyond the nearest neighbours coupled agrees with the grounded three-line ladder within the doubling's tolerance on 1 mm, for this reason.
+
+The proximity model's figures therefore hold for a victim whose nearest neighbours are the edges of a group of three. Where the outer pair moves the victim past the bound they hold only while the second neighbours stay quiet, and in a minimum-pitch bus the aggressors' ground terms must come from the bus and not from a group of three. Even then a quiet outer pair leaves the victim up to 1.94 times the bound away at 5 mm, so a team timing long minimum-pitch buses needs five lines in the model or a margin taken from these tables. `step1:second_neighbour` in `signoff/pending` keeps the c13/c12 figure and the five-line ratio. The tables are findings of the study and gate nothing.
 
 ### Hand check
 
-With all five lines switching together the coupling capacitors carry little charge, so the victim is a single line with only its own ground term. Sakurai's 50% formula for a distributed line into a lumped load, 0.377 RC + 0.693 R C_L, plus tau (1 - ln 2) for the lag of the exponential input, gives 1043.8 ps on 5 mm of minimum-pitch met2 (R = 4500 ohm, C = 55.5 fF from the victim's five-line ground term of 0.0111 fF/um, C_L = 300 fF, tau = 45.5 ps). The five-line ladder gives 1069.3 ps, 2.5% above. The same net is 1442 ps with the outer pair quiet and 1868 ps with it against the victim, 38% and 79% away, so the 5% that `tests/test_five_line.py` allows catches a quiet or swapped outer pair. Both edges give the same delay at 50%, as a linear net must.
+With all five lines switching together the coupling capacitors carry little charge, so the victim is a single line with only its own ground term. Sakurai's 50% formula for a distributed line into a lumped load, 0.377 RC + 0.693 R C_L, plus tau (1 - ln 2) for the lag of the exponential input, gives 1043.6 ps on 5 mm of minimum-pitch met2 (R = 4500 ohm, C = 55.5 fF from the victim's five-line ground term of 0.0111 fF/um, C_L = 300 fF, tau = 45.5 ps). The five-line ladder gives 1069.3 ps, 2.5% above. The same net is 1442 ps with the outer pair quiet and 1868 ps with it against the victim, 38% and 79% away, so the 5% that `tests/test_five_line.py` allows catches a quiet or swapped outer pair. Both edges give the same delay at 50%, as a linear net must. The load dominates this estimate (936 of its 1044 ps), so it checks the senses and not the ground term, which `tests/test_five_line.py` holds on the deck's elements instead.
 
 ### In CI
 
-The geometry bench runs the 5 mm nets with the inner pair switching with the victim, every geometry without and with the plane, both edges and both thresholds (48 five-line and 16 three-line nets). Every geometry's worst case in the tables lies in that subset. It prints `five_line_worst_ratio` over all of them and, for each geometry, `GEOMETRY_five_line_ratio` and `GEOMETRY_five_line_ratio_covered` (with the plane), with `GEOMETRY_quiet_outer_ratio` and `_covered` beside them. No spec row holds them.
+The geometry bench runs the 5 mm nets with the inner pair switching with the victim, every geometry without and with the plane, both edges and both thresholds (96 five-line and 32 three-line nets). It prints, for each geometry, `GEOMETRY_five_line_ratio` and `GEOMETRY_five_line_ratio_covered` (with the plane), the three controls as `GEOMETRY_five_line_direct_ratio`, `GEOMETRY_three_line_group_ratio` and `GEOMETRY_three_line_grounded_ratio` with their `_covered` forms, and the worst of each over all geometries, such as `five_line_worst_ratio`. Every geometry's worst case of the outer pair and of both three-line references lies in that subset. The direct path's worst case lies outside it, at a quiet inner pair, so CI's direct figures are up to 0.32 lower than the table's. No spec row holds any of them.
 
 ## Geometry bench
 
@@ -148,8 +226,8 @@ The geometry bench runs the 5 mm nets with the inner pair switching with the vic
 | `GEOMETRY_c13_over_c12_covered` | field c13/c12 with the plane above |
 | `GEOMETRY_five_c35_over_c34`, `_covered` | the victim's second-neighbour over nearest coupling, five-line solve |
 | `GEOMETRY_five_line_ratio`, `_covered` | the outer pair's largest change of the victim's delay over the bound, 5 mm nets with the inner pair switching with the victim |
-| `GEOMETRY_quiet_outer_ratio`, `_covered` | the same nets with the outer pair quiet against the three-line ladder, over the bound |
-| `five_line_worst_ratio`, `quiet_outer_worst_ratio` | the largest of those two figures over the geometries |
+| `GEOMETRY_five_line_direct_ratio`, `GEOMETRY_three_line_group_ratio`, `GEOMETRY_three_line_grounded_ratio`, each with `_covered` | the three controls of the five-line check on the same nets, over the bound |
+| `five_line_worst_ratio` and the other `_worst_ratio` figures | the largest of each of those over the geometries |
 | `five_line_nets`, `three_line_nets` | nets simulated, each a ladder doubled until it settled |
 
 It exits with zero whenever it computed its figures, whatever they are, and with 1 and a message on stderr when the record or the technology file is missing or garbled, a ratio has a Magic term of zero below it, a solve does not settle, or a ladder fails or does not settle. Its four settled solves and four wide-box solves took 2.2 to 2.7 s on one core of the 8-core machine here, shared with other jobs, and the whole command about 3.1 to 3.7 s.
