@@ -5,6 +5,7 @@ import pytest
 
 from dacrel.bench import geometry as bench
 from dacrel.bench.geometry import BenchError
+from dacrel.spice.errors import JobError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "geometry"
@@ -100,3 +101,14 @@ def test_bench_fails_on_a_zero_coupling_from_magic(capsys, tmp_path):
     path.write_text("\n".join(record) + "\n")
     assert bench.main(["--record", str(path)]) != 0
     assert "c12" in capsys.readouterr().err
+
+
+def test_bench_fails_when_a_ladder_fails(capsys, monkeypatch):
+    def failing(*args, **kwargs):
+        raise JobError("job met1_s0p14-5000um-same-quiet-rise failed: SimulationError: ngspice exited with 1")
+
+    monkeypatch.setattr(bench.five_line, "run", failing)
+    assert bench.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "geometry: job met1_s0p14-5000um-same-quiet-rise failed" in captured.err

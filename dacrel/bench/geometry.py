@@ -1,5 +1,4 @@
-"""The geometry bench: the field solve's second neighbour, its second opinion on Magic's record, and the
-five-line ladders at 5 mm."""
+"""The geometry bench: the field solve, its second opinion on Magic's record, and five-line ladders at 5 mm."""
 
 import argparse
 import math
