@@ -230,4 +230,4 @@ The geometry bench runs the 5 mm nets with the inner pair switching with the vic
 | `five_line_worst_ratio` and the other `_worst_ratio` figures | the largest of each of those over the geometries |
 | `five_line_nets`, `three_line_nets` | nets simulated, each a ladder doubled until it settled |
 
-It exits with zero whenever it computed its figures, whatever they are, and with 1 and a message on stderr when the record or the technology file is missing or garbled, a ratio has a Magic term of zero below it, a solve does not settle, or a ladder fails or does not settle. Its four settled solves and four wide-box solves took 2.2 to 2.7 s on one core of the 8-core machine here, shared with other jobs, and the whole command about 3.1 to 3.7 s.
+It exits with zero whenever it computed its figures, whatever they are, and with 1 and a message on stderr when the record or the technology file is missing or garbled, a ratio has a Magic term of zero below it, a solve does not settle, or a ladder fails or does not settle. Its four settled solves and four wide-box solves took 2.2 to 2.7 s on one core of the 8-core machine here, shared with other jobs. With the five-line subset the whole command took 55 s on 2 cores of an otherwise idle machine from an empty deck cache, 45 s of it in the 128 ladders and the rest in the field solves and inv_4's DC sweep (a clean clone of babf8c0, `taskset -c 0,1`). In CI it takes a few seconds, because the bench's own test in pytest has already filled the cache.
