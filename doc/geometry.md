@@ -71,7 +71,7 @@ The solver is checked on a wide plate. Two plates 20 and 40 um wide, 0.2 um abov
 
 The same solver takes any number of lines. For the second-neighbour check below we solve five equal lines at each geometry's pitch, which gives the 5x5 Maxwell matrix of a bus in which the victim (line 3) has two neighbours on each side. Dense routing at right angles on the next metal layer up is taken as a grounded plane at that layer's bottom, 2.0061 um over met1 (the bottom of met2) and 2.7861 um over met2 (the bottom of met3), both read from the technology file (`LAYER_ABOVE` in `dacrel/geometry/table.py` names the layer). The plane replaces the lid of the box, and the grid is fine at it as at the conductors. The gap up to it is 0.27 um over met1 and 0.42 um over met2. We keep the dielectric of the layer below throughout, so a solve with the plane estimates what routing above does and is not an extraction of it. Every five-line solve, with and without the plane, settles at refinement 2, as the three-line ones do.
 
-`tests/test_field.py` holds every five-line solve to the form of a Maxwell matrix and to the mirror symmetry of the cross-section, and compares it with the three-line solve. Adding a grounded conductor can only raise each self term and lower each coupling, because the new potential lies at or below the old one everywhere. The middle three lines of five are the three-line cross-section with lines 1 and 5 added as grounded conductors, so the tests hold their self terms at or above the three-line ones and their couplings at or below, within the 1% the grid is settled to. Their nearest couplings move by 5 to 8%, and the tests allow 10%. Lines 3 to 5 of five are likewise the three-line cross-section with lines 1 and 2 added, so the victim's coupling to its second neighbour, c35, can only be smaller than the three-line c13. We hold it above half of it, because lines 1 and 2 stand on the far side of the victim and take only the field that wrapped round its open side. It comes out at 0.63 to 0.77 of the three-line c13 (0.0090 against 0.0136 fF/um at minimum-pitch met1). With the plane above, every coupling falls and every self term rises, and the plane takes a larger share of the second neighbour's coupling than of the nearest. A wide plate between the substrate and the plane gives the two parallel plates within 2%.
+`tests/test_field.py` holds every five-line solve to the form of a Maxwell matrix and to the mirror symmetry of the cross-section, and compares it with the three-line solve. Adding a grounded conductor can only raise each self term and lower each coupling, because the new potential lies at or below the old one everywhere. The middle three lines of five are the three-line cross-section with lines 1 and 5 added as grounded conductors, so the tests hold their self terms at or above the three-line ones and their couplings at or below, within the 1% the grid is settled to. Their nearest couplings fall by 5 to 8% without the plane and by 2 to 3% under it, and the tests allow 10%. Lines 3 to 5 of five are likewise the three-line cross-section with lines 1 and 2 added, so the victim's coupling to its second neighbour, c35, can only be smaller than the three-line c13. We hold it above half of it, because lines 1 and 2 stand on the far side of the victim and take only the field that wrapped round its open side. It comes out at 0.63 to 0.77 of the three-line c13 without the plane (0.0090 against 0.0136 fF/um at minimum-pitch met1) and 0.77 to 0.92 under it. With the plane above, every coupling falls and every self term rises, and the plane takes a larger share of the second neighbour's coupling than of the nearest. A wide plate between the substrate and the plane gives the two parallel plates within 2%.
 
 Under the plane the three-line c13/c12 is 0.044 to 0.082, inside the specification's 0.10. The gate stays on the drawn geometry, which has no routing above it.
 
@@ -94,7 +94,7 @@ The second-neighbour coupling is 10 to 19% of the nearest coupling, and largest 
 
 ## Second neighbours in a bus
 
-The paper keeps three lines because, in its five-line simulation, switching lines 1 and 5 had a negligible effect on the delay of line 3 (Section 2, Figure 2-3). Its pair of 3.32 and 57.09 pF/m gives c13/c12 = 0.058. Our cross-sections give 0.105 to 0.187, so we repeat the simulation itself on them.
+"Signal Delay in Coupled, Distributed RC Lines in the Presence of Temporal Proximity" (Chandramouli, Kayssi and Sakallah), the paper that the method follows, keeps three lines because in its five-line simulation switching lines 1 and 5 had a negligible effect on the delay of line 3 (Section 2, Figure 2-3). Its pair of 3.32 and 57.09 pF/m gives c13/c12 = 0.058. Our cross-sections give 0.105 to 0.187, so we repeat the simulation itself on them.
 
 Five equal lines carry the five-line solve's terms in an ngspice ladder (`dacrel/spice/decks/five_line_ladder.sp`, rendered by `dacrel/spice/five_line.py`). Each line's ground capacitance is its row sum of the 5x5 matrix, and every pair of lines is coupled at matching nodes, the third and fourth neighbours included. The ladder doubles its sections, caches its decks and runs on the pool as the three-line ladder does. With lines 1 and 5 uncoupled and quiet it gives the three-line ladder's delay to the last digit on every scenario and edge of 1 mm of minimum-pitch met1 (`tests/test_five_line.py`).
 
@@ -113,7 +113,7 @@ The figure is the largest change in the victim's delay that the outer pair cause
 | comparison | what it separates |
 |---|---|
 | direct | the outer pair switching with c13 and c35 as its only coupling, every other coupling of lines 1 and 5 moved to ground (the Maxwell diagonal kept), against the same bus with it quiet. This is the part of the effect that the second-neighbour coupling carries by itself |
-| group | the bus with its outer pair quiet against the three-line ladder on the three-line solve of the same cross-section, a group of three with open sides, which is what the proximity model describes |
+| group | the bus with its outer pair quiet against the three-line ladder on the three-line solve of the same cross-section, a group of three with open sides, the kind of net that the proximity model describes |
 | grounded | the bus with its outer pair quiet against the three-line ladder on the bus's own middle three, with lines 1 and 5 taken as ground, so that the inner pair carries its coupling to them as ground capacitance |
 
 `make` writes the tables below with `python3 -m dacrel five-line` and leaves every change in `build/five_line/changes.csv`.
@@ -195,7 +195,7 @@ The outer pair moves the victim past the bound on every geometry at 5 mm, on all
 
 Most of that effect does not pass through the second-neighbour coupling. Lines 1 and 5 couple to lines 2 and 4 as strongly as those couple to the victim (c12 = 0.129 against c23 = 0.123 fF/um at minimum-pitch met2), so an outer pair switching against the inner pair slows the inner pair, and the inner pair then helps the victim less. With c13 and c35 as the outer pair's only coupling the figure falls to 1.3 to 1.5 at 5 mm without a plane, and its worst case moves to a quiet inner pair. So the c13/c12 check of step 1 and the five-line figure answer different questions: c13 alone moves the victim by up to 1.5 times the bound, and the outer pair acting through the inner pair by up to 6.8.
 
-A quiet outer pair matters as well, and the two three-line references show why. Against the three-line solve, whose outer lines have one open side and a ground term of 0.034 to 0.044 fF/um without a plane, the bus is slower by up to 5.4 times the bound (5 mm of minimum-pitch met2, inner pair with the victim, 854 against 1086 ps at V_il). In a bus the inner lines also carry their coupling to lines 1 and 5, so when they switch with the victim they are slower and help it less. Taking lines 1 and 5 as ground puts that coupling into the inner lines' ground term, and the bus then comes within 1.94 times the bound at 5 mm and 0.07 at 1 mm, with the grounded three-line ladder the slower one (1202 against 1086 ps), because quiet resistive lines follow the inner pair part of the way. The test that keeps lines 1 and 5 coupled, quiet and nothing beyond the nearest neighbours coupled agrees with the grounded three-line ladder within the doubling's tolerance on 1 mm, for this reason.
+A quiet outer pair matters as well, and the two three-line references show why. Against the three-line solve, whose outer lines have one open side and a ground term of 0.034 to 0.044 fF/um without a plane, the bus is slower by up to 5.4 times the bound (5 mm of minimum-pitch met2, inner pair with the victim, 854 against 1086 ps at V_il). In a bus the inner lines also carry their coupling to lines 1 and 5, so when they switch with the victim they are slower and help it less. Taking lines 1 and 5 as ground puts that coupling into the inner lines' ground term, and the bus then comes within 1.94 times the bound at 5 mm and 0.07 at 1 mm, with the grounded three-line ladder the slower one (1202 against 1086 ps), because quiet resistive lines follow the inner pair part of the way. The test with lines 1 and 5 quiet, coupled to their nearest neighbours only and every coupling beyond the nearest at zero, agrees with the grounded three-line ladder within the doubling's tolerance on 1 mm, where the quiet lines stay close to ground.
 
 The proximity model's figures therefore hold for a victim whose nearest neighbours are the edges of a group of three. Where the outer pair moves the victim past the bound they hold only while the second neighbours stay quiet, and in a minimum-pitch bus the aggressors' ground terms must come from the bus and not from a group of three. Even then a quiet outer pair leaves the victim up to 1.94 times the bound away at 5 mm, so a team timing long minimum-pitch buses needs five lines in the model or a margin taken from these tables. `step1:second_neighbour` in `signoff/pending` keeps the c13/c12 figure and the five-line ratio. The tables are findings of the study and gate nothing.
 
