@@ -426,7 +426,7 @@ The same review of the plan's third turn found the five-line finding itself soun
      - ``make`` (the ``direct`` table); the geometry bench's ``five_line_direct`` figures in CI
      - now
    * - 53
-     - The hand check with all lines switching together is dominated by the load (936 of its 1044 ps), so it cannot see the victim's ground term: halving that term moves the estimate by 0.2%.
+     - The hand check with all lines switching together is dominated by the load (936 of its 1044 ps), so it cannot see the victim's ground term: in the review's run a ladder with that term halved still lands 0.2% from the estimate, and only a doubled one falls outside the 5% (+7.9%).
      - low
      - None. The check is there for the senses, and a quiet or opposite outer pair lands 38% and 79% away. The ground terms are held on the deck's elements.
      - ``tests/test_five_line.py`` (the hand check and the deck elements)
