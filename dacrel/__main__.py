@@ -25,7 +25,7 @@ from .study.methods import METHODS
 from .study.references import SHAPES
 from .study.report import histograms, results_text, write_case_table
 from .study import five_line
-from .study.run import DRIVER, EDGES, EdgeRow, Setup, batches, edge_thresholds, gated_thresholds, run_study
+from .study.run import DRIVER, EDGES, EdgeRow, Setup, batches, edge_thresholds, run_study
 from .study.speed import measure_speed
 
 STUDY_REPORT = "doc/results.md"
@@ -120,15 +120,13 @@ def five_line_table(arguments):
     cache = Path(arguments.cache_dir)
     cached = sum(1 for _ in cache.iterdir()) if cache.is_dir() else 0
     start = "from an empty deck cache" if cached == 0 else f"with {cached} decks in the cache at the start"
-    header_threshold = delay_threshold(liberty_header(liberty_path()))
-    driver = unity_gain_thresholds(*DRIVER, cache_dir=arguments.cache_dir, run_dir=str(out / "run" / "main"))
-    thresholds = {edge: gated_thresholds(edge, driver, header_threshold) for edge in EDGES}
     workers = arguments.workers or core_count()
     started = time.monotonic()
     try:
+        thresholds, header_threshold = five_line.victim_thresholds(arguments.cache_dir, str(out / "run" / "main"))
         check = five_line.run(record, thresholds, workers=workers, cache_dir=arguments.cache_dir,
                               run_root=str(out / "run"))
-    except (SpiceError, FieldError, TechError, five_line.FiveLineError) as error:
+    except (KitError, SpiceError, FieldError, TechError, five_line.FiveLineError) as error:
         print(f"five-line: {error}", file=sys.stderr)
         return 1
     wall = time.monotonic() - started

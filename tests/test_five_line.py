@@ -10,6 +10,7 @@ from dacrel.geometry import field
 from dacrel.geometry.record import load_record
 from dacrel.spice import five_line
 from dacrel.spice.coupled import CoupledCase, run_coupled_cases
+from dacrel.cells.thresholds import ThresholdError
 from dacrel.spice.errors import ConvergenceError, SimulationError
 from dacrel.spice.five_line import (FiveLineCase, check_final_values, line_time, render_five_line_deck,
                                     run_five_line_cases)
@@ -505,3 +506,20 @@ def test_command_fails_before_any_run_on_a_missing_or_unmarked_doc(tmp_path, cap
         doc.write_text(text)
     assert command.main(["five-line", "--doc", str(doc), "--out", str(tmp_path / "out")]) == 2
     assert capsys.readouterr().err.startswith("five-line: ")
+
+
+def test_command_fails_with_a_message_when_the_dc_sweep_fails(tmp_path, capsys, monkeypatch):
+    def no_sweep(*args, **kwargs):
+        raise ThresholdError("inv_4 A: the gain never reaches one")
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("ran ladders")
+
+    monkeypatch.setattr(check, "unity_gain_thresholds", no_sweep)
+    monkeypatch.setattr(check, "run", no_run)
+    doc = tmp_path / "geometry.md"
+    doc.write_text(f"# Geometry\n\n{check.BEGIN}\n{check.END}\n")
+    assert command.main(["five-line", "--doc", str(doc), "--out", str(tmp_path / "out"),
+                         "--cache-dir", str(tmp_path / "cache")]) == 1
+    assert capsys.readouterr().err.startswith("five-line: inv_4 A: the gain never reaches one")
+    assert doc.read_text() == f"# Geometry\n\n{check.BEGIN}\n{check.END}\n"

@@ -5,13 +5,11 @@ import math
 import sys
 import time
 
-from ..cells.thresholds import unity_gain_thresholds
 from ..geometry import checks, field, tech
 from ..geometry.record import RECORD_PATH, RecordError, load_record
-from ..kit import KitError, delay_threshold, liberty_header, liberty_path
+from ..kit import KitError
 from ..spice.errors import SpiceError
 from ..study import five_line
-from ..study.run import DRIVER, EDGES, gated_thresholds
 
 
 class BenchError(RuntimeError):
@@ -96,9 +94,7 @@ def run(record_path=RECORD_PATH, tech_path=None):
 def five_line_figures(record_path=RECORD_PATH, tech_path=None, workers=None, log=sys.stderr):
     """The five-line subset that CI runs: 5 mm, inner pair with the victim, with and without the plane above."""
     record = load_record(record_path)
-    header_threshold = delay_threshold(liberty_header(liberty_path()))
-    driver = unity_gain_thresholds(*DRIVER)
-    thresholds = {edge: gated_thresholds(edge, driver, header_threshold) for edge in EDGES}
+    thresholds, _ = five_line.victim_thresholds()
     check = five_line.run(record, thresholds, lengths=five_line.CI_LENGTHS_UM, inners=five_line.CI_INNER,
                           workers=workers, tech_path=tech_path, log=log)
     return five_line.figures(check)

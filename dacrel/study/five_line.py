@@ -4,10 +4,12 @@ import sys
 import time
 from dataclasses import dataclass
 
+from ..cells.thresholds import unity_gain_thresholds
 from ..geometry import field
+from ..kit import delay_threshold, liberty_header, liberty_path
 from ..spice.coupled import CoupledCase, run_coupled_cases
 from ..spice.five_line import SCENARIOS, FiveLineCase, run_five_line_cases
-from .run import EDGES, error_ratio
+from .run import DRIVER, EDGES, error_ratio, gated_thresholds
 
 LENGTHS_UM = (1000.0, 3000.0, 5000.0)
 LOAD = ("pi", 100.0, 150.0, 150.0)
@@ -77,6 +79,13 @@ class Check:
     changes: list
     five_nets: int
     three_nets: int
+
+
+def victim_thresholds(cache_dir="build/cache", run_dir="build/run/main"):
+    """inv_4's V_il (rising) or V_ih (falling) and the header's threshold, by edge, and the header's alone."""
+    header_threshold = delay_threshold(liberty_header(liberty_path()))
+    driver = unity_gain_thresholds(*DRIVER, cache_dir=cache_dir, run_dir=run_dir)
+    return {edge: gated_thresholds(edge, driver, header_threshold) for edge in EDGES}, header_threshold
 
 
 def as_tuple(matrix):
