@@ -1,12 +1,14 @@
-# Dacrel: `make` runs the study and the five-line check, `make test` the tests, the fixed build and signoff.
+# Dacrel: `make` runs the study, the five-line check and the driver study, `make test` the tests, the fixed build
+# and signoff.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all study five_line install test pytest build extract sample benches signoff layouts tune lib clean
+.PHONY: all study five_line drivers install test pytest build extract sample benches drivers_smoke signoff layouts tune lib \
+	states clean
 
-all: study five_line
+all: study five_line drivers
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -18,6 +20,10 @@ study: install
 five_line: install
 	$(PYTHON) -m dacrel five-line
 
+# the six cells on the study draw's first six nets, written into doc/results.md
+drivers: install
+	$(PYTHON) -m dacrel drivers
+
 test: install pytest build signoff
 
 pytest:
@@ -25,7 +31,7 @@ pytest:
 
 # fixed build: extraction, the characterisation sample, then the benches, which fill the reference cache
 # before signoff copies it
-build: extract sample benches
+build: extract sample benches drivers_smoke
 
 # signoff's [[rebuilt]] holds these against the committed layouts and record
 extract:
@@ -43,15 +49,24 @@ benches:
 	$(PYTHON) -m dacrel.bench line --rows build/bench/line_edges.csv | tee build/bench/line.txt
 	$(PYTHON) -m dacrel.bench proximity --rows build/bench/proximity_edges.csv | tee build/bench/proximity.txt
 
+# two cells on two nets of the driver study, which must run to its end; the report stays under build/
+drivers_smoke:
+	mkdir -p build/drivers_smoke
+	$(PYTHON) -m dacrel drivers --cells inv_4 nand3_2 --count 2 --out build/drivers_smoke | tee build/drivers_smoke/figures.txt
+
 signoff:
 	$(SIGNOFF) run signoff/dacrel.toml
 
 layouts:
 	$(PYTHON) -m dacrel.geometry draw
 
-# the whole library at tt, committed in lib/
+# the whole library at tt, committed in lib/, then the side state that each grid point of its line pins holds
 lib: install
 	$(PYTHON) -m dacrel.cells lib --corner tt
+	$(PYTHON) -m dacrel.cells states --corner tt
+
+states: install
+	$(PYTHON) -m dacrel.cells states --corner tt
 
 tune: install
 	$(PYTHON) -m dacrel tune

@@ -82,7 +82,11 @@ def study(arguments):
            "table_s": table_s, "ladder_s": outcome.ladder_seconds, "out": str(out)}
     report = report_path(arguments)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(results_text(run, outcome, setup, driver, speed, written))
+    # the driver study's block, which `python3 -m dacrel drivers` writes, is carried over as it stands
+    from .drivers.report import carried_block, replace_block
+    text = results_text(run, outcome, setup, driver, speed, written)
+    block = carried_block(report.read_text()) if report.exists() else ""
+    report.write_text(replace_block(text, block) if block else text)
     print(f"study: wrote {report}, {out / 'cases.csv'}, {out / 'edges.csv'} and {len(written)} histograms",
           file=sys.stderr)
     return 1 if outcome.failed else 0
@@ -154,6 +158,66 @@ def tune(arguments):
     return proximity.main(["--draw", "tuning"] + (["--workers", str(arguments.workers)] if arguments.workers else []))
 
 
+def drivers(arguments):
+    """The six cells on the study draw's first cases, the model chain against transistor-level nets."""
+    from .cells.liberty import LibertyError
+    from .cells.states import LINE_PINS, StateRecordError, read_record, single_states
+    from .cells.tables import read_cells
+    from .drivers import report as driver_report
+    from .drivers.chain import read_thresholds
+    from .drivers.run import SAMPLE_COUNT, DelayRow, DriverSetup, NoiseRow, PracticeRow, run_drivers
+
+    cells = arguments.cells or list(LINE_PINS)
+    unknown = [cell for cell in cells if cell not in LINE_PINS]
+    if unknown or len(set(cells)) != len(cells) or arguments.count < 1:
+        print(f"drivers: the cells are {', '.join(LINE_PINS)}, each once, and the count is positive",
+              file=sys.stderr)
+        return 2
+    out = Path(arguments.out)
+    try:
+        preflight()
+        record = load_record()
+        cases = draw(STUDY_SEED, STUDY_COUNT, record)[:arguments.count]
+        library = read_cells(arguments.library, cells)
+        kit = read_cells(liberty_path(), cells)
+        thresholds = {cell: read_thresholds(arguments.thresholds, cell, LINE_PINS[cell]) for cell in cells}
+        states = read_record(arguments.states, single_states(cells, cache_dir=arguments.cache_dir,
+                                                             run_dir=str(out / "run" / "main")))
+        header_threshold = delay_threshold(liberty_header(liberty_path()))
+        default_report = arguments.count == SAMPLE_COUNT and sorted(cells) == sorted(LINE_PINS)
+        report = Path(arguments.report or (STUDY_REPORT if default_report else out / "results.md"))
+        text = report.read_text() if report.exists() else "# Driver study\n"
+        driver_report.replace_block(text, "")
+    except (KitError, RecordError, LibertyError, StateRecordError, SpiceError, ValueError, OSError) as error:
+        print(f"drivers: {error}", file=sys.stderr)
+        return 2
+
+    workers = arguments.workers or core_count()
+    setup = DriverSetup(record=record, library=library, kit=kit, states=states, thresholds=thresholds,
+                        header_threshold=header_threshold, table=default_table(), workers=workers,
+                        cache_dir=arguments.cache_dir, run_root=str(out / "run"))
+    outcome = run_drivers(cases, cells, setup, sys.stderr)
+    write_rows(outcome.delays, out / "delays.csv", DelayRow)
+    write_rows(outcome.noise, out / "noise.csv", NoiseRow)
+    write_rows(outcome.practice, out / "practice.csv", PracticeRow)
+    command = "python3 -m dacrel drivers" + (" " + " ".join(arguments.given) if arguments.given else "")
+    run_text = (f"Written by `{command}` at {_commit()} with {version_line().split()[0]}, on the first "
+                f"{len(cases)} cases of the study draw (seed {STUDY_SEED}) and the cells {', '.join(cells)}: "
+                f"{outcome.decks} net decks ({outcome.decks_run} run, the rest from the deck cache) and "
+                f"{outcome.ladders} ideal-source ladders, {outcome.cpu_s:.0f} s of CPU in ngspice and its "
+                f"workers, {outcome.wall_s:.0f} s wall on {workers} workers.")
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(driver_report.replace_block(text, driver_report.block_text(run_text, outcome, cells)))
+    print(f"drivers_decks = {outcome.decks}")
+    print(f"drivers_decks_run = {outcome.decks_run}")
+    print(f"drivers_failed = {len(outcome.failed)}")
+    print(f"drivers_cpu_s = {outcome.cpu_s:.1f}")
+    for name, error in sorted(outcome.failed.items()):
+        print(f"drivers: {name} did not run: {error}", file=sys.stderr)
+    print(f"drivers: wrote {report} and the rows under {out}", file=sys.stderr)
+    return 1 if outcome.failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacrel")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -174,6 +238,17 @@ def main(argv=None):
     table.add_argument("--out", default="build/five_line")
     table.add_argument("--cache-dir", default="build/cache")
     table.add_argument("--workers", type=int, default=None)
+    driving = commands.add_parser("drivers", help="the six cells driving and receiving the study's first nets")
+    driving.add_argument("--cells", nargs="+", default=None, help="a subset of the six cells")
+    driving.add_argument("--count", type=int, default=6, help="the study draw's first COUNT cases")
+    driving.add_argument("--out", default="build/drivers")
+    driving.add_argument("--report", default=None, help=f"default {STUDY_REPORT} for the whole sample, "
+                                                        "otherwise results.md under --out")
+    driving.add_argument("--library", default="lib/dacrel_hd__tt_025C_1v80.lib")
+    driving.add_argument("--thresholds", default="lib/thresholds_tt.csv")
+    driving.add_argument("--states", default="lib/states_tt.csv")
+    driving.add_argument("--cache-dir", default="build/cache")
+    driving.add_argument("--workers", type=int, default=None)
     tuning = commands.add_parser("tune", help="both readings of equation 3.16 and the reduction rules on the "
                                               "tuning draw")
     tuning.add_argument("--workers", type=int, default=None)
@@ -185,6 +260,8 @@ def main(argv=None):
         return study(arguments)
     if arguments.command == "five-line":
         return five_line_table(arguments)
+    if arguments.command == "drivers":
+        return drivers(arguments)
     return tune(arguments)
 
 

@@ -110,3 +110,29 @@ def test_axes_cover_the_swept_study_range():
         low, high = ranges[name]
         assert axis[0] <= low and high <= axis[-1], name
     assert THRESHOLD_AXIS[0] <= 0.3 and THRESHOLD_AXIS[-1] >= 0.7
+
+
+def test_axes_cover_the_driver_chain_on_every_cell():
+    """Design review row 29: the driver chain hands the table tau_in/tau_slow up to about 40."""
+    from dacrel.cells.states import LINE_PINS
+    from dacrel.cells.tables import read_cells
+    from dacrel.drivers.sweep import REVIEW_NET, case_net, driver_ratio_sweep
+    from dacrel.study.cases import study_draw
+    from pathlib import Path
+
+    record = load_record()
+    library = read_cells(Path(__file__).resolve().parents[1] / "lib" / "dacrel_hd__tt_025C_1v80.lib",
+                         list(LINE_PINS))
+    nets = [case_net(case) for case in study_draw(record)[:6]] + [REVIEW_NET]
+    ranges, count = driver_ratio_sweep(record, library, nets)
+    assert count == len(LINE_PINS) * 2 * (6 * 3 + 1)
+    for name, axis in (("fast_ratio", FAST_AXIS), ("zero_ratio", ZERO_AXIS), ("input_ratio", INPUT_AXIS)):
+        low, high = ranges[name]
+        assert axis[0] <= low and high <= axis[-1], name
+    # the weak drivers reach well past the ideal edges' 2.5
+    assert ranges["input_ratio"][1] > 30
+
+
+def test_the_input_axis_keeps_its_first_values():
+    assert np.allclose(INPUT_AXIS[:31], np.geomspace(0.004, 2.5, 31), rtol=1e-15)
+    assert np.all(np.diff(np.log(INPUT_AXIS)) == pytest.approx(np.log(INPUT_AXIS[1] / INPUT_AXIS[0]), rel=1e-9))

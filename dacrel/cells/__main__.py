@@ -119,6 +119,30 @@ def lib(arguments):
     return 0
 
 
+def states(arguments):
+    from .states import LINE_PINS, StateRecordError, write_record
+    from .nldm import NldmError
+    arcs = []
+    for item in arguments.arcs or [f"{cell}:{pin}" for cell, pin in LINE_PINS.items() if cell in MULTI_STATE]:
+        cell, separator, pin = item.partition(":")
+        if not separator or cell not in CELLS or pin not in CELLS[cell].inputs:
+            print(f"states: {item!r} is not CELL:PIN of our cells", file=sys.stderr)
+            return 2
+        arcs.append((cell, pin))
+    try:
+        path = write_record(arcs, arguments.library, arguments.report, arguments.out, arguments.corner,
+                            arguments.cache_dir, arguments.run_root, arguments.workers, sys.stderr)
+    except (SpiceError, KitError, NldmError, StateRecordError, ValueError) as error:
+        print(f"states: {error}", file=sys.stderr)
+        return 1
+    print(f"states: wrote {path}")
+    return 0
+
+
+# the line pins with more than one sensitising state, the only ones whose record needs simulations
+MULTI_STATE = ("a222oi_1", "mux2i_2")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacrel.cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -148,6 +172,18 @@ def main(argv=None):
     command.add_argument("--cache-dir", default="build/cache")
     command.add_argument("--run-root", default="build/run/cells")
     command.set_defaults(run=lib)
+
+    command = commands.add_parser("states", help="record the side state that each grid point of the library holds")
+    command.add_argument("--corner", choices=("tt",), default="tt")
+    command.add_argument("--arcs", nargs="+", default=None, metavar="CELL:PIN",
+                         help="the arcs to record; the line pins with more than one side state when left out")
+    command.add_argument("--library", default="lib/dacrel_hd__tt_025C_1v80.lib")
+    command.add_argument("--report", default="lib/arcs_tt.csv")
+    command.add_argument("--out", default="lib/states_tt.csv")
+    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--cache-dir", default="build/cache")
+    command.add_argument("--run-root", default="build/run/cells")
+    command.set_defaults(run=states)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

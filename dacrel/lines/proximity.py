@@ -6,6 +6,7 @@ import numpy as np
 
 from .coupled import VICTIM, line_resistance, maxwell_matrix, modes, mode_moments, vector_transfer_moments
 from .delay import quiet_crossing
+from .moments import CapacitorLoad, PiLoad
 from .quiet import quiet_line_model
 from .reduce import ORDERS, P2_READING, FitError, direct_two_pole, reduce_mode
 from .waveforms import input_crossing, response
@@ -65,12 +66,32 @@ def mode_order(model):
     return 1 if model.one_pole_limit else model.order
 
 
-def proximity_model(geometry, length_um, load, orders=ORDERS, reading=P2_READING):
-    """Each mode of R C reduced on its own, summed through T onto the victim."""
+def far_node_moments(moments, load):
+    """Moments of H(s) / (1 + s R_L C_L2): the line's far-end transfer carried on to the pi's far node.
+
+    A capacitor load has no far node; the receiver then sits at the line's end and the moments are the line's.
+    """
+    if isinstance(load, CapacitorLoad):
+        return np.asarray(moments, dtype=float)
+    if not isinstance(load, PiLoad):
+        raise ValueError(f"the far node needs a pi or capacitor load, got {load!r}")
+    time_constant = load.resistance * load.far_capacitance
+    divider = np.array([(-time_constant) ** k for k in range(len(moments))])
+    return np.convolve(np.asarray(moments, dtype=float), divider)[:len(moments)]
+
+
+def proximity_model(geometry, length_um, load, orders=ORDERS, reading=P2_READING, far_node=False):
+    """Each mode of R C reduced on its own, summed through T onto the victim.
+
+    With far_node, each mode's moments are carried on to the pi load's far node first; the load is shared by
+    the three lines, so its divider is the same in every mode.
+    """
     resistance = line_resistance(geometry)
     capacitance = maxwell_matrix(geometry)
     _, forward, inverse = modes(resistance, capacitance)
     per_mode = mode_moments(resistance, capacitance, length_um * 1e-6, load, MOMENT_COUNT)
+    if far_node:
+        per_mode = [far_node_moments(moments, load) for moments in per_mode]
     reduced = [reduce_mode(moments, orders, reading) for moments in per_mode]
     terms = tuple(tuple((float(forward[VICTIM, k] * inverse[k, j]), reduced[k]) for k in range(len(reduced)))
                   for j in range(len(reduced)))
