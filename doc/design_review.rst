@@ -433,3 +433,85 @@ The same review of the plan's third turn found the five-line finding itself soun
      - now
 
 Checked and found sound by the same review: the five-line deck against the ladder written apart from it (met2_s0p14, 5 mm, inner pair with the victim, N = 256: 1086.31 and 1455.33 ps at V_il with the outer pair quiet and against it, against the project's 1085.88 and 1455.04 ps at N = 16, ratio 6.79 against 6.80), which also agreed within 1 ps on the falling edge, the other inner scenarios, 1 mm and two geometries under the plane; N = 16 against 128 and 256 within 0.5 ps, and a ten times finer time step within 0.04 ps; the plane at the bottoms of met2 and met3, moved by one more doubling by 0.25 to 0.33% and by a gentler grading by 0.20 to 0.25%, and within 0.7% of a boundary-element solve between two planes; the single dielectric, where two dielectrics taken from Magic's overlap capacitances (eps_r of 4.08 and 4.09) moved the outer pair's figures by 0.02; the lines that switch, the thresholds per edge and the reference of every figure; and the CI subset, which holds each geometry's worst case of the outer pair. The review's scripts stayed outside the project, and Magic's extraction and the paper's own figures were not gone through again.
+
+Drivers on the lines
+--------------------
+
+Rows 54 to 59 are findings 28 to 30 and 32 to 34 of the reviews of the plan's third turn, on the real cells on the lines, which ran short ngspice and numpy checks before this part was built. Rows 60 to 64 were found while building it. The driver study's figures are the run in ``doc/results.md``.
+
+.. list-table:: Drivers on the lines
+   :header-rows: 1
+   :widths: 4 30 8 30 24 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+     - when
+   * - 54
+     - The model chain reads the slowest side state while the reference net held the thresholds' state. a222oi_1 A1, rising wire, 100 ps input, 300 fF: 4875 ps in the thresholds' state (A2 = 1, B = C = 0) against 7138 ps in the slowest state (B1 = C1 = 1), which our Liberty holds (7137.8 ps).
+     - high
+     - The net's side inputs, drivers and receivers alike, hold the state that our Liberty records as slowest for the wire's edge at the grid point nearest the victim driver's looked-up point. The Liberty does not name that state, so ``lib/states_tt.csv`` records it for the line pins with more than one state, each kept value held to the committed table within 1% or 0.5 ps when the record is written.
+     - ``tests/test_drivers_ideal.py`` (the net's side state against the record's row at the nearest grid point, a222oi_1, mux2i_2 and inv_4, both edges); ``python3 -m dacrel.cells states``, whose check held the kept states' delays and slews at all 993 grid points of the two arcs (3972 values) to the committed tables; the plan's separate single-cell deck by hand is not written, as that check compares the single-cell decks with the tables at every grid point
+     - now
+   * - 55
+     - Weak drivers fall off the crossing table's input axis, so the chain gives no delay: on 1 mm of met1_s0p42 with a 50 ohm, 50/50 fF pi, tau_in/tau_slow is 3.4 (inv_4), 8.0 (clkinv_1) and 40 (a222oi_1) against an axis that ended at 2.5.
+     - high
+     - The input axis carries on past 2.5 with its own geometric step to 50.4, the values up to 2.5 unchanged. The driver sweep over the six cells, the sample's nets and that net reaches 39.6.
+     - ``tests/test_table.py`` (both sweeps inside the axes, all six cells); ``tests/test_drivers_chain.py`` (that net gives a222oi_1 a delay on both edges)
+     - now
+   * - 56
+     - The driver study's deck cost was understated: one net deck (3 mm, 32 sections, six inv_4 cells) took 10.4 to 10.8 s, 5.4 s of it loading the models, and a222oi_1's windows are about ten times longer.
+     - medium
+     - The sample is the study draw's first six cases, and the run prints its deck count and CPU time.
+     - ``doc/results.md`` (the driver study's run line)
+     - now
+   * - 57
+     - The held deck and the alignment search used different spaces: on inv_4 into 3 mm of minimum-pitch met1 with a 50 ohm, 50/50 fF pi, held high, the glitch reaches 0.882 V with the aggressors aligned and 0.975 V 1 ns apart.
+     - high
+     - The held deck switches both aggressors together, the worst spacing for equal couplings. The alignment search of the SDF comes with the outputs.
+     - ``tests/test_drivers_net.py`` (the study's held decks have both onsets at zero; that net at 0, 0.5 and 1 ns apart, each no failure)
+     - now
+   * - 58
+     - Thresholds on the receiver's input half-classify nets: inv_4's output crosses 50% at an input of 0.79 V, so a glitch to 0.882 V crosses 50% but not V_ih and its output moves only to 0.040 V, and the bare anchor held low reaches 0.752 V, past V_il, while the receiver's output dips only to 1.61 V.
+     - high
+     - The class is read from the receiver's own output crossing 50%, per polarity, and each polarity is paired with the edges it breaks.
+     - ``tests/test_drivers_net.py`` (the class on both sides of 50% for an inverting and a non-inverting cell; the bare anchor held low and the pi anchor held high are no failures); ``tests/test_drivers_chain.py`` (the pairing of polarities and edges); the SDF triple of the 0.882 V net comes with the outputs
+     - now
+   * - 59
+     - The ideal-source figure came from a deck that no stage runs: on the bare anchor the far end reaches 0.550 V with real drivers, 0.904 V with an ideal victim and real aggressor drivers, 0.764 V with the study's ideal 100 ps edges and 1.010 V with an ideal victim and exponentials fitted to inv_4's near end; held low the study's edges give a false failure at 1.026 V against 0.752 V.
+     - medium
+     - The setups that a stage runs are cases with their expected classes (``tests/cases/drivers/noise_anchor.csv``), and the driver study counts the chain's misses and false alarms both ways. The ideal victim with real aggressor drivers is no stage's setup and is not a case.
+     - ``tests/test_drivers_net.py`` (every row of the anchor file)
+     - now
+   * - 60
+     - C_eff by charge matching on the driver's exponential shields most of a resistive net, and the real driver is slower than the Liberty at that C_eff. inv_4 into the study's case s2c000 (2.19 mm of met2_s0p42, 55.5 ohm, 105/181 fF), rising wire, 91.4 ps input: C_eff is 154.6 fF of 620.2 fF, where our Liberty gives 339 ps, while the transistor-level driver takes 552 ps from its input to its output at 50%, which the Liberty gives at 271 fF; a ramp in place of the exponential would match 216 fF. Over the sample the chain's quiet wire delay misses by up to 6.0 times the bound (buf_8) and its quiet stage delay by up to 6.5 (inv_4).
+     - high
+     - None in this part: the chain is the architecture's, and no gate holds its figures. The playback of the reduced net between the real cells (the outputs) is what times a path, and the miss stands in ``signoff/pending`` as ``miss:driver_chain``.
+     - ``doc/results.md`` (the driver study's table); ``make drivers``
+     - later
+   * - 61
+     - The review's figure for the study's ideal edges on the bare anchor (0.764 V held high, 1.026 V held low) had the receiver's pin at the line's end. An open line gives 0.729 and 1.071 V, which would still classify the same but fall outside the anchor's band.
+     - low
+     - The anchor's ideal-edge rows put the receiver's pin capacitance from our Liberty (8.23 fF) at the line's end, which gives 0.762 and 1.038 V.
+     - ``tests/test_drivers_net.py`` (the anchor's study-edge rows, within 0.03 V of the review's figures)
+     - now
+   * - 62
+     - The chain's noise class takes its aggressor exponentials from our Liberty at C_eff, not from a fit to inv_4's near end. They fall with tau = 81 ps and rise with 306 ps, where the review's fit had 368 ps, so on the bare anchor the chain reaches 0.784 V held high (a failure, caught) and 0.834 V held low (a false failure), where the review's chain stayed at 1.010 V and missed the failure.
+     - medium
+     - The anchor file holds the chain's own classes, and the study counts misses and false alarms per cell. The class that any later stage uses is the transistor-level one.
+     - ``tests/test_drivers_net.py`` (the anchor's chain rows)
+     - now
+   * - 63
+     - The Liberty parser raises its own ValueError on a table value that is not a number and its own parse errors on broken text, which a caller catching Liberty errors would miss.
+     - low
+     - The reader turns both into a Liberty error that names the file and the table.
+     - ``tests/test_cell_tables.py`` (a garbled value, a wrong unit, an open cell group, no cell, a missing file)
+     - now
+   * - 64
+     - The kit's mux2i_2 carries two timing groups without ``when`` for S (positive and negative unate), so a reader keyed by related pin keeps one of them silently.
+     - low
+     - The reader keeps both, and asking for the arc of such a pin is an error. No line pin is such a pin.
+     - ``tests/test_cell_tables.py`` (the kit's S refused)
+     - now

@@ -94,6 +94,10 @@ Three arcs are left out and stand in `signoff/pending` under `arc:`, with their 
 
 The cells themselves stay in the library with their other arcs, and the output pin of each says in a comment which arcs are left out. A path through a222oi_1 B1 or B2 or through mux2i_2 S is not timed with this library. On a netlist of one mux2i_2 between ports, OpenSTA 3.1.0 with the committed library gave `No paths found` for `report_checks -from` S and printed nothing for `check_setup -verbose`, while the path from A0 was timed (a single run outside CI). Yosys and ABC still map onto both cells without a warning (`tests/test_yosys_map.py`), so a mapped netlist can hold such a pin. Design review rows 47 to 49 give the cause and what would bring these arcs in: `when` arcs per side state for the transition tables, or a refinement that stops splitting at a step. Neither is built.
 
+### Side states of the grid points
+
+Each arc is written once, without `when`, and at each grid point holds the side state whose output is slowest there, one state for the rise tables and one for the fall tables. The driver study needs that state to build its nets, and the Liberty does not name it, so `python3 -m dacrel.cells states` (`make states`, and the last step of `make lib`) writes `lib/states_tt.csv`: for each line pin with more than one sensitising state (a222oi_1 A1 with nine, mux2i_2 A0 with two) it simulates every state at every grid point of the committed axes with the library's own decks, keeps the slowest for each output edge, and stops if a kept value misses the committed table by more than 1% or 0.5 ps. The committed record was written by that command, with the code of the commit that adds the record, in 13 min 31 s wall on 5 workers (62 min of CPU) from a cold deck cache, and every kept value met the committed tables. It holds one state for each edge at every grid point: a222oi_1 A1 rises slowest with A2 = B1 = C1 = 1 and falls slowest with every side input but A2 low, and mux2i_2 A0 rises slowest with A1 = 1 and falls slowest with A1 = 0 (S = 0 in both).
+
 ## Capacitance, leakage and power
 
 Pin capacitance is the charge drawn from the input's source over a full swing divided by the swing, rise and fall separately, at a 100 ps transition into 10 fF, and the largest over the pin's sensitising states. `capacitance` is the larger of the two. Leakage is the power delivered by VPWR and VPB at every input vector, with gmin at 1e-18 S, because ngspice's default of 1e-12 S adds about 1.8 pA for each reverse-biased junction (13.9 against 0.89 pW for inv_4 with A low). `cell_leakage_power` is the mean over the vectors. `internal_power` tables come from the supply charge over each NLDM run, less the leakage over the same window and, for a rising output, less the load's C V^2.

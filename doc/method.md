@@ -187,3 +187,17 @@ Each case is also run with ramp sources of the same 10 to 90% time. A ramp reach
 The speed figure times, on every case's quiet rising edge, one evaluation of the proximity model against fresh ngspice runs of the same decks with the cache bypassed. It is a benchmark printed in the report, not a test. The crossing table is built once per run and is timed apart.
 
 The study writes `build/study/edges.csv` (every scored edge of every method and input shape), `build/study/cases.csv` (one row a case, scenario and edge at 50%, every method beside both ladders), `build/study/study_cases.csv` (the cases in the format that `--cases` reads back) and one histogram a method, and `doc/results.md`. A ladder that fails marks its case as failed, the other cases are still scored, and the command exits with 1 after writing the report. A rerun after a kill finds every finished ladder in the cache.
+
+## Drivers on the lines
+
+`python3 -m dacrel drivers` (`make drivers`, part of `make`) puts each of the six cells on the study draw's first six nets: three copies of the cell drive the three lines, each line ends in the case's pi load, and a copy of the same cell sits at the far node of each pi as the receiver, its output loaded with 5 fF. Each cell drives through one pin (`LINE_PINS` in `dacrel/cells/states.py`): A, and A1 for a222oi_1 and A0 for mux2i_2, whose S arc has its transition tables left out of the library. Side inputs of drivers and receivers hold one state, the one that our Liberty records as slowest for the victim wire's edge at the grid point nearest the victim driver's looked-up point (its input slew and C_eff, nearest in the logarithm of each axis). The Liberty itself does not say which state a grid point holds, so `python3 -m dacrel.cells states` records it in `lib/states_tt.csv`: every side state is simulated at every grid point of the committed axes with the library's own decks, the slowest is kept, and a kept value that misses the committed table by more than 1% or 0.5 ps stops the command. The record covers a222oi_1 A1 and mux2i_2 A0. The other line pins have one sensitising state each and need no rows.
+
+The drivers' inputs are ramps of the case's three transition times, taken as the Liberty's 20 to 80% slew (so each ramp spans its slew over 0.6), each 50% point at its line's onset. The onsets come from the study's alignment: st/Delta(1) times the ideal-source quiet rising ladder's delay at 50%. The deck (`dacrel/spice/decks/driver_net.sp`) takes the kit's netlists and combined models at tt, one thread, reltol 1e-4 and a step of at most 1/10000 of the stop, and is cached like every deck. Its section count is the settled count of the ideal-source ladder of the same case, scenario, edge and thresholds. Its stop is a hand estimate from our Liberty at the line's whole capacitance (delay plus ten exponential time constants of each switching driver) plus ten of the lines' slowest time constants. Every far node and receiver output is read at the stop, and a node more than 0.2% of the supply from its rail doubles the stop, at most twice before the net is reported as not run.
+
+Wire delay runs from the victim driver's output pin to the receiver's input pin, stage delay from the driver's input at 50% to the receiver's input pin. Both are taken at the cell's own V_il (rising wire) or V_ih (falling wire) from `lib/thresholds_tt.csv` and at the header's 50%, each as the last crossing.
+
+The model chain reads no ngspice waveform. For each switching line, the near end's driving-point admittance moments y1 to y3 (the single-line recursion with the coupling grounded and the pi load, the receiver's pin capacitance from our Liberty added to C_L2) give a pi, C_far = y2^2/y3, R = -y3^2/y2^3, C_near = y1 - C_far. C_eff is the capacitance that draws the same charge as that pi up to the driver's 50% crossing, with the driver's output the exponential 1 - exp(-t/tau) whose tau is the Liberty's slew at C_eff over ln 4. It starts from the total, and each step looks up the slew again until C_eff moves by less than 1%, at most 50 steps. The exponential takes its 20 to 80% slew and its 50% delay from our Liberty at C_eff, so it is fitted to two points 60% of the swing apart. No cell's V_il and V_ih pair enters the fit, and the rule for a pair closer than 10% of the swing (buf_8, mux2i_2 S) has nothing to act on. The proximity model then carries the three exponentials to the pi's far node, each mode's moments multiplied by 1/(1 + s R_L C_L2) before its reduction, and Newton starts from the quiet far-node model's table crossing. Weak drivers make slow inputs, so the crossing table's input axis carries on past 2.5 with the same geometric step to 50.4; the driver sweep (`dacrel/drivers/sweep.py`, the six cells on the sample's nets and the design review's 1 mm a222oi_1 net) reaches 39.6, and `tests/test_table.py` holds both sweeps inside the axes.
+
+A quiet victim is held by its own driver. Each net also runs once per polarity with the victim's input held and both aggressors switching together, and fails when the glitch alone carries the receiver's output across 50%. A failure held high leaves the rising wire without its greatest delay (opposite) and the falling wire without its least (same), and held low the reverse. Those edges are counted and not scored. The chain's class holds the victim with an ideal source and drives the aggressors with its Liberty exponentials, and fails where the far node reaches the receiver's V_ih (held high) or V_il (held low).
+
+The interconnect-free practice on the quiet nets takes the kit's shipped cell delay at the net's total capacitance (the line with its coupling grounded, the pi and the kit's own pin capacitance of the receiver) plus the line's Elmore delay to the receiver's pin, and compares it with the transistor-level stage delay at 50%. The kit's tables are read for this comparison only and written nowhere. Its load axis ends at 65.9 fF, so every lookup on these nets is carried on linearly from the last two points, as OpenSTA does, and the report counts them.

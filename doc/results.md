@@ -118,3 +118,80 @@ Both times were measured in this run on the quiet rising edge of each of the 100
 - Elmore at any threshold but 50%.
 
 Histograms written in this run: `build/study/proximity.png`, `build/study/two_pole_mode.png`, `build/study/per_hij.png`, `build/study/quiet_line.png`, `build/study/elmore.png`, `build/study/elmore_switch.png`, `build/study/proximity_ramp.png`.
+
+<!-- driver study: written by python3 -m dacrel drivers, do not edit by hand -->
+
+## Real drivers on the lines
+
+Written by `python3 -m dacrel drivers --workers 6` at f4c6f99 with uncommitted changes with ngspice-45, on the first 6 cases of the study draw (seed 2) and the cells buf_8, inv_4, nand3_2, a222oi_1, mux2i_2, clkinv_1: 288 net decks (256 run, the rest from the deck cache) and 222 ideal-source ladders, 2506 s of CPU in ngspice and its workers, 435 s wall on 6 workers.
+
+Wire delay runs from the victim driver's output pin to the receiver's input pin (the pi's far node), stage delay from the driver's input at 50% to the receiver's input pin, each at the cell's own V_il (rising wire) or V_ih (falling wire) and at the header's 50%. The error is the model chain's delay less the transistor-level net's; a ratio above one is past the larger of 5% and 2 ps. No gate holds these figures. An edge that a noise failure of its net breaks, or for which the chain gave no delay, is counted and not scored.
+
+| cell | scenario | thresholds | scored | wire mean (ps) | wire sigma | wire worst (ps) | wire worst ratio | stage mean (ps) | stage sigma | stage worst (ps) | stage worst ratio | noise-broken | chain without a delay |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| buf_8 | quiet | own V_il/V_ih | 12 | -133.9 | 63.2 | -224.8 | 6.01 | -121.6 | 63.9 | -209.3 | 4.85 | 0 | 0 |
+| buf_8 | quiet | header 50% | 12 | -139.9 | 82.0 | -264.4 | 5.76 | -139.9 | 95.8 | -257.6 | 5.22 | 0 | 0 |
+| buf_8 | same | own V_il/V_ih | 12 | -42.9 | 30.7 | -88.4 | 3.82 | 0.9 | 40.0 | -101.5 | 3.00 | 0 | 0 |
+| buf_8 | same | header 50% | 12 | -48.8 | 43.7 | -118.1 | 4.13 | -7.2 | 49.9 | -134.1 | 3.47 | 0 | 0 |
+| buf_8 | opposite | own V_il/V_ih | 12 | -204.2 | 110.5 | -410.3 | 6.61 | -323.4 | 217.7 | -672.3 | 7.95 | 0 | 0 |
+| buf_8 | opposite | header 50% | 12 | -175.6 | 100.7 | -410.4 | 4.75 | -339.1 | 257.7 | -731.1 | 7.94 | 0 | 0 |
+| inv_4 | quiet | own V_il/V_ih | 12 | -177.1 | 94.0 | -365.8 | 5.90 | -206.2 | 93.8 | -341.1 | 5.34 | 0 | 0 |
+| inv_4 | quiet | header 50% | 12 | -166.9 | 107.2 | -417.8 | 4.82 | -294.0 | 191.6 | -543.3 | 6.48 | 0 | 0 |
+| inv_4 | same | own V_il/V_ih | 12 | -57.7 | 63.1 | -190.4 | 6.30 | 56.0 | 79.3 | 186.7 | 4.28 | 0 | 0 |
+| inv_4 | same | header 50% | 12 | -66.9 | 71.8 | -208.6 | 4.30 | 26.0 | 99.5 | -214.8 | 4.07 | 0 | 0 |
+| inv_4 | opposite | own V_il/V_ih | 12 | -201.8 | 160.3 | -620.2 | 5.84 | -667.8 | 546.3 | -1583.4 | 9.65 | 0 | 0 |
+| inv_4 | opposite | header 50% | 12 | -124.4 | 116.1 | -428.7 | 3.86 | -767.3 | 660.2 | -1819.6 | 9.80 | 0 | 0 |
+| nand3_2 | quiet | own V_il/V_ih | 12 | -62.1 | 104.8 | -313.8 | 3.82 | -327.1 | 227.0 | -793.6 | 4.55 | 0 | 0 |
+| nand3_2 | quiet | header 50% | 12 | -29.2 | 79.3 | -197.6 | 2.28 | -457.9 | 194.0 | -821.6 | 4.65 | 0 | 0 |
+| nand3_2 | same | own V_il/V_ih | 12 | -87.1 | 75.4 | -243.5 | 4.45 | 442.0 | 237.8 | 874.7 | 12.19 | 0 | 0 |
+| nand3_2 | same | header 50% | 12 | -68.4 | 66.7 | -190.3 | 3.21 | 426.1 | 263.8 | 870.1 | 11.49 | 0 | 0 |
+| nand3_2 | opposite | own V_il/V_ih | 12 | -14.4 | 189.2 | -420.2 | 4.77 | -2152.3 | 741.5 | -3493.7 | 9.90 | 0 | 0 |
+| nand3_2 | opposite | header 50% | 12 | 77.3 | 123.9 | 328.8 | 4.64 | -2379.5 | 714.3 | -3467.9 | 9.90 | 0 | 0 |
+| a222oi_1 | quiet | own V_il/V_ih | 12 | 48.4 | 27.1 | 102.3 | 1.75 | 308.6 | 732.8 | 1372.3 | 3.29 | 0 | 0 |
+| a222oi_1 | quiet | header 50% | 12 | 40.5 | 26.8 | 94.6 | 1.65 | -70.8 | 299.5 | -717.3 | 3.06 | 0 | 0 |
+| a222oi_1 | same | own V_il/V_ih | 12 | -23.8 | 30.2 | -60.6 | 1.91 | 3645.5 | 2982.5 | 9192.9 | 30.39 | 0 | 0 |
+| a222oi_1 | same | header 50% | 12 | -20.5 | 27.3 | -63.5 | 1.96 | 4143.3 | 3607.3 | 11034.4 | 28.12 | 0 | 0 |
+| a222oi_1 | opposite | own V_il/V_ih | 12 | 17.7 | 48.8 | -105.7 | 1.17 | -7631.1 | 7551.0 | -20315.3 | 11.22 | 0 | 0 |
+| a222oi_1 | opposite | header 50% | 12 | 2.1 | 46.8 | -126.5 | 1.41 | -8008.4 | 8029.4 | -21292.8 | 10.44 | 0 | 0 |
+| mux2i_2 | quiet | own V_il/V_ih | 12 | -41.4 | 96.3 | -288.0 | 3.36 | -161.9 | 388.3 | -666.3 | 5.50 | 0 | 0 |
+| mux2i_2 | quiet | header 50% | 12 | -29.5 | 112.3 | -298.6 | 3.54 | -364.2 | 198.5 | -637.7 | 5.36 | 0 | 0 |
+| mux2i_2 | same | own V_il/V_ih | 12 | -68.1 | 60.7 | -205.0 | 3.59 | 912.4 | 874.6 | 2542.9 | 23.25 | 0 | 0 |
+| mux2i_2 | same | header 50% | 12 | -55.2 | 59.8 | -199.9 | 3.60 | 1001.4 | 993.5 | 2997.8 | 21.21 | 0 | 0 |
+| mux2i_2 | opposite | own V_il/V_ih | 12 | 4.4 | 189.4 | -358.3 | 3.66 | -2735.2 | 2225.5 | -6795.7 | 10.97 | 0 | 0 |
+| mux2i_2 | opposite | header 50% | 12 | -10.4 | 193.3 | -378.7 | 3.94 | -2974.6 | 2515.9 | -7388.4 | 10.56 | 0 | 0 |
+| clkinv_1 | quiet | own V_il/V_ih | 12 | -7.5 | 75.6 | -208.1 | 2.50 | -260.6 | 236.5 | -779.4 | 3.63 | 0 | 0 |
+| clkinv_1 | quiet | header 50% | 12 | 21.7 | 49.6 | -110.1 | 1.59 | -400.9 | 239.6 | -845.6 | 4.13 | 0 | 0 |
+| clkinv_1 | same | own V_il/V_ih | 12 | -61.6 | 67.1 | -208.6 | 3.91 | 758.8 | 343.3 | 1530.6 | 16.30 | 0 | 0 |
+| clkinv_1 | same | header 50% | 12 | -40.0 | 50.7 | -141.4 | 2.81 | 761.6 | 376.5 | 1562.6 | 16.09 | 0 | 0 |
+| clkinv_1 | opposite | own V_il/V_ih | 12 | 30.2 | 240.8 | 457.2 | 7.00 | -2659.9 | 1098.0 | -4702.9 | 10.12 | 0 | 0 |
+| clkinv_1 | opposite | header 50% | 12 | 117.6 | 176.6 | 472.4 | 7.27 | -2944.3 | 1026.5 | -4781.4 | 10.10 | 0 | 0 |
+
+Noise with real holding drivers: the victim's input held, both aggressors switching together. A net fails when the glitch alone carries the receiver's output across 50%. The chain's class holds the victim with an ideal source and drives the aggressors with its Liberty exponentials; it fails where the far node's glitch reaches the receiver's V_ih (held high) or V_il (held low).
+
+| cell | held | nets | fail at transistor level | far node (V), least to greatest | chain (ideal holding source) fails | chain misses | chain false alarms |
+|---|---|---|---|---|---|---|---|
+| buf_8 | high | 6 | 0 | 1.263 to 1.599 | 0 | 0 | 0 |
+| buf_8 | low | 6 | 0 | 0.128 to 0.395 | 0 | 0 | 0 |
+| inv_4 | high | 6 | 0 | 1.210 to 1.574 | 0 | 0 | 0 |
+| inv_4 | low | 6 | 0 | 0.109 to 0.346 | 0 | 0 | 0 |
+| nand3_2 | high | 6 | 0 | 1.341 to 1.636 | 0 | 0 | 0 |
+| nand3_2 | low | 6 | 0 | 0.158 to 0.441 | 0 | 0 | 0 |
+| a222oi_1 | high | 6 | 0 | 0.973 to 1.473 | 0 | 0 | 0 |
+| a222oi_1 | low | 6 | 0 | 0.066 to 0.187 | 0 | 0 | 0 |
+| mux2i_2 | high | 6 | 0 | 1.103 to 1.530 | 0 | 0 | 0 |
+| mux2i_2 | low | 6 | 0 | 0.075 to 0.225 | 0 | 0 | 0 |
+| clkinv_1 | high | 6 | 0 | 1.366 to 1.647 | 0 | 0 | 0 |
+| clkinv_1 | low | 6 | 0 | 0.153 to 0.433 | 0 | 0 | 0 |
+
+The interconnect-free practice on the quiet nets: the kit's shipped cell delay at the net's total capacitance plus the line's Elmore delay to the receiver's pin, against the transistor-level stage delay at 50%, beside our chain's. The kit's tables are read for this comparison only; a lookup past the kit's load axis is carried on linearly from its last two points, as OpenSTA does.
+
+| cell | quiet edges | kit delay + Elmore: mean error (ps) | worst (ps) | worst (%) | our chain: mean error (ps) | worst (ps) | worst (%) | kit lookups extrapolated |
+|---|---|---|---|---|---|---|---|---|
+| buf_8 | 12 | 603.2 | 933.0 | 55.4 | -139.9 | -257.6 | 26.1 | 0 of 12 |
+| inv_4 | 12 | 628.2 | 933.0 | 60.8 | -294.0 | -543.3 | 32.4 | 12 of 12 |
+| nand3_2 | 12 | 823.4 | 1486.6 | 43.2 | -457.9 | -821.6 | 23.3 | 12 of 12 |
+| a222oi_1 | 12 | 563.2 | 1203.7 | 25.7 | -70.8 | -717.3 | 15.3 | 12 of 12 |
+| mux2i_2 | 12 | 1512.7 | 2514.2 | 55.8 | -364.2 | -637.7 | 26.8 | 12 of 12 |
+| clkinv_1 | 12 | 864.8 | 1784.9 | 40.1 | -400.9 | -845.6 | 20.6 | 12 of 12 |
+
+<!-- end of driver study -->
