@@ -203,7 +203,8 @@ def drivers(arguments):
     command = "python3 -m dacrel drivers" + (" " + " ".join(arguments.given) if arguments.given else "")
     run_text = (f"Written by `{command}` at {_commit()} with {version_line().split()[0]}, on the first "
                 f"{len(cases)} cases of the study draw (seed {STUDY_SEED}) and the cells {', '.join(cells)}: "
-                f"{outcome.decks} net decks ({outcome.decks_run} run, the rest from the deck cache) and "
+                f"{outcome.decks} net decks ({outcome.decks_run} run, {outcome.decks - outcome.decks_run} from the deck "
+                f"cache) and "
                 f"{outcome.ladders} ideal-source ladders, {outcome.cpu_s:.0f} s of CPU in ngspice and its "
                 f"workers, {outcome.wall_s:.0f} s wall on {workers} workers.")
     report.parent.mkdir(parents=True, exist_ok=True)

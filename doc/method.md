@@ -196,7 +196,7 @@ The drivers' inputs are ramps of the case's three transition times, taken as the
 
 Wire delay runs from the victim driver's output pin to the receiver's input pin, stage delay from the driver's input at 50% to the receiver's input pin. Both are taken at the cell's own V_il (rising wire) or V_ih (falling wire) from `lib/thresholds_tt.csv` and at the header's 50%, each as the last crossing.
 
-The model chain reads no ngspice waveform. For each switching line, the near end's driving-point admittance moments y1 to y3 (the single-line recursion with the coupling grounded and the pi load, the receiver's pin capacitance from our Liberty added to C_L2) give a pi, C_far = y2^2/y3, R = -y3^2/y2^3, C_near = y1 - C_far. C_eff is the capacitance that draws the same charge as that pi up to the driver's 50% crossing, with the driver's output the exponential 1 - exp(-t/tau) whose tau is the Liberty's slew at C_eff over ln 4. It starts from the total, and each step looks up the slew again until C_eff moves by less than 1%, at most 50 steps. The exponential takes its 20 to 80% slew and its 50% delay from our Liberty at C_eff, so it is fitted to two points 60% of the swing apart. No cell's V_il and V_ih pair enters the fit, and the rule for a pair closer than 10% of the swing (buf_8, mux2i_2 S) has nothing to act on. The proximity model then carries the three exponentials to the pi's far node, each mode's moments multiplied by 1/(1 + s R_L C_L2) before its reduction, and Newton starts from the quiet far-node model's table crossing. Weak drivers make slow inputs, so the crossing table's input axis carries on past 2.5 with the same geometric step to 50.4; the driver sweep (`dacrel/drivers/sweep.py`, the six cells on the sample's nets and the design review's 1 mm a222oi_1 net) reaches 39.6, and `tests/test_table.py` holds both sweeps inside the axes.
+The model chain reads no ngspice waveform. For each switching line, the near end's driving-point admittance moments y1 to y3 (the single-line recursion with the coupling grounded and the pi load, the receiver's pin capacitance from our Liberty for the victim wire's edge added to C_L2 of all three lines, which the modes need to share) give a pi, C_far = y2^2/y3, R = -y3^2/y2^3, C_near = y1 - C_far. C_eff is the capacitance that draws the same charge as that pi up to the driver's 50% crossing, with the driver's output the exponential 1 - exp(-t/tau) whose tau is the Liberty's slew at C_eff over ln 4. It starts from the total, and each step looks up the slew again until C_eff moves by less than 1%, at most 50 steps. The exponential takes its 20 to 80% slew and its 50% delay from our Liberty at C_eff, so it is fitted to two points 60% of the swing apart. No cell's V_il and V_ih pair enters the fit, and the rule for a pair closer than 10% of the swing (buf_8, mux2i_2 S) has nothing to act on. The proximity model then carries the three exponentials to the pi's far node, each mode's moments multiplied by 1/(1 + s R_L C_L2) before its reduction, and Newton starts from the quiet far-node model's table crossing. Weak drivers make slow inputs, so the crossing table's input axis carries on past 2.5 with the same geometric step to 50.4; the driver sweep (`dacrel/drivers/sweep.py`, the six cells on the sample's nets and the design review's 1 mm a222oi_1 net) reaches 39.6, and `tests/test_table.py` holds both sweeps inside the axes.
 
 A quiet victim is held by its own driver. Each net also runs once per polarity with the victim's input held and both aggressors switching together, and fails when the glitch alone carries the receiver's output across 50%. A failure held high leaves the rising wire without its greatest delay (opposite) and the falling wire without its least (same), and held low the reverse. Those edges are counted and not scored. The chain's class holds the victim with an ideal source and drives the aggressors with its Liberty exponentials, and fails where the far node reaches the receiver's V_ih (held high) or V_il (held low).
 
