@@ -123,7 +123,7 @@ Histograms written in this run: `build/study/proximity.png`, `build/study/two_po
 
 ## Real drivers on the lines
 
-Written by `python3 -m dacrel drivers --workers 6` at f4c6f99 with uncommitted changes with ngspice-45, on the first 6 cases of the study draw (seed 2) and the cells buf_8, inv_4, nand3_2, a222oi_1, mux2i_2, clkinv_1: 288 net decks (256 run, the rest from the deck cache) and 222 ideal-source ladders, 2506 s of CPU in ngspice and its workers, 435 s wall on 6 workers.
+Written by `python3 -m dacrel drivers --workers 6 --cache-dir build/drivers_cold_cache` at f9642ef with ngspice-45, on the first 6 cases of the study draw (seed 2) and the cells buf_8, inv_4, nand3_2, a222oi_1, mux2i_2, clkinv_1: 288 net decks (288 run, 0 from the deck cache) and 222 ideal-source ladders, 2831 s of CPU in ngspice and its workers, 488 s wall on 6 workers.
 
 Wire delay runs from the victim driver's output pin to the receiver's input pin (the pi's far node), stage delay from the driver's input at 50% to the receiver's input pin, each at the cell's own V_il (rising wire) or V_ih (falling wire) and at the header's 50%. The error is the model chain's delay less the transistor-level net's; a ratio above one is past the larger of 5% and 2 ps. No gate holds these figures. An edge that a noise failure of its net breaks, or for which the chain gave no delay, is counted and not scored.
 
