@@ -515,3 +515,37 @@ Rows 54 to 59 are findings 28 to 30 and 32 to 34 of the reviews of the plan's th
      - The reader keeps both, and asking for the arc of such a pin is an error. No line pin is such a pin.
      - ``tests/test_cell_tables.py`` (the kit's S refused)
      - now
+
+Review of the library repair
+----------------------------
+
+Rows 65 to 67 are findings 41 to 43 of the review of the library repair in the plan, which ran the NLDM decks at every axis corner, the refinement's side states on a222oi_1 A1 and OpenSTA on a resistive net before the repair was built.
+
+.. list-table:: Library repair
+   :header-rows: 1
+   :widths: 4 30 8 30 24 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+     - when
+   * - 65
+     - One step limit of stop/1000 for every point moves small-load points by a large share of the bound, because there the stop is 30 to 400 times the output's slew: mux2i_2 S (A0 = 1, A1 = 0) fall_transition at 10 ns and 0.5 fF gives 88.66 ps against 40000 steps at reltol 1e-6, 88.72 ps at stop/4000 and 90.21 ps at stop/1000 (0.35 of the bound); clkinv_1's transitions at 10 ps and 0.5 fF move by 0.10 to 0.13 and a222oi_1 A1 cell_fall at 3.16 ns and 0.5 fF by 0.065. stop/4000 held 0.013 everywhere, and at 3 pF stop/1000 held 0.029.
+     - medium
+     - The step follows the point: stop/4000, or a 160th of the load's own time constant (the settling estimate's resistance times the load) where that is longer, which only a load of some femtofarads and up reaches, and never past stop/1000. An arc whose input drives an internal stage (buf_8 A, and2_1 A and B, mux2i_2 S) keeps stop/4000, because its lightly loaded inner node switches in the middle of a slow ramp: with a 125th, and2_1 A moved by 0.17 of the bound at 1 ns and 1 pF, a point between the corners. The limit was measured at every arc's axis corners and at its smallest load with a 3.16 ns input, at every side state, against 40000 steps a stop at reltol 1e-6.
+     - ``python3 -m dacrel.cells.steps`` (the step-limit table in ``doc/cells.md``, every delay and slew within 0.05 of the bound); ``tests/test_nldm.py`` (the step on both sides of where the rule takes over)
+     - now
+   * - 66
+     - A rule that re-runs a dropped side state where it comes within 2% of the kept one would still re-run it in most of a222oi_1's cells: on A1 the kept state is the slowest at all 49 first-grid points of each edge, and the dropped ones trail it by 28.7 to 29.2 ps (rising) and 4.4 to 4.9 ps (falling) from 38.7 fF up, so 2% of the delay exceeds the gap in 20 of 36 first-round cells (rising) and 18 to 24 (falling).
+     - medium
+     - A dropped state runs again in a first-round cell only where its gap to the slowest kept state, at one of the cell's nine first-round points, is less than the gap's change across the cell plus 1 ps, and then at every later point and check point inside the cell.
+     - ``tests/test_nldm.py`` (a constant 29 ps gap at 3 ns is not run again; a small moving gap is, in its own cells only; the rule just inside and past its limit; the gap from the slowest of two kept states); the transients per arc in ``doc/cells.md``
+     - now
+   * - 67
+     - Output limits alone do not catch a receiver input past the transition axis behind a resistive wire: clkinv_1 driving ten RC sections (4.5 kohm, 1.3 pF) into inv_4 with a 10 ns input stays within its own max_capacitance (1.31 against 1.444 pF) at a 9.70 ns slew, while inv_4 A sees 11.32 ns, and OpenSTA 3.1.0 reports nothing, even with default_max_transition in the header.
+     - medium
+     - max_transition at the transition axis's end on every input and output pin, and max_capacitance on every output from our own transition tables. A cell written with a left-out arc is dont_use.
+     - ``tests/test_liberty_limits.py`` (OpenSTA's report_check_types on that net, a SPEF of our own, reports inv_4 A at 11.32 ns and not clkinv_1's load; a222oi_1 1% past its limit is reported and 1% within is not; one max_capacitance by hand); ``tests/test_yosys_dont_use.py``
+     - now

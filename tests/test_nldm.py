@@ -249,17 +249,89 @@ def test_a_state_never_slowest_drops_out_of_the_rounds():
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_merged_picks_keep_the_slowest_in_both_orders(order):
-    slow = PointResult(0, edge(80 * PS), 0, edge(30 * PS))
-    fast = PointResult(2, edge(60 * PS), 2, edge(45 * PS))
-    first, second = (slow, fast) if order == (0, 1) else (fast, slow)
-    merged = nldm.merge(first, second)
-    assert (merged.rise_state, merged.rise.delay, merged.fall_state, merged.fall.delay) == (0, 80 * PS, 2, 45 * PS)
+    current = PointResult(0, edge(80 * PS), 0, edge(30 * PS))
+    candidates = [(2, edge(60 * PS)), (3, edge(45 * PS))]
+    if order == (1, 0):
+        candidates.reverse()
+    rise = nldm.merge_edge(current, "rise", candidates)
+    fall = nldm.merge_edge(current, "fall", candidates)
+    assert (rise.rise_state, rise.rise.delay, rise.fall_state, rise.fall.delay) == (0, 80 * PS, 0, 30 * PS)
+    assert (fall.rise_state, fall.fall_state, fall.fall.delay) == (0, 2, 60 * PS)
 
 
 def test_merged_tie_keeps_the_lower_state():
-    merged = nldm.merge(PointResult(3, edge(10 * PS), 3, edge(10 * PS)),
-                        PointResult(1, edge(10 * PS), 5, edge(10 * PS)))
+    merged = nldm.merge_edge(PointResult(3, edge(10 * PS), 3, edge(10 * PS)), "rise", [(1, edge(10 * PS))])
     assert (merged.rise_state, merged.fall_state) == (1, 3)
+    merged = nldm.merge_edge(PointResult(1, edge(10 * PS), 1, edge(10 * PS)), "fall", [(5, edge(10 * PS))])
+    assert merged.fall_state == 1
+
+
+# dropped side states
+
+FIRST_TRANSITIONS = (1e-11, 1e-10, 1e-9)
+FIRST_LOADS = (1e-15, 1e-14, 1e-13)
+
+
+def first_round_delays(kept_delay, dropped_delay):
+    """Delays of a kept state 0 and a dropped state 1, both output edges, at every first-round point."""
+    points = nldm.round_points(FIRST_TRANSITIONS, FIRST_LOADS)
+    delays = {}
+    for x, y in points:
+        for output in ("rise", "fall"):
+            delays[((x, y), 0, output)] = kept_delay(x, y)
+            delays[((x, y), 1, output)] = dropped_delay(x, y)
+    return delays
+
+
+def test_a_constant_gap_at_a_large_delay_is_not_run_again():
+    """a222oi_1 A1: the dropped states trail by an almost constant 29 ps at delays of nanoseconds."""
+    delays = first_round_delays(lambda x, y: 3e-9 + 1e3 * y, lambda x, y: 3e-9 + 1e3 * y - 29 * PS)
+    rerun = nldm.rerun_cells(delays, FIRST_TRANSITIONS, FIRST_LOADS, {"rise": (0,), "fall": (0,)}, 2)
+    assert rerun == {"rise": {1: set()}, "fall": {1: set()}}
+
+
+def test_a_small_moving_gap_is_run_again_in_its_cell_only():
+    """The gap closes from 3 ps to 0.5 ps across the high-load cells, where the dropped state overtakes between
+    the first round's points; in the low-load cells it stays at 20 ps."""
+    def dropped(x, y):
+        if y <= 1e-14:
+            return 1e-9 - 20 * PS
+        return 1e-9 - (3 * PS - 2.5 * PS * math.log10(y / 1e-14))
+
+    delays = first_round_delays(lambda x, y: 1e-9, dropped)
+    rerun = nldm.rerun_cells(delays, FIRST_TRANSITIONS, FIRST_LOADS, {"rise": (0,), "fall": (0,)}, 2)
+    assert rerun["rise"][1] == {(0, 1), (1, 1)} and rerun["fall"][1] == {(0, 1), (1, 1)}
+    # a point inside a flagged cell takes the dropped state, one in a clear cell does not
+    assert nldm.states_at((3e-11, 5e-14), FIRST_TRANSITIONS, FIRST_LOADS, rerun) == {"rise": (1,), "fall": (1,)}
+    assert nldm.states_at((3e-11, 5e-15), FIRST_TRANSITIONS, FIRST_LOADS, rerun) == {"rise": (), "fall": ()}
+
+
+@pytest.mark.parametrize("gaps, closes", [
+    ((5 * PS, 5 * PS, 5 * PS), False),
+    ((1.01 * PS, 1.01 * PS), False),
+    ((0.99 * PS, 0.99 * PS), True),
+    # least 3 ps, change 2.5 ps: 3 < 3.5, so it may close; least 3 ps, change 1.9 ps: 3 > 2.9
+    ((3 * PS, 5.5 * PS), True), ((5.5 * PS, 3 * PS), True), ((3 * PS, 4.9 * PS), False)])
+def test_gap_rule_just_inside_and_past_its_limit(gaps, closes):
+    assert nldm.gap_may_close(list(gaps)) is closes
+
+
+def test_gap_rule_needs_gaps():
+    with pytest.raises(ValueError):
+        nldm.gap_may_close([])
+
+
+def test_gap_runs_from_the_slowest_kept_state():
+    # kept states 0 and 2; the dropped state 1 trails state 2 by a constant 10 ps, and state 0 by up to 40 ps
+    points = nldm.round_points(FIRST_TRANSITIONS, FIRST_LOADS)
+    delays = {}
+    for x, y in points:
+        for output in ("rise", "fall"):
+            delays[((x, y), 0, output)] = 1e-9 + 3e13 * y * PS
+            delays[((x, y), 1, output)] = 1e-9 - 10 * PS
+            delays[((x, y), 2, output)] = 1e-9
+    rerun = nldm.rerun_cells(delays, FIRST_TRANSITIONS, FIRST_LOADS, {"rise": (0, 2), "fall": (0, 2)}, 3)
+    assert rerun["rise"][1] == set()
 
 
 # accuracy of a finished table
@@ -402,10 +474,10 @@ def test_arc_tables_hold_each_edge_of_its_own_state(monkeypatch):
     assert (arc.fall_charge == -0.1 * FF).all() and (arc.fall_window == 1e-9).all()
     assert not arc.transitions_capped and not arc.loads_capped
     assert arc.failed_tables == () and arc.rounds == 1
-    # state 0 never rises slowest and state 1 never falls slowest, but the grid needs no round after the first;
-    # the first round and the check points run every state
+    # state 0 never rises slowest and state 1 never falls slowest, and their gaps are constant, so the check
+    # points run the kept states alone; the first round runs every state
     assert arc.kept == {"rise": (1,), "fall": (0,)}
-    assert arc.transients == 4 * (49 + 42 + 42 + 36) + 4 * 2 * 36
+    assert arc.transients == 4 * (49 + 42 + 42 + 36) + 2 * 2 * 36
 
 
 def recording_measure(delay):
@@ -415,7 +487,7 @@ def recording_measure(delay):
         self.calls.append((list(points), chosen))
         self.transients += sum(len(chosen[output]) for output in chosen) * len(points)
         return {(state, output): [EdgeResult(delay(state, output, x, y), PS, 0, 1e-9) for x, y in points]
-                for output in ("rise", "fall") for state in chosen[output]}
+                for output in ("rise", "fall") for state in chosen.get(output, ())}
     return measure
 
 
@@ -428,7 +500,7 @@ def test_dropped_states_run_again_at_new_grid_points_and_checks(monkeypatch):
         curve = 1e-10 * math.log(x / 1e-12) + 1e3 * y
         if output == "fall":
             return curve + (5 * PS if state == 1 and 15 * PS < x < 16 * PS else 0.0)
-        return curve + (0.0 if state == 0 else -1 * PS)
+        return curve + (0.0 if state == 0 else -2 * PS)
 
     monkeypatch.setattr(ArcSimulator, "calls", [], raising=False)
     monkeypatch.setattr(ArcSimulator, "measure", recording_measure(delay))
@@ -437,12 +509,16 @@ def test_dropped_states_run_again_at_new_grid_points_and_checks(monkeypatch):
     calls = ArcSimulator.calls
     assert calls[0][1] == {"rise": (0, 1), "fall": (0, 1)}
     assert all(chosen == {"rise": (0,), "fall": (0,)} for _, chosen in calls[1:arc.rounds])
+    # state 1 falls as fast as state 0 at every first-round point, a gap of zero, so it runs again everywhere on
+    # the falling edge; it rises 2 ps faster everywhere, which is not less than no change plus 1 ps
     later, rest = calls[arc.rounds]
     first = set(calls[0][0])
-    assert rest == {"rise": (1,), "fall": (1,)}
-    assert sorted(later) == sorted(point for point in grid_points(arc.index_1, arc.index_2) if point not in first)
-    checks, every = calls[arc.rounds + 1]
-    assert every == {"rise": (0, 1), "fall": (0, 1)}
+    assert rest == {"fall": (1,)}
+    simulated = {point for points, _ in calls[:arc.rounds] for point in points}
+    assert sorted(later) == sorted(simulated - first)
+    assert set(grid_points(arc.index_1, arc.index_2)) - first <= set(later)
+    checks, chosen = calls[arc.rounds + 1]
+    assert chosen == {"rise": (0,), "fall": (0, 1)}
     assert checks == check_points(arc.index_1, arc.index_2)
     # the dropped state is slowest at a grid point added in the rounds, and the table holds it there
     i = next(k for k, x in enumerate(arc.index_1) if 15 * PS < x < 16 * PS)
@@ -508,16 +584,43 @@ def test_bad_states_fail(cell, pin, states, message):
 # point plan
 
 def test_stop_and_step_follow_the_point():
-    plans = {(x, y): plan_point("inv_4", x, y, THRESHOLDS, "rise") for x in (1e-11, 1e-8) for y in (5e-16, 3e-12)}
+    plans = {(x, y): plan_point("inv_4", "A", x, y, THRESHOLDS, "rise") for x in (1e-11, 1e-8) for y in (5e-16, 3e-12)}
     for (x, y), plan in plans.items():
         assert plan.ramp == pytest.approx(x / 0.6, rel=1e-5)
         assert plan.stop > plan.ramp
-        assert plan.step == pytest.approx(plan.stop / nldm.STEPS_PER_STOP, rel=1e-5)
+        assert plan.stop / nldm.STEPS_PER_STOP * (1 - 1e-5) <= plan.step <= plan.stop / 1000
         assert plan.stop < plan.end < plan.stop * 1.0001
+    # light loads keep the fine step, and the heaviest takes about a third as many
+    assert plans[(1e-8, 5e-16)].step == pytest.approx(plans[(1e-8, 5e-16)].stop / 4000, rel=1e-5)
+    assert plans[(1e-11, 3e-12)].stop / plans[(1e-11, 3e-12)].step == pytest.approx(1280, rel=0.02)
     assert plans[(1e-11, 3e-12)].stop > 50 * plans[(1e-11, 5e-16)].stop
     assert plans[(1e-8, 5e-16)].stop - plans[(1e-11, 5e-16)].stop == pytest.approx((1e-8 - 1e-11) / 0.6, rel=1e-5)
-    weaker = plan_point("a222oi_1", 1e-11, 3e-12, THRESHOLDS, "rise")
+    weaker = plan_point("a222oi_1", "A1", 1e-11, 3e-12, THRESHOLDS, "rise")
     assert weaker.stop == pytest.approx(4 * plans[(1e-11, 3e-12)].stop, rel=0.01)
+
+
+@pytest.mark.parametrize("load, fine", [(9.8e-15, True), (10.1e-15, False), (50e-15, False)])
+def test_the_step_follows_the_load_past_a_few_femtofarads(load, fine):
+    """inv_4 at 100 ps (7.5 kohm a unit): the load time over 160 passes stop/4000 at 9.93 fF."""
+    plan = plan_point("inv_4", "A", 1e-10, load, THRESHOLDS, "rise")
+    if fine:
+        assert plan.step == pytest.approx(plan.stop / 4000, rel=1e-5)
+    else:
+        assert plan.step == pytest.approx(7.5e3 * load / 160, rel=1e-5)
+        assert plan.step > plan.stop / 4000
+
+
+@pytest.mark.parametrize("cell, pin", [("buf_8", "A"), ("and2_1", "B"), ("mux2i_2", "S")])
+def test_an_internal_stage_keeps_the_fine_step(cell, pin):
+    plan = plan_point(cell, pin, 1e-9, 1e-12, THRESHOLDS, "fall")
+    assert plan.step == pytest.approx(plan.stop / 4000, rel=1e-5)
+    data = plan_point("mux2i_2", "A0", 1e-9, 1e-12, THRESHOLDS, "fall")
+    assert data.step > 2 * data.stop / 4000
+
+
+def test_a_fixed_step_count_overrides_the_rule():
+    plan = plan_point("inv_4", "A", 1e-10, 3e-12, THRESHOLDS, "rise", steps_per_stop=40000)
+    assert plan.step == pytest.approx(plan.stop / 40000, rel=1e-5)
 
 
 # decks

@@ -26,8 +26,10 @@ FUNCTIONS = {
     "sky130_fd_sc_hd__and2_1": "and2",
 }
 
-# abc leaves the buffer as a wire and takes one inverter for both inverting outputs, so buf_8 is not required
-MAPPED_FUNCTIONS = {"inverter", "nand3", "a222oi", "mux2i"}
+# abc leaves the buffer as a wire and takes one inverter for both inverting outputs, so buf_8 is not required;
+# a222oi_1 and mux2i_2 carry arcs left out of the library, so they are dont_use and abc builds their functions
+# from the other cells
+MAPPED_FUNCTIONS = {"inverter", "nand3"}
 
 OUTPUTS = ("buffered", "inverted", "clock_inverted", "nand_out", "and_or_invert", "mux_inverted")
 

@@ -98,6 +98,7 @@ def thresholds(arguments):
 
 
 def lib(arguments):
+    from ..spice.pool import Stopped, install_handler, raise_stopped, restore_handlers
     cells = arguments.cells or (list(SAMPLE_CELLS) if arguments.sample else list(CELLS))
     unknown = [cell for cell in cells if cell not in CELLS]
     if unknown:
@@ -107,6 +108,9 @@ def lib(arguments):
         print("--axes simulates the committed axes once and writes the sample only, so it needs --sample",
               file=sys.stderr)
         return 2
+
+    # the pool takes the signals over while it runs; this covers the decks the owner runs itself
+    handlers = install_handler(raise_stopped)
     try:
         _, written = make_library(cells, arguments.out, arguments.corner, cache_dir=arguments.cache_dir,
                                   run_root=arguments.run_root, workers=arguments.workers, sample=arguments.sample,
@@ -114,6 +118,13 @@ def lib(arguments):
     except (SpiceError, KitError, ValueError) as error:
         print(f"lib: {error}", file=sys.stderr)
         return 1
+    except Stopped as stop:
+        print(f"lib: stopped by {stop.signal_name}; the decks finished so far stay in {arguments.cache_dir}",
+              file=sys.stderr)
+        return stop.code
+    finally:
+        restore_handlers(handlers)
+
     for path in written:
         print(f"lib: wrote {path}")
     return 0

@@ -6,6 +6,7 @@ import os
 import re
 from bisect import bisect_right
 from dataclasses import dataclass
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 import numpy as np
@@ -45,10 +46,10 @@ SUPPLIES = (
 
 DIGITS = 6
 
-UNEVEN_NOTE = "/* The arcs end at different loads or input transitions, so the least of each is given. */"
+UNEVEN_NOTE = "/* The arcs end at different loads or input transitions, and the least of each bounds the limits. */"
 LEFT_OUT_NOTE = ("/* No timing arc from {pins}: left out, because each has a table that misses the accuracy "
                  "bound between grid points (arcs_{corner}.csv beside this library). Paths from these pins are not "
-                 "timed. */")
+                 "timed, and the cell is dont_use so that synthesis does not map onto it. */")
 
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 BOOLEAN_TEXT = re.compile(r"^[\w\s!&|^*+()']+$")
@@ -120,7 +121,8 @@ class Library:
 
 @dataclass(frozen=True)
 class Limits:
-    max_capacitance: float
+    """A pin's design limits in SI; an input has no max_capacitance. uneven: its arcs' axes end apart."""
+    max_capacitance: float | None
     max_transition: float
     uneven: bool
 
@@ -333,6 +335,36 @@ def check_cell(cell):
                                f"{sorted(timed)} and are left out from {sorted(absent)} (no arc from {missing}, "
                                f"an arc from {extra} outside it)")
 
+    # limits
+    for pin in cell.pins:
+        arcs = limit_arcs(cell, pin.name)
+        transition_end = min(float(arc.index_1[-1]) for arc in arcs)
+        load_end = min(float(arc.index_2[-1]) for arc in arcs) if pin.direction == "output" else None
+        check_limits(f"{name} {pin.name}", pin_limits(cell, pin.name), transition_end, load_end)
+
+
+def check_limits(where, limits, transition_end, load_end=None):
+    """A pin's limits: max_transition positive and within the transition axis, and for an output
+    (load_end given) max_capacitance positive and within the load axis."""
+    if not isinstance(limits, Limits):
+        raise LibertyError(f"{where}: {limits!r} is not a Limits")
+    transition = _number(limits.max_transition, f"{where}: max_transition")
+    if transition <= 0:
+        raise LibertyError(f"{where}: max_transition {transition:.6g} s is not positive")
+    if transition > transition_end:
+        raise LibertyError(f"{where}: max_transition {transition:.6g} s lies past the input transition axis, "
+                           f"which ends at {transition_end:.6g} s")
+    if load_end is None:
+        if limits.max_capacitance is not None:
+            raise LibertyError(f"{where}: an input carries no max_capacitance in this model")
+        return
+    capacitance = _number(limits.max_capacitance, f"{where}: max_capacitance")
+    if capacitance <= 0:
+        raise LibertyError(f"{where}: max_capacitance {capacitance:.6g} F is not positive")
+    if capacitance > load_end:
+        raise LibertyError(f"{where}: max_capacitance {capacitance:.6g} F lies past the load axis, "
+                           f"which ends at {load_end:.6g} F")
+
 
 def check_library(library):
     if not isinstance(library.name, str) or not NAME.match(library.name):
@@ -464,6 +496,106 @@ def bilinear(index_1, index_2, values, x, y, extrapolate=True):
                  + (1 - u) * v * table[row, column + 1] + u * v * table[row + 1, column + 1])
 
 
+# design limits
+
+def floor_number(value, digits=DIGITS):
+    """The greatest number of `digits` significant digits at or below a positive value, as a Decimal.
+
+    The value is taken at its shortest decimal form, so that 0.94003 stays 0.94003 rather than falling to
+    0.940029 with its binary form, which lies just below; read back as a float, the result is still at or
+    below the value.
+    """
+    exact = Decimal(repr(_number(value, "value")))
+    if exact <= 0:
+        raise LibertyError(f"{value} is not positive")
+    return exact.quantize(Decimal(1).scaleb(exact.adjusted() - digits + 1), rounding=ROUND_FLOOR)
+
+
+def load_limit(index_1, index_2, values, transition_end, where="table"):
+    """The largest load at which a transition table stays at or below transition_end over its whole
+    index_1, by linear interpolation along index_2; None when it never passes transition_end.
+
+    Bilinear lookup is linear in the input transition between rows, so the largest transition at any
+    load lies on a row, and the rows alone decide.
+    """
+    first = _axis(index_1, f"{where}: index_1")
+    loads = _axis(index_2, f"{where}: index_2")
+    table = _grid(values, first.size, loads.size, where)
+    end = _number(transition_end, f"{where}: the transition limit")
+    if end <= 0:
+        raise LibertyError(f"{where}: the transition limit {end:g} is not positive")
+    crossings = []
+    for row, transitions in enumerate(table):
+        over = np.flatnonzero(transitions > end)
+        if over.size == 0:
+            continue
+        column = int(over[0])
+        if column == 0:
+            raise LibertyError(f"{where}: row {row} holds {transitions[0]:g} at the least load, past the "
+                               f"transition limit {end:g}, so no load limit can be given")
+        low, high = transitions[column - 1], transitions[column]
+        crossings.append(loads[column - 1] + (end - low) * (loads[column] - loads[column - 1]) / (high - low))
+    return min(crossings) if crossings else None
+
+
+def _printed(values, scale, where):
+    """values as the file prints them, in its units."""
+    array = _numeric(values)
+    if array is None:
+        raise LibertyError(f"{where} is not a table of numbers")
+    scaled = (array / scale).ravel()
+    return np.array([float(liberty_number(value)) for value in scaled]).reshape(array.shape)
+
+
+def limit_arcs(cell, pin):
+    """The arcs that bound a pin's limits: those to an output, or those from an input. An input whose
+    arcs are all left out takes every arc of the cell."""
+    if pin in {found.name for found in cell.pins if found.direction == "output"}:
+        return [arc for arc in cell.arcs if arc.pin == pin]
+    return [arc for arc in cell.arcs if arc.related_pin == pin] or list(cell.arcs)
+
+
+def output_limits(cell, pin):
+    """max_capacitance and max_transition (SI) of an output, or None when no arc ends at it.
+
+    max_transition is the least last index_1 over the output's arcs. max_capacitance is the largest load
+    at which no rise_transition or fall_transition of those arcs, as the file prints them, passes
+    max_transition anywhere on the input transition axis, rounded down to the digits the file prints.
+    An output that never gets there keeps the least last index_2.
+    """
+    arcs = [arc for arc in cell.arcs if arc.pin == pin]
+    if not arcs:
+        return None
+    loads = {float(arc.index_2[-1]) for arc in arcs}
+    transitions = {float(arc.index_1[-1]) for arc in arcs}
+    load_end, transition_end = min(loads), min(transitions)
+
+    crossings = []
+    for arc in arcs:
+        where = f"{cell.name} {pin} from {arc.related_pin}"
+        index_1, index_2 = ([float(text) for text in axis.split(", ")] for axis in _arc_axes(cell, arc))
+        for table in TRANSITION_TABLES:
+            found = load_limit(index_1, index_2, _printed(getattr(arc, table), NANOSECOND, f"{where}: {table}"),
+                               float(liberty_number(transition_end / NANOSECOND)), f"{where}: {table}")
+            if found is not None:
+                crossings.append(found)
+    capacitance = load_end
+    if crossings and min(crossings) < float(liberty_number(load_end / PICOFARAD)):
+        capacitance = float(floor_number(min(crossings))) * PICOFARAD
+    return Limits(capacitance, transition_end, len(loads) > 1 or len(transitions) > 1)
+
+
+def input_limits(cell, pin):
+    """max_transition (SI) of an input: the least last index_1 over the arcs that bound it."""
+    transitions = {float(arc.index_1[-1]) for arc in limit_arcs(cell, pin)}
+    return Limits(None, min(transitions), len(transitions) > 1)
+
+
+def pin_limits(cell, pin):
+    outputs = {found.name for found in cell.pins if found.direction == "output"}
+    return output_limits(cell, pin) if pin in outputs else input_limits(cell, pin)
+
+
 # writer
 
 def operating_conditions_name(corner, vdd, temp):
@@ -486,16 +618,6 @@ def liberty_number(value, digits=DIGITS):
 
 def exact_number(value):
     return np.format_float_positional(float(value), trim="-")
-
-
-def output_limits(cell, pin):
-    """max_capacitance and max_transition (SI) of an output: the least last index over its arcs."""
-    arcs = [arc for arc in cell.arcs if arc.pin == pin]
-    if not arcs:
-        return None
-    loads = {float(arc.index_2[-1]) for arc in arcs}
-    transitions = {float(arc.index_1[-1]) for arc in arcs}
-    return Limits(min(loads), min(transitions), len(loads) > 1 or len(transitions) > 1)
 
 
 def _block(head, body):
@@ -546,8 +668,10 @@ def _template_lines(group, variables, names):
 
 
 def _cell_lines(cell, delay, energy, corner):
-    body = [f"area : {liberty_number(cell.area)};",
-            f"cell_leakage_power : {liberty_number(cell.cell_leakage_power / NANOWATT)};"]
+    body = [f"area : {liberty_number(cell.area)};"]
+    if cell.left_out:
+        body.append("dont_use : true;")
+    body.append(f"cell_leakage_power : {liberty_number(cell.cell_leakage_power / NANOWATT)};")
     for state in cell.leakage:
         body += _block("leakage_power ()", [f'when : "{state.when}";',
                                             f"value : {liberty_number(state.value / NANOWATT)};"])
@@ -560,11 +684,14 @@ def _cell_lines(cell, delay, energy, corner):
     for pin in cell.pins:
         if pin.direction != "input":
             continue
+        limits = input_limits(cell, pin.name)
         body += _block(f'pin ("{pin.name}")', [
             'direction : "input";',
             f"capacitance : {liberty_number(pin.capacitance / PICOFARAD)};",
             f"rise_capacitance : {liberty_number(pin.rise_capacitance / PICOFARAD)};",
             f"fall_capacitance : {liberty_number(pin.fall_capacitance / PICOFARAD)};",
+            *([UNEVEN_NOTE] if limits.uneven else []),
+            f"max_transition : {liberty_number(limits.max_transition / NANOSECOND)};",
             *related])
 
     for pin in cell.pins:

@@ -50,11 +50,20 @@ OWN_CAPACITANCE = 10e-15
 INTRINSIC_TIME = 0.5e-9
 SETTLE_TIME_CONSTANTS = 8
 
-# 4000 steps a stop at reltol 1e-4 kept delays within 0.012% and transitions
-# within 0.18% (0.006 ps) of 40000 steps at reltol 1e-6, on inv_4 and a222oi_1
-# at the axis corners and four inner points
+# Step limit. Where the load's settling sets the stop, the output's edge is slow and the flat tail takes most
+# of the steps, so the limit follows the load's own time constant there (never past stop/1000, as the stop
+# holds eight of its R (C + 10 fF)); elsewhere it stays at stop/4000. A light load keeps the fine step whatever
+# its stop, because a slow input can still give a fast output edge (mux2i_2 S at 10 ns and 0.5 fF falls in
+# 88 ps). doc/cells.md holds the measurement against 40000 steps a stop at reltol 1e-6
+# (python3 -m dacrel.cells.steps).
 STEPS_PER_STOP = 4000
+STEPS_PER_LOAD_TIME = 160
 RELTOL = 1e-4
+
+# Arcs whose input drives an internal stage keep stop/4000: on a slow input that stage's lightly loaded node
+# switches in the middle of the ramp, which a coarse step misses (and2_1 A at 1 ns and 1 pF moved by 0.17 of
+# the bound).
+INTERNAL_STAGE = {("buf_8", "A"), ("and2_1", "A"), ("and2_1", "B"), ("mux2i_2", "S")}
 SIMULATED_PAST_STOP = 1e-5
 
 # the output must end this close to its rail, so that the supply charge is whole
@@ -223,12 +232,23 @@ class PointPlan:
     end: float
 
 
-def plan_point(cell, transition, load, thresholds, input_edge):
+def step_limit(cell, pin, load, stop):
+    """The largest time step at a point: stop/4000, or longer where the load's settling sets the stop and the
+    input drives the output stage itself."""
+    if (cell, pin) in INTERNAL_STAGE:
+        return stop / STEPS_PER_STOP
+    load_time = OHMS_AT_UNIT_DRIVE / drive_strength(cell) * load
+    return max(stop / STEPS_PER_STOP, load_time / STEPS_PER_LOAD_TIME)
+
+
+def plan_point(cell, pin, transition, load, thresholds, input_edge, steps_per_stop=None):
+    """A point's ramp, step and stop; steps_per_stop fixes the step at stop/steps_per_stop instead of the rule."""
     if not (math.isfinite(transition) and transition > 0 and math.isfinite(load) and load > 0):
         raise ValueError(f"a point needs a positive transition and load, got {transition} s and {load} F")
     stop = short(stop_time(cell, transition, load, thresholds, input_edge))
+    step = stop / steps_per_stop if steps_per_stop else step_limit(cell, pin, load, stop)
     return PointPlan(transition, short(load), short(ramp_time(transition, thresholds, input_edge)),
-                     short(stop / STEPS_PER_STOP), stop, short(stop * (1 + SIMULATED_PAST_STOP)))
+                     short(step), stop, short(stop * (1 + SIMULATED_PAST_STOP)))
 
 
 def describe_point(plan):
@@ -273,7 +293,7 @@ def levels(thresholds, vdd, input_edge, output):
             "upper_level": level(f"slew_upper_threshold_pct_{output}")}
 
 
-def render_deck(spec, thresholds, corner="tt", vdd=1.8, temp=25, kit=KIT, library=LIBRARY):
+def render_deck(spec, thresholds, corner="tt", vdd=1.8, temp=25, kit=KIT, library=LIBRARY, reltol=RELTOL):
     if not spec.plans:
         raise ValueError(f"{spec.describe()}: no points")
     subckt = f"{library}__{spec.cell}"
@@ -291,7 +311,7 @@ def render_deck(spec, thresholds, corner="tt", vdd=1.8, temp=25, kit=KIT, librar
         subckt=subckt, pin=spec.pin, input_edge=spec.input_edge, output_edge=spec.output_edge,
         side=describe_side(spec.side), corner=corner, vdd=number(vdd), temp=number(temp),
         models=kit_reference(models), netlist=kit_reference(netlist), ports=" ".join(ports),
-        start=number(start), end=number(end), reltol=number(RELTOL), points_file=POINTS_FILE,
+        start=number(start), end=number(end), reltol=number(reltol), points_file=POINTS_FILE,
         ramps=column(plan.ramp for plan in spec.plans), loads=column(plan.load for plan in spec.plans),
         steps=column(plan.step for plan in spec.plans), stops=column(plan.stop for plan in spec.plans),
         ends=column(plan.end for plan in spec.plans),
@@ -474,6 +494,7 @@ class ArcSimulator:
         self.log = log
         self.transients = 0
         self.transients_run = 0
+        self.results = {}
         self.batches = 0
 
     def wanted(self, states):
@@ -490,7 +511,7 @@ class ArcSimulator:
             for input_edge in EDGES:
                 if index not in chosen.get(output_edge(sense, input_edge), ()):
                     continue
-                plans = [plan_point(self.cell, transition, load, self.thresholds, input_edge)
+                plans = [plan_point(self.cell, self.pin, transition, load, self.thresholds, input_edge)
                          for transition, load in points]
                 for part in chunks(plans, POINTS_PER_DECK):
                     specs.append(DeckSpec(self.cell, self.pin, side, sense, input_edge, tuple(part)))
@@ -530,6 +551,9 @@ class ArcSimulator:
         if not chosen["rise"] or not chosen["fall"]:
             raise ValueError(f"{self.cell} {self.pin}: each output edge needs a state to pick from")
         found = self.measure(points, chosen)
+        for (state, edge), results in found.items():
+            for point, result in zip(points, results):
+                self.results[(point, state, edge)] = result
         picked = {}
         for k, point in enumerate(points):
             rise_state, rise = pick_from(chosen["rise"], [found[(index, "rise")][k] for index in chosen["rise"]])
@@ -544,18 +568,6 @@ def pick_from(indices, results):
         raise ValueError(f"state indices {indices} must ascend without repeats")
     position, result = slowest(results)
     return indices[position], result
-
-
-def merge(first, second):
-    """One pick from two picks over separate sets of states, the pick that the union of the sets would give."""
-    def later(state, result, other_state, other):
-        if other.delay > result.delay or (other.delay == result.delay and other_state < state):
-            return other_state, other
-        return state, result
-
-    rise_state, rise = later(first.rise_state, first.rise, second.rise_state, second.rise)
-    fall_state, fall = later(first.fall_state, first.fall, second.fall_state, second.fall)
-    return PointResult(rise_state, rise, fall_state, fall)
 
 
 # grid geometry
@@ -677,6 +689,72 @@ def worst_intervals(misses, axis, room, count=GAINS_PER_ROUND):
         if axis[index] < value < axis[index + 1]:
             added.append(value)
     return tuple(added)
+
+
+# dropped side states
+
+# a dropped state runs again in a cell where its gap to the kept states, at one of the cell's points, is less
+# than the gap's change across the cell plus this
+GAP_MARGIN = 1e-12
+
+
+def first_cell_points(transitions, loads, i, j):
+    """The first round's points of one cell: its corners, the midpoints of its edges and its centre."""
+    xs = (transitions[i], midpoint(transitions[i], transitions[i + 1]), transitions[i + 1])
+    ys = (loads[j], midpoint(loads[j], loads[j + 1]), loads[j + 1])
+    return [(x, y) for x in xs for y in ys]
+
+
+def gap_may_close(gaps, margin=GAP_MARGIN):
+    """True where the least gap is less than the gap's change across the cell plus the margin."""
+    if not gaps:
+        raise ValueError("a cell needs its gaps")
+    return min(gaps) < max(gaps) - min(gaps) + margin
+
+
+def rerun_cells(delays, transitions, loads, kept, count):
+    """{output edge: {dropped state: set of first-round cells (i, j)}} where the dropped state may overtake.
+
+    delays maps (point, state, output edge) to the delay of every state at the first round's points. The gap
+    at a point is the slowest kept state's delay less the dropped state's.
+    """
+    found = {}
+    for edge in EDGES:
+        found[edge] = {}
+        for state in (index for index in range(count) if index not in kept[edge]):
+            cells = set()
+            for i, j in cells_of(transitions, loads):
+                gaps = []
+                for point in first_cell_points(transitions, loads, i, j):
+                    slowest = max(delays[(point, index, edge)] for index in kept[edge])
+                    gaps.append(slowest - delays[(point, state, edge)])
+                if gap_may_close(gaps):
+                    cells.add((i, j))
+            found[edge][state] = cells
+    return found
+
+
+def inside(transitions, loads, cell, point):
+    i, j = cell
+    return transitions[i] <= point[0] <= transitions[i + 1] and loads[j] <= point[1] <= loads[j + 1]
+
+
+def states_at(point, transitions, loads, rerun):
+    """{output edge: dropped states that run again at a point}: those flagged in a first-round cell holding it."""
+    return {edge: tuple(sorted(state for state, cells in rerun[edge].items()
+                               if any(inside(transitions, loads, cell, point) for cell in cells)))
+            for edge in EDGES}
+
+
+def merge_edge(result, edge, candidates):
+    """The point's pick with more states of one output edge taken in; candidates are (state, EdgeResult)."""
+    state, best = (result.rise_state, result.rise) if edge == "rise" else (result.fall_state, result.fall)
+    for other_state, other in candidates:
+        if other.delay > best.delay or (other.delay == best.delay and other_state < state):
+            state, best = other_state, other
+    if edge == "rise":
+        return PointResult(state, best, result.fall_state, result.fall)
+    return PointResult(result.rise_state, result.rise, state, best)
 
 
 # refinement
@@ -805,6 +883,15 @@ def table_accuracy(grid, transitions, loads, off_grid, checks):
 
 # arc
 
+def group_by_states(points, first, rerun):
+    """{((edge, states), ...): [points]} of the points that need dropped states, grouped by what they need."""
+    groups = {}
+    for point in points:
+        needed = tuple((edge, states) for edge, states in states_at(point, *first, rerun).items() if states)
+        groups.setdefault(needed, []).append(point)
+    return groups
+
+
 def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir="build/cache",
                      run_root="build/run/cells", workers=None, thresholds=None, kit=KIT, library=LIBRARY,
                      transitions=None, loads=None, cap=MAX_POINTS, refined=True, pool=None, log=None):
@@ -827,17 +914,29 @@ def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir
         transitions, loads = refinement.transitions, refinement.loads
         grid = {point: refinement.values[point] for point in grid_points(transitions, loads)}
 
-        # the states that the rounds left out, at the grid points added after the first round
-        dropped = {edge: tuple(index for index in range(count) if index not in refinement.kept[edge])
-                   for edge in EDGES}
-        later = [point for point in grid if point not in refinement.every_state]
-        if later and any(dropped[edge] for edge in EDGES):
-            rest = {edge: dropped[edge] or refinement.kept[edge] for edge in EDGES}
-            for point, result in simulator(later, rest).items():
-                grid[point] = merge(grid[point], result)
+        # A dropped state runs again only in the first-round cells where its gap to the kept states may close,
+        # at every point simulated there after the first round and at the check points.
+        first = (tuple(short(value) for value in start_transitions), tuple(short(value) for value in start_loads))
+        delays = {key: result.delay for key, result in simulator.results.items()}
+        rerun = rerun_cells(delays, *first, refinement.kept, count)
+        values = dict(refinement.values)
+        later = [point for point in values if point not in refinement.every_state]
+        for needed, points in group_by_states(later, first, rerun).items():
+            if not needed:
+                continue
+            found = simulator.measure(points, dict(needed))
+            for k, point in enumerate(points):
+                for edge, states in needed:
+                    values[point] = merge_edge(values[point], edge,
+                                               [(state, found[(state, edge)][k]) for state in states])
+        grid = {point: values[point] for point in grid_points(transitions, loads)}
 
-        checks = simulator(check_points(transitions, loads), None)
-        off_grid = {point: result for point, result in refinement.values.items() if point not in grid}
+        checks = {}
+        for needed, points in group_by_states(check_points(transitions, loads), first, rerun).items():
+            states = {edge: tuple(sorted(set(refinement.kept[edge]) | set(dict(needed).get(edge, ()))))
+                      for edge in EDGES}
+            checks.update(simulator(points, states))
+        off_grid = {point: result for point, result in values.items() if point not in grid}
         accuracy = table_accuracy(grid, transitions, loads, off_grid, checks)
         kept, rounds = refinement.kept, refinement.rounds
         capped = (refinement.transitions_capped, refinement.loads_capped)

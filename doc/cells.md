@@ -45,11 +45,39 @@ cell_rise and rise_transition take, at each point, the side state whose rising o
 
 The input transition axis runs from 10 ps to 10 ns and the load axis from 0.5 fF to 3 pF for every cell. inv_4 into 5 mm of minimum-pitch met1 slews 6.2 to 6.4 ns at the far end and loads its driver with up to 2.3 pF, and `tests/test_cell_axes.py` holds the study's worst net against both axes.
 
+### Step limit
+
+A point's transient runs to a stop that allows for the ramp, half a nanosecond of the cell's own delay and eight time constants of a pessimistic pull resistance (30 kohm over the drive strength) into the load and 10 fF of the cell's own. At a large load most of that window is the output's slow settling, and a step of stop/4000 spends most of its steps there. The step is therefore stop/4000, or a 160th of the load's time constant (the same resistance times the load) where that is longer, which a load past 6 to 40 fF reaches (depending on the cell and the input) and which never passes stop/1000. At 3 pF a point takes about 1300 steps. A slow input into a light load keeps the fine step, because the output's edge can still be fast there (mux2i_2 S falls in 88 ps at 10 ns and 0.5 fF). An arc whose input drives an internal stage (buf_8 A, and2_1 A and B, mux2i_2 S) keeps stop/4000 everywhere, because the inner node switches in the middle of a slow ramp: with a 125th for every arc, and2_1 A missed by 0.17 of the bound at 1 ns and 1 pF.
+
+`python3 -m dacrel.cells.steps` holds the rule to decks of 40000 steps a stop at reltol 1e-6, at every arc and side state at the four corners of the axes and at 3.16 ns and 0.5 fF, and at each arc's first state on twelve points between 100 ps and 3 ns and 0.3 and 3 pF. Every delay and slew must stay within 0.05 of the accuracy bound (the larger of 5% and 2 ps), or the command fails. The table gives each arc's worst point in the run from the working tree that brought the rule in (1088 points, 19 min 53 s on 3 workers beside a cold `make lib`; the references of the corners, and of the interior of six arcs, came from the deck cache of an earlier run of the same reference decks). The worst is inv_4 A at 300 ps and 3 pF, 0.049 of the bound (2522.38 against 2528.55 ps).
+
+| cell | pin | points | worst delay ratio | worst slew ratio | where (state, input edge, ps, fF) | steps a stop there |
+|---|---|---|---|---|---|---|
+| buf_8 | A | 34 | 0.0046 | 0.0032 | none, rise, 100, 3000 | 4000 |
+| inv_4 | A | 34 | 0.0488 | 0.0174 | none, rise, 300, 3000 | 1291 |
+| nand3_2 | A | 34 | 0.0128 | 0.0023 | B=1 C=1, rise, 100, 1000 | 1300 |
+| nand3_2 | B | 34 | 0.0102 | 0.0021 | A=1 C=1, fall, 100, 300 | 1346 |
+| nand3_2 | C | 34 | 0.0103 | 0.0027 | A=1 B=1, fall, 100, 300 | 1346 |
+| a222oi_1 | A1 | 114 | 0.0197 | 0.0054 | A2=1 B1=0 B2=0 C1=0 C2=0, rise, 100, 300 | 1335 |
+| a222oi_1 | A2 | 114 | 0.0135 | 0.0060 | A1=1 B1=0 B2=0 C1=0 C2=0, rise, 100, 300 | 1335 |
+| a222oi_1 | B1 | 114 | 0.0188 | 0.0042 | A1=0 A2=0 B2=1 C1=0 C2=0, rise, 100, 300 | 1335 |
+| a222oi_1 | B2 | 114 | 0.0126 | 0.0043 | A1=0 A2=0 B1=1 C1=0 C2=0, rise, 100, 300 | 1335 |
+| a222oi_1 | C1 | 114 | 0.0185 | 0.0043 | A1=0 A2=0 B1=0 B2=0 C2=1, rise, 1000, 3000 | 1288 |
+| a222oi_1 | C2 | 114 | 0.0119 | 0.0047 | A1=0 A2=0 B1=0 B2=0 C1=1, rise, 100, 300 | 1335 |
+| mux2i_2 | A0 | 44 | 0.0196 | 0.0048 | A1=0 S=0, rise, 300, 3000 | 1288 |
+| mux2i_2 | A1 | 44 | 0.0196 | 0.0049 | A0=0 S=1, rise, 300, 3000 | 1288 |
+| mux2i_2 | S | 44 | 0.0039 | 0.0129 | A0=1 A1=0, fall, 1e+04, 0.5 | 4000 |
+| clkinv_1 | A | 34 | 0.0243 | 0.0062 | none, rise, 1000, 3000 | 1288 |
+| and2_1 | A | 34 | 0.0139 | 0.0072 | B=1, fall, 1000, 3000 | 4000 |
+| and2_1 | B | 34 | 0.0184 | 0.0122 | A=1, fall, 1000, 3000 | 4000 |
+
 ### Refinement
 
 The grid starts from seven geometric points per axis. The first round simulates the grid, the midpoint of every grid edge and every cell centre, at every sensitising state. After it, a state that was never the slowest for an output edge at any of those points drops out for that edge. Each later round looks at the edge midpoints alone. A transition interval whose midpoints (one per load) miss linear interpolation between the edge's ends by more than the larger of 2% and 1 ps is a candidate, and the two worst candidates of each axis are split at their midpoints. The round then simulates the new edge midpoints and cell centres, with the states kept. Rounds stop when no edge misses or when every axis that still misses holds 25 values. The 1 ps floor keeps the rule finite where a delay crosses zero, and looking at each axis's own edges keeps a table that is linear along one axis from spending values on it.
 
-Once the rounds stop, the dropped states are simulated at the grid points added after the first round, so that every grid point holds the slowest of all states. Two check points in every cell, at one and two thirds of its width in the logarithm of both axes, are then simulated at every state.
+A dropped state comes back only where it could overtake. For each cell of the first grid we take its gap to the slowest kept state at the cell's nine first-round points (corners, edge midpoints, centre). Where the least of those gaps is less than the gap's change across the cell plus 1 ps, the dropped state is simulated again at every later point inside that cell: the grid points and off-grid points that the rounds added, and the check points. A gap that barely moves cannot close inside its cell, while a rule of 2% of the delay would bring most of a222oi_1 back: on A1 the dropped states trail the kept one by an almost constant 28.7 to 29.2 ps (rising) and 4.4 to 4.9 ps (falling) from 38.7 fF up, which is less than 2% of delays of a few nanoseconds. Two check points in every cell, at one and two thirds of its width in the logarithm of both axes, are simulated with the kept states and the dropped states that the rule brings back there.
+
+For the line pins, `python3 -m dacrel.cells states` simulates every state at every grid point (see below) and stops if a kept value misses the table, so a dropped state slower than the table anywhere on those arcs would stop it.
 
 ### Accuracy between grid points
 
@@ -92,11 +120,31 @@ Three arcs are left out and stand in `signoff/pending` under `arc:`, with their 
 * mux2i_2 S keeps both side states for each edge. The state whose output is slowest changes across the grid between A0/A1 = 0/1 and 1/0, and the two states' slews differ, so the transition tables step where the delays cross: rise_transition from 51.2 ps at 194.6 ps to 63.0 ps at 208.1 ps (0.91 fF), fall_transition from 2070 ps at 9.15 ns to 915 ps at 9.57 ns (249 fF). A step is not interpolated by any grid, and the worst ratios are 2.83 and 17.6. At the worst point of fall_transition (9855 ps, 254.8 fF) a separate deck with a piecewise-linear input and its own measures (`tests/cases/cells/mux2i_2_S_hand.sp`, run by `tests/test_library.py`) gives falling delays of 2359.18 ps (A0/A1 = 0/1, S rising) and 2359.24 ps (1/0, S falling), 0.06 ps apart, and slews of 2179.1 and 935.1 ps. The slower state's slew is the report's ngspice figure (935.2 ps), and the table's 1760 ps lies between the two states' slews.
 * a222oi_1 B1 and B2 keep two falling states, and fall_transition steps the same way (B1 at 10 ns, between the grid points at 0.653 and 0.659 fF: delays -476.63 and -476.13 ps, slews 705.1 and 587.9 ps; worst ratios 4.01 and 2.16). The refinement then spends its transition values on the step: B1 gained 14 of its 18 values above 8.2 ns, so its cell from 4.87 to 6.58 ns was never split, and cell_fall misses there by 1.67 (B1) and 1.06 (B2) times the bound where the delay crosses zero.
 
-The cells themselves stay in the library with their other arcs, and the output pin of each says in a comment which arcs are left out. A path through a222oi_1 B1 or B2 or through mux2i_2 S is not timed with this library. On a netlist of one mux2i_2 between ports, OpenSTA 3.1.0 with the committed library gave `No paths found` for `report_checks -from` S and printed nothing for `check_setup -verbose`, while the path from A0 was timed (a single run outside CI). Yosys and ABC still map onto both cells without a warning (`tests/test_yosys_map.py`), so a mapped netlist can hold such a pin. Design review rows 47 to 49 give the cause and what would bring these arcs in: `when` arcs per side state for the transition tables, or a refinement that stops splitting at a step. Neither is built.
+The cells themselves stay in the library with their other arcs, and the output pin of each says in a comment which arcs are left out. A path through a222oi_1 B1 or B2 or through mux2i_2 S is not timed with this library. On a netlist of one mux2i_2 between ports, OpenSTA 3.1.0 with the committed library gave `No paths found` for `report_checks -from` S and printed nothing for `check_setup -verbose`, while the path from A0 was timed (a single run outside CI). Each cell with a left-out arc is written with `dont_use : true`, so that Yosys and ABC do not map onto it; it stays in the library for a netlist that already uses it, and such a netlist can hold an untimed pin. `tests/test_yosys_dont_use.py` maps a222oi_1's own function onto our library: ABC takes one a222oi_1 when the flag is taken out of a copy, and none with it. Design review rows 47 to 49 give the cause and what would bring these arcs in: `when` arcs per side state for the transition tables, or a refinement that stops splitting at a step. Neither is built.
 
 ### Side states of the grid points
 
 Each arc is written once, without `when`, and at each grid point holds the side state whose output is slowest there, one state for the rise tables and one for the fall tables. The driver study needs that state to build its nets, and the Liberty does not name it, so `python3 -m dacrel.cells states` (`make states`, and the last step of `make lib`) writes `lib/states_tt.csv`: for each line pin with more than one sensitising state (a222oi_1 A1 with nine, mux2i_2 A0 with two) it simulates every state at every grid point of the committed axes with the library's own decks, keeps the slowest for each output edge, and stops if a kept value misses the committed table by more than 1% or 0.5 ps. The committed record was written by that command, with the code of the commit that adds the record, in 13 min 31 s wall on 5 workers (62 min of CPU) from a cold deck cache, and every kept value met the committed tables. It holds one state for each edge at every grid point: a222oi_1 A1 rises slowest with A2 = B1 = C1 = 1 and falls slowest with every side input but A2 low, and mux2i_2 A0 rises slowest with A1 = 1 and falls slowest with A1 = 0 (S = 0 in both).
+
+### Design limits
+
+Each output's `max_capacitance` is the largest load at which none of its rise_transition and fall_transition tables, as the file prints them, passes the end of the input transition axis (10 ns) anywhere on that axis. The crossing is interpolated between the two loads around it and rounded down to the six digits the file prints. Bilinear lookup is linear in the input transition between grid rows, so the rows alone decide. An output that never reaches 10 ns keeps the end of the load axis (3 pF). Every input and output pin carries `max_transition` at 10 ns, and the library gives no `default_max_transition`.
+
+The writer gives these limits on the tables of the committed library read back, as `tests/test_liberty_limits.py` writes them:
+
+| cell | output | max_capacitance (pF) |
+|---|---|---|
+| buf_8 | X | 3 |
+| inv_4 | Y | 3 |
+| nand3_2 | Y | 1.88363 |
+| a222oi_1 | Y | 0.312116 |
+| mux2i_2 | Y | 0.94003 |
+| clkinv_1 | Y | 1.44427 |
+| and2_1 | X | 0.952412 |
+
+The committed library was written before these limits, and states 3 pF on every output and no input `max_transition` until `make lib` writes it again. The study's worst net (2.3 pF) lies within inv_4's limits and past those of every other cell but buf_8.
+
+OpenSTA 3.1.0 checks a receiver's input only through the pin's own `max_transition`. In `tests/test_liberty_limits.py`, clkinv_1 at a 10 ns input transition drives ten RC sections of 450 ohm and 130 fF into inv_4 A (`tests/cases/cells/limits_rc_net.v` and `limits_rc_net.spef.txt`). On the library that test writes, `report_check_types -max_capacitance -max_slew -violators` reported inv_4 A at 11.32 ns against 10 ns (slack -1.32 ns), while clkinv_1 Y stayed within its own limits: 1.308 pF against 1.444 pF, and slews of 8.53 ns rising and 9.70 ns falling. On the committed library the same script reported no violator.
 
 ## Capacitance, leakage and power
 
