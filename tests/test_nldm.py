@@ -306,6 +306,13 @@ def test_a_small_moving_gap_is_run_again_in_its_cell_only():
     assert nldm.states_at((3e-11, 5e-15), FIRST_TRANSITIONS, FIRST_LOADS, rerun) == {"rise": (), "fall": ()}
 
 
+def test_each_dropped_state_runs_over_all_the_points_that_need_it():
+    rerun = {"rise": {1: {(0, 1)}, 2: {(0, 1), (1, 1)}}, "fall": {1: set()}}
+    points = [(3e-11, 5e-14), (3e-10, 5e-14), (3e-11, 5e-15)]
+    found = nldm.points_by_state(points, (FIRST_TRANSITIONS, FIRST_LOADS), rerun)
+    assert found == {("rise", 1): [(3e-11, 5e-14)], ("rise", 2): [(3e-11, 5e-14), (3e-10, 5e-14)]}
+
+
 @pytest.mark.parametrize("gaps, closes", [
     ((5 * PS, 5 * PS, 5 * PS), False),
     ((1.01 * PS, 1.01 * PS), False),
@@ -511,15 +518,19 @@ def test_dropped_states_run_again_at_new_grid_points_and_checks(monkeypatch):
     assert all(chosen == {"rise": (0,), "fall": (0,)} for _, chosen in calls[1:arc.rounds])
     # state 1 falls as fast as state 0 at every first-round point, a gap of zero, so it runs again everywhere on
     # the falling edge; it rises 2 ps faster everywhere, which is not less than no change plus 1 ps
+    # one call for each dropped state, over every later point that needs it
     later, rest = calls[arc.rounds]
     first = set(calls[0][0])
     assert rest == {"fall": (1,)}
     simulated = {point for points, _ in calls[:arc.rounds] for point in points}
     assert sorted(later) == sorted(simulated - first)
     assert set(grid_points(arc.index_1, arc.index_2)) - first <= set(later)
+    # the check points run the kept states, then the dropped state over every check point that needs it
     checks, chosen = calls[arc.rounds + 1]
-    assert chosen == {"rise": (0,), "fall": (0, 1)}
+    assert chosen == {"rise": (0,), "fall": (0,)}
     assert checks == check_points(arc.index_1, arc.index_2)
+    assert calls[arc.rounds + 2] == (checks, {"fall": (1,)})
+    assert len(calls) == arc.rounds + 3
     # the dropped state is slowest at a grid point added in the rounds, and the table holds it there
     i = next(k for k, x in enumerate(arc.index_1) if 15 * PS < x < 16 * PS)
     assert (arc.fall_state[i] == 1).all() and (arc.index_1[i], arc.index_2[0]) not in first

@@ -883,13 +883,24 @@ def table_accuracy(grid, transitions, loads, off_grid, checks):
 
 # arc
 
-def group_by_states(points, first, rerun):
-    """{((edge, states), ...): [points]} of the points that need dropped states, grouped by what they need."""
-    groups = {}
+def points_by_state(points, first, rerun):
+    """{(output edge, dropped state): [points]} of the points at which each dropped state runs again."""
+    found = {}
     for point in points:
-        needed = tuple((edge, states) for edge, states in states_at(point, *first, rerun).items() if states)
-        groups.setdefault(needed, []).append(point)
-    return groups
+        for edge, states in states_at(point, *first, rerun).items():
+            for state in states:
+                found.setdefault((edge, state), []).append(point)
+    return found
+
+
+def add_dropped(simulator, picks, first, rerun):
+    """The picks with every dropped state that the rule brings back at each point taken in."""
+    picks = dict(picks)
+    for (edge, state), points in sorted(points_by_state(list(picks), first, rerun).items()):
+        found = simulator.measure(points, {edge: (state,)})[(state, edge)]
+        for point, result in zip(points, found):
+            picks[point] = merge_edge(picks[point], edge, [(state, result)])
+    return picks
 
 
 def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir="build/cache",
@@ -915,27 +926,17 @@ def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir
         grid = {point: refinement.values[point] for point in grid_points(transitions, loads)}
 
         # A dropped state runs again only in the first-round cells where its gap to the kept states may close,
-        # at every point simulated there after the first round and at the check points.
+        # at every point simulated there after the first round and at the check points. Each state runs once
+        # over all the points that need it, so that its decks are full.
         first = (tuple(short(value) for value in start_transitions), tuple(short(value) for value in start_loads))
         delays = {key: result.delay for key, result in simulator.results.items()}
         rerun = rerun_cells(delays, *first, refinement.kept, count)
         values = dict(refinement.values)
         later = [point for point in values if point not in refinement.every_state]
-        for needed, points in group_by_states(later, first, rerun).items():
-            if not needed:
-                continue
-            found = simulator.measure(points, dict(needed))
-            for k, point in enumerate(points):
-                for edge, states in needed:
-                    values[point] = merge_edge(values[point], edge,
-                                               [(state, found[(state, edge)][k]) for state in states])
+        values.update(add_dropped(simulator, {point: values[point] for point in later}, first, rerun))
         grid = {point: values[point] for point in grid_points(transitions, loads)}
 
-        checks = {}
-        for needed, points in group_by_states(check_points(transitions, loads), first, rerun).items():
-            states = {edge: tuple(sorted(set(refinement.kept[edge]) | set(dict(needed).get(edge, ()))))
-                      for edge in EDGES}
-            checks.update(simulator(points, states))
+        checks = add_dropped(simulator, simulator(check_points(transitions, loads), refinement.kept), first, rerun)
         off_grid = {point: result for point, result in values.items() if point not in grid}
         accuracy = table_accuracy(grid, transitions, loads, off_grid, checks)
         kept, rounds = refinement.kept, refinement.rounds
