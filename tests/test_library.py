@@ -14,7 +14,7 @@ from dacrel.cells.kitcells import CELLS
 from dacrel.cells.liberty import bilinear
 from dacrel.cells.library import (REPORT_COLUMNS, SAMPLE_CELLS, TABLES, ReportError, committed_axes, left_out,
                                   met_bound, read_report, report_faults, report_rows, write_report)
-from dacrel.cells.nldm import TableAccuracy
+from dacrel.cells.nldm import RuleMisses, TableAccuracy
 from dacrel.pending import read_rows
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -173,7 +173,8 @@ def report_row(cell="inv_4", pin="A", table="cell_rise", ratio="0.5", written="T
            "capped": "False", "table": table, "off_grid_points": "7", "check_points": "2", "points_over": "0",
            "worst_ratio": ratio, "worst_kind": "check", "worst_transition_ps": "20", "worst_load_ff": "10",
            "worst_ngspice_ps": "30", "worst_table_ps": "31", "written": written, "first_ps": "10", "last_ps": "90",
-           "index_1_ns": "0.01 0.1", "index_2_pf": "0.001 0.1"}
+           "index_1_ns": "0.01 0.1", "index_2_pf": "0.001 0.1", "probe_points": "0", "rule_misses": "0",
+           "rule_excess_ps": "0"}
     row.update(others)
     return row
 
@@ -288,6 +289,8 @@ def test_a_well_formed_report_reads_back(tmp_path):
     (lambda rows: [dict(rows[0], table="cell_rose")] + rows[1:], "no table"),
     (lambda rows: [dict(rows[0], check_points="-1")] + rows[1:], "out of range"),
     (lambda rows: [dict(rows[0], worst_kind="centre")] + rows[1:], "worst_kind"),
+    (lambda rows: [dict(rows[0], rule_misses="-1")] + rows[1:], "out of range"),
+    (lambda rows: [dict(rows[0], rule_excess_ps="")] + rows[1:], "not a number|could not convert"),
     (lambda rows: [], "no rows"),
 ])
 def test_a_garbled_report_fails(tmp_path, change, message):
@@ -321,7 +324,7 @@ def test_a_cut_row_fails(tmp_path):
 # the builder's own arithmetic, on stand-ins
 
 def accuracy(ratio):
-    return TableAccuracy(points=40, checks=8, over=int(ratio > 1), ratio=ratio, simulated=20e-12,
+    return TableAccuracy(points=40, checks=8, probes=0, over=int(ratio > 1), ratio=ratio, simulated=20e-12,
                          interpolated=21e-12, transition=2e-11, load=1.5e-15, kind="check")
 
 
@@ -337,6 +340,7 @@ class Tables:
     fall_window = np.full((2, 2), 2e-9)
     accuracy = {name: accuracy(0.5) for name in TABLES}
     kept = {"rise": (0,), "fall": (0,)}
+    rule_misses = {"rise": RuleMisses(0, 0.0), "fall": RuleMisses(0, 0.0)}
     rounds = 3
     transients = 120
     transitions_capped = False

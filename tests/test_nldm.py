@@ -283,11 +283,32 @@ def first_round_delays(kept_delay, dropped_delay):
     return delays
 
 
+def first_axes():
+    return start_axis(*nldm.TRANSITION_RANGE), start_axis(*nldm.LOAD_RANGE)
+
+
 def test_a_constant_gap_at_a_large_delay_is_not_run_again():
     """a222oi_1 A1: the dropped states trail by an almost constant 29 ps at delays of nanoseconds."""
     delays = first_round_delays(lambda x, y: 3e-9 + 1e3 * y, lambda x, y: 3e-9 + 1e3 * y - 29 * PS)
     rerun = nldm.rerun_cells(delays, FIRST_TRANSITIONS, FIRST_LOADS, {"rise": (0,), "fall": (0,)}, 2)
     assert rerun == {"rise": {1: set()}, "fall": {1: set()}}
+
+
+def test_a_gap_that_grows_with_the_load_is_not_run_again():
+    """a222oi_1 C1 rising, dropped state 0 in one first-round cell of the cold run's first round: its gap
+    grows from 140.5 ps to 385.5 ps across the loads and hardly moves along the transitions. The gap's change
+    across the cell (245 ps) exceeds its least value, but it follows the bilinear of its corners, so its least
+    value lies at a corner and it cannot close."""
+    loads = (FIRST_LOADS[1], FIRST_LOADS[2])
+
+    def gap(x, y):
+        u = (math.log10(x) + 11) / 2
+        v = (y - loads[0]) / (loads[1] - loads[0])
+        return (140.54 - 8.77 * u + 244.95 * v) * PS
+
+    delays = first_round_delays(lambda x, y: 2e-9, lambda x, y: 2e-9 - gap(x, y))
+    rerun = nldm.rerun_cells(delays, FIRST_TRANSITIONS, FIRST_LOADS, {"rise": (0,), "fall": (0,)}, 2)
+    assert rerun["rise"][1] == set()
 
 
 def test_a_small_moving_gap_is_run_again_in_its_cell_only():
@@ -306,6 +327,32 @@ def test_a_small_moving_gap_is_run_again_in_its_cell_only():
     assert nldm.states_at((3e-11, 5e-15), FIRST_TRANSITIONS, FIRST_LOADS, rerun) == {"rise": (), "fall": ()}
 
 
+def test_a_dropped_state_that_overtakes_inside_a_cell_is_found():
+    """Corner gaps of 2 to 6 ps that move, and a gap that bends below zero between the first round's points:
+    the cell is flagged, and a later point there takes the dropped state, which is the slower."""
+    def gap(x, y):
+        u = (x - FIRST_TRANSITIONS[0]) / (FIRST_TRANSITIONS[1] - FIRST_TRANSITIONS[0])
+        v = (y - FIRST_LOADS[0]) / (FIRST_LOADS[1] - FIRST_LOADS[0])
+        return (2 + 4 * u - 16 * v * (1 - v) + 4 * v) * PS
+
+    kept = lambda x, y: 1e-9 + 1e3 * y
+    dropped = lambda x, y: kept(x, y) - gap(x, y)
+    delays = first_round_delays(kept, dropped)
+    xs, ys = nldm.first_cell_axes(FIRST_TRANSITIONS, FIRST_LOADS, 0, 0)
+    corners = [gap(x, y) for x in (xs[0], xs[2]) for y in (ys[0], ys[2])]
+    assert min(corners) == pytest.approx(2 * PS) and max(corners) == pytest.approx(10 * PS)
+    assert min(gap(x, y) for x in xs for y in ys) > 0
+    rerun = nldm.rerun_cells(delays, FIRST_TRANSITIONS, FIRST_LOADS, {"rise": (0,), "fall": (0,)}, 2)
+    assert (0, 0) in rerun["rise"][1]
+    # a later point where the gap is below zero takes the dropped state in the pick
+    point = (xs[0] + 0.1 * (xs[2] - xs[0]), ys[0] + 0.3 * (ys[2] - ys[0]))
+    assert gap(*point) < 0
+    assert nldm.states_at(point, FIRST_TRANSITIONS, FIRST_LOADS, rerun)["rise"] == (1,)
+    current = PointResult(0, edge(kept(*point)), 0, edge(kept(*point)))
+    merged = nldm.merge_edge(current, "rise", [(1, edge(dropped(*point)))])
+    assert merged.rise_state == 1 and merged.rise.delay == dropped(*point)
+
+
 def test_each_dropped_state_runs_over_all_the_points_that_need_it():
     rerun = {"rise": {1: {(0, 1)}, 2: {(0, 1), (1, 1)}}, "fall": {1: set()}}
     points = [(3e-11, 5e-14), (3e-10, 5e-14), (3e-11, 5e-15)]
@@ -313,19 +360,53 @@ def test_each_dropped_state_runs_over_all_the_points_that_need_it():
     assert found == {("rise", 1): [(3e-11, 5e-14)], ("rise", 2): [(3e-11, 5e-14), (3e-10, 5e-14)]}
 
 
+CELL_XS = (1.0, 2.0, 3.0)
+CELL_YS = (10.0, 20.0, 30.0)
+
+
+def plane_gaps(least, bend=0.0):
+    """Gaps of a cell that rise along both axes from least at its first corner, with the centre moved by bend."""
+    gaps = [[least + (x - 1) * 2 * PS + (y - 10) * 0.5 * PS for y in CELL_YS] for x in CELL_XS]
+    gaps[1][1] += bend
+    return gaps
+
+
 @pytest.mark.parametrize("gaps, closes", [
-    ((5 * PS, 5 * PS, 5 * PS), False),
-    ((1.01 * PS, 1.01 * PS), False),
-    ((0.99 * PS, 0.99 * PS), True),
-    # least 3 ps, change 2.5 ps: 3 < 3.5, so it may close; least 3 ps, change 1.9 ps: 3 > 2.9
-    ((3 * PS, 5.5 * PS), True), ((5.5 * PS, 3 * PS), True), ((3 * PS, 4.9 * PS), False)])
+    (plane_gaps(5 * PS), False),
+    # a plane: departure zero, so the least gap meets the 1 ps margin alone
+    (plane_gaps(1.01 * PS), False), (plane_gaps(0.99 * PS), True),
+    # the centre bent up by 3 ps: least 3.99 ps < 3 + 1 ps is false, least 3.98 ps... see the margins
+    (plane_gaps(4.01 * PS, 3 * PS), False), (plane_gaps(3.99 * PS, 3 * PS), True),
+    # bent down by 3 ps at the centre, which lies above the least corner by 2 + 5 = 7 ps
+    (plane_gaps(4.01 * PS, -3 * PS), False), (plane_gaps(3.99 * PS, -3 * PS), True)])
 def test_gap_rule_just_inside_and_past_its_limit(gaps, closes):
-    assert nldm.gap_may_close(list(gaps)) is closes
+    assert nldm.gap_may_close(CELL_XS, CELL_YS, gaps) is closes
 
 
-def test_gap_rule_needs_gaps():
+def test_departure_is_the_largest_of_the_five_inner_points():
+    gaps = plane_gaps(10 * PS)
+    gaps[0][1] += 1 * PS
+    gaps[2][1] -= 2.5 * PS
+    assert nldm.corner_departure(CELL_XS, CELL_YS, gaps) == pytest.approx(2.5 * PS)
+    gaps[0][1], gaps[2][1] = gaps[0][1] - 3.5 * PS, gaps[2][1] + 3.5 * PS
+    assert nldm.corner_departure(CELL_XS, CELL_YS, gaps) == pytest.approx(2.5 * PS)
+
+
+@pytest.mark.parametrize("gaps", [[], [[PS, PS], [PS, PS]], [[PS] * 3, [PS] * 3]])
+def test_gap_rule_needs_three_by_three_gaps(gaps):
     with pytest.raises(ValueError):
-        nldm.gap_may_close([])
+        nldm.gap_may_close(CELL_XS, CELL_YS, gaps)
+
+
+def test_gap_rule_fails_on_a_gap_that_is_not_a_number():
+    gaps = plane_gaps(5 * PS)
+    gaps[1][1] = float("nan")
+    with pytest.raises(ValueError):
+        nldm.gap_may_close(CELL_XS, CELL_YS, gaps)
+
+
+def test_probes_lie_at_the_middle_of_each_first_round_cell_in_the_logarithm():
+    assert nldm.probe_points((1e-11, 4e-11, 1e-9), (1e-15, 1e-13)) == [(2e-11, 1e-14), (2e-10, 1e-14)]
 
 
 def test_gap_runs_from_the_slowest_kept_state():
@@ -446,6 +527,18 @@ def test_output_edges_pick_their_own_state(swap):
                                      "cell_fall": 45 * PS, "fall_transition": 10 * PS}
 
 
+def batched(measure):
+    """ArcSimulator.measure_many from a fake measure(self, points, states) of one request."""
+    def measure_many(self, requests):
+        every = []
+        for points, states in requests:
+            found = measure(self, list(points), states)
+            self.record(list(points), found)
+            every.append(found)
+        return every
+    return measure_many
+
+
 def test_arc_tables_hold_each_edge_of_its_own_state(monkeypatch):
     # mux2i_2 S: A0/A1 = 1/0 follows S, 0/1 inverts it; state 1 rises slowest, state 0 falls slowest
     states = [({"A0": 1, "A1": 0}, POSITIVE), ({"A0": 0, "A1": 1}, NEGATIVE)]
@@ -463,7 +556,7 @@ def test_arc_tables_hold_each_edge_of_its_own_state(monkeypatch):
                                              (state + 1) * 1e-9) for x, y in points]
                 for output in ("rise", "fall") for state in chosen[output]}
 
-    monkeypatch.setattr(ArcSimulator, "measure", measure)
+    monkeypatch.setattr(ArcSimulator, "measure_many", batched(measure))
     arc = characterise_arc("mux2i_2", "S", states, thresholds=THRESHOLDS)
     assert (arc.cell, arc.pin, arc.timing_sense, arc.senses) == ("mux2i_2", "S", NON_UNATE, (POSITIVE, NEGATIVE))
     assert arc.states == ((("A0", 1), ("A1", 0)), (("A0", 0), ("A1", 1)))
@@ -482,9 +575,12 @@ def test_arc_tables_hold_each_edge_of_its_own_state(monkeypatch):
     assert not arc.transitions_capped and not arc.loads_capped
     assert arc.failed_tables == () and arc.rounds == 1
     # state 0 never rises slowest and state 1 never falls slowest, and their gaps are constant, so the check
-    # points run the kept states alone; the first round runs every state
+    # points run the kept states alone; the first round runs every state, and so do the 36 probes
     assert arc.kept == {"rise": (1,), "fall": (0,)}
-    assert arc.transients == 4 * (49 + 42 + 42 + 36) + 2 * 2 * 36
+    assert arc.transients == 4 * (49 + 42 + 42 + 36) + 2 * 2 * 36 + 4 * 36
+    assert {edge: (found.count, found.excess) for edge, found in arc.rule_misses.items()} == \
+        {"rise": (0, 0.0), "fall": (0, 0.0)}
+    assert {arc.accuracy[table].probes for table in TABLES} == {36}
 
 
 def recording_measure(delay):
@@ -510,26 +606,27 @@ def test_dropped_states_run_again_at_new_grid_points_and_checks(monkeypatch):
         return curve + (0.0 if state == 0 else -2 * PS)
 
     monkeypatch.setattr(ArcSimulator, "calls", [], raising=False)
-    monkeypatch.setattr(ArcSimulator, "measure", recording_measure(delay))
+    monkeypatch.setattr(ArcSimulator, "measure_many", batched(recording_measure(delay)))
     arc = characterise_arc("mux2i_2", "S", states, thresholds=THRESHOLDS)
     assert arc.kept == {"rise": (0,), "fall": (0,)} and arc.rounds > 1
     calls = ArcSimulator.calls
     assert calls[0][1] == {"rise": (0, 1), "fall": (0, 1)}
     assert all(chosen == {"rise": (0,), "fall": (0,)} for _, chosen in calls[1:arc.rounds])
     # state 1 falls as fast as state 0 at every first-round point, a gap of zero, so it runs again everywhere on
-    # the falling edge; it rises 2 ps faster everywhere, which is not less than no change plus 1 ps
-    # one call for each dropped state, over every later point that needs it
-    later, rest = calls[arc.rounds]
-    first = set(calls[0][0])
-    assert rest == {"fall": (1,)}
-    simulated = {point for points, _ in calls[:arc.rounds] for point in points}
-    assert sorted(later) == sorted(simulated - first)
-    assert set(grid_points(arc.index_1, arc.index_2)) - first <= set(later)
-    # the check points run the kept states, then the dropped state over every check point that needs it
-    checks, chosen = calls[arc.rounds + 1]
+    # the falling edge; it rises 2 ps faster everywhere, a gap that follows its corners and is not less than
+    # 1 ps. After the rounds one batch: the check points at the kept states, the probes at every state, and the
+    # dropped state once over every later point and check point that needs it.
+    checks, chosen = calls[arc.rounds]
     assert chosen == {"rise": (0,), "fall": (0,)}
     assert checks == check_points(arc.index_1, arc.index_2)
-    assert calls[arc.rounds + 2] == (checks, {"fall": (1,)})
+    probes, chosen = calls[arc.rounds + 1]
+    assert chosen == {"rise": (0, 1), "fall": (0, 1)} and probes == nldm.probe_points(*first_axes())
+    again, rest = calls[arc.rounds + 2]
+    assert rest == {"fall": (1,)}
+    first = set(calls[0][0])
+    simulated = {point for points, _ in calls[:arc.rounds] for point in points}
+    assert sorted(again) == sorted((simulated - first) | set(checks))
+    assert set(grid_points(arc.index_1, arc.index_2)) - first <= set(again)
     assert len(calls) == arc.rounds + 3
     # the dropped state is slowest at a grid point added in the rounds, and the table holds it there
     i = next(k for k, x in enumerate(arc.index_1) if 15 * PS < x < 16 * PS)
@@ -540,7 +637,8 @@ def test_dropped_states_run_again_at_new_grid_points_and_checks(monkeypatch):
 def test_one_pass_on_given_axes_simulates_the_grid_alone(monkeypatch, count):
     states = [({"A0": 1, "A1": 0}, POSITIVE), ({"A0": 0, "A1": 1}, NEGATIVE)][:count]
     monkeypatch.setattr(ArcSimulator, "calls", [], raising=False)
-    monkeypatch.setattr(ArcSimulator, "measure", recording_measure(lambda state, output, x, y: x + 1e3 * y))
+    monkeypatch.setattr(ArcSimulator, "measure_many",
+                        batched(recording_measure(lambda state, output, x, y: x + 1e3 * y)))
     transitions = start_axis(*nldm.TRANSITION_RANGE, count=9)
     arc = characterise_arc("mux2i_2", "S", states, thresholds=THRESHOLDS, transitions=transitions,
                            loads=SMALL_LOADS, refined=False)
@@ -553,10 +651,12 @@ def test_simulator_picks_each_edge_across_states():
     states = [({"A2": 1, "B1": 1, "B2": 0, "C1": 1, "C2": 0}, NEGATIVE),
               ({"A2": 1, "B1": 0, "B2": 0, "C1": 0, "C2": 0}, NEGATIVE)]
 
+    def measure(self, points, states=None):
+        return {(0, "rise"): [edge(60 * PS) for _ in points], (0, "fall"): [edge(40 * PS) for _ in points],
+                (1, "rise"): [edge(55 * PS) for _ in points], (1, "fall"): [edge(54 * PS) for _ in points]}
+
     class Fake(ArcSimulator):
-        def measure(self, points, states=None):
-            return {(0, "rise"): [edge(60 * PS) for _ in points], (0, "fall"): [edge(40 * PS) for _ in points],
-                    (1, "rise"): [edge(55 * PS) for _ in points], (1, "fall"): [edge(54 * PS) for _ in points]}
+        measure_many = batched(measure)
 
     picked = Fake("a222oi_1", "A1", states, THRESHOLDS)([(1e-11, 1e-15), (1e-10, 1e-14)])
     assert {(value.rise_state, value.fall_state) for value in picked.values()} == {(0, 1)}

@@ -24,7 +24,8 @@ SAMPLE_PREFIX = "dacrel_hd_sample"
 REPORT_COLUMNS = ("cell", "pin", "timing_sense", "states", "kept_rise", "kept_fall", "index_1_points",
                   "index_2_points", "rounds", "transients", "capped", "table", "off_grid_points", "check_points",
                   "points_over", "worst_ratio", "worst_kind", "worst_transition_ps", "worst_load_ff",
-                  "worst_ngspice_ps", "worst_table_ps", "written", "first_ps", "last_ps", "index_1_ns", "index_2_pf")
+                  "worst_ngspice_ps", "worst_table_ps", "written", "first_ps", "last_ps", "index_1_ns", "index_2_pf",
+                  "probe_points", "rule_misses", "rule_excess_ps")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 PS = 1e-12
@@ -193,6 +194,7 @@ def report_rows(runs, written):
             for name in TABLES:
                 values = getattr(tables, name)
                 accuracy = tables.accuracy[name]
+                misses = tables.rule_misses["rise" if name in ("cell_rise", "rise_transition") else "fall"]
                 found.append({
                     "cell": run.cell, "pin": tables.pin, "timing_sense": tables.timing_sense,
                     "states": len(tables.states), "kept_rise": len(tables.kept["rise"]),
@@ -207,7 +209,9 @@ def report_rows(runs, written):
                     "worst_table_ps": f"{accuracy.interpolated / PS:.6g}",
                     "written": (run.cell, tables.pin) in written,
                     "first_ps": f"{values[0, 0] / PS:.6g}", "last_ps": f"{values[-1, -1] / PS:.6g}",
-                    "index_1_ns": axis_text(tables.index_1, NS), "index_2_pf": axis_text(tables.index_2, PF)})
+                    "index_1_ns": axis_text(tables.index_1, NS), "index_2_pf": axis_text(tables.index_2, PF),
+                    "probe_points": accuracy.probes, "rule_misses": misses.count,
+                    "rule_excess_ps": f"{misses.excess / PS:.6g}"})
     return found
 
 
@@ -273,15 +277,17 @@ def check_row(row):
     if row["written"] not in ("True", "False") or row["capped"] not in ("True", "False"):
         raise ValueError(f"written and capped are True or False, got {row['written']!r} and {row['capped']!r}")
     counts = [int(row[name]) for name in ("states", "kept_rise", "kept_fall", "index_1_points", "index_2_points",
-                                          "rounds", "transients", "off_grid_points", "check_points", "points_over")]
+                                          "rounds", "transients", "off_grid_points", "check_points", "points_over",
+                                          "probe_points", "rule_misses")]
     if min(counts) < 0 or counts[3] < 2 or counts[4] < 2:
         raise ValueError(f"a count is out of range: {counts}")
     figures = [float(row[name]) for name in ("worst_ratio", "worst_transition_ps", "worst_load_ff",
-                                             "worst_ngspice_ps", "worst_table_ps", "first_ps", "last_ps")]
+                                             "worst_ngspice_ps", "worst_table_ps", "first_ps", "last_ps",
+                                             "rule_excess_ps")]
     if not all(math.isfinite(value) for value in figures) or figures[0] < 0:
         raise ValueError(f"a figure is not a number or the ratio is negative: {figures}")
-    if row["worst_kind"] not in ("off_grid", "check"):
-        raise ValueError(f"worst_kind {row['worst_kind']!r} is neither off_grid nor check")
+    if row["worst_kind"] not in ("off_grid", "check", "probe"):
+        raise ValueError(f"worst_kind {row['worst_kind']!r} is not off_grid, check or probe")
     read_axis(row["index_1_ns"], NS, int(row["index_1_points"]), "index_1_ns")
     read_axis(row["index_2_pf"], PF, int(row["index_2_points"]), "index_2_pf")
 

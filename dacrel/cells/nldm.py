@@ -72,7 +72,8 @@ FINAL_VALUE_TOLERANCE = 2e-3
 # control-mode measures keep seven significant digits
 MEASURED_TIME_TOLERANCE = 1e-5
 
-POINTS_PER_DECK = 64
+# Loading the kit's models takes about 5 s of CPU a deck, as long as some 30 points, so a deck carries many.
+POINTS_PER_DECK = 256
 
 MEASURES = ("tin", "tout", "tlower", "tupper", "qvdd", "vend")
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)$")
@@ -130,6 +131,7 @@ class ArcTables:
     accuracy: dict
     kept: dict
     rounds: int
+    rule_misses: dict
     transitions_capped: bool
     loads_capped: bool
     transients: int
@@ -513,14 +515,21 @@ class ArcSimulator:
                     continue
                 plans = [plan_point(self.cell, self.pin, transition, load, self.thresholds, input_edge)
                          for transition, load in points]
+                if not plans:
+                    continue
                 for part in chunks(plans, POINTS_PER_DECK):
                     specs.append(DeckSpec(self.cell, self.pin, side, sense, input_edge, tuple(part)))
         return specs
 
     def measure(self, points, states=None):
         """{(state index, output edge): [EdgeResult per point]} for the states asked for"""
-        points = list(points)
-        specs = self.specs(points, states)
+        return self.measure_many([(points, states)])[0]
+
+    def measure_many(self, requests):
+        """measure() of several (points, states) requests in one batch of decks, so that they share the pool"""
+        requests = [(list(points), self.wanted(states)) for points, states in requests]
+        batches = [self.specs(points, states) for points, states in requests]
+        specs = [spec for batch in batches for spec in batch]
         decks = [render_deck(spec, self.thresholds, self.corner, self.vdd, self.temp, self.kit, self.library)
                  for spec in specs]
         jobs = [Job(spec.describe(), deck_job, {"deck_text": deck, "spec": spec, "cache_dir": str(self.cache_dir)})
@@ -535,31 +544,43 @@ class ArcSimulator:
         except SpiceError as error:
             raise NldmError(str(error)) from None
 
-        found = {}
         sides = [side for side, _ in self.states]
-        for spec, (measures, hit) in zip(specs, answers):
-            key = (sides.index(spec.side), spec.output_edge)
-            found.setdefault(key, []).extend(edge_results(spec, measures, self.thresholds, self.vdd))
-            self.transients += len(spec.plans)
-            if not hit:
-                self.transients_run += len(spec.plans)
-        return found
+        answers = iter(answers)
+        every = []
+        for (points, _), batch in zip(requests, batches):
+            found = {}
+            for spec in batch:
+                measures, hit = next(answers)
+                key = (sides.index(spec.side), spec.output_edge)
+                found.setdefault(key, []).extend(edge_results(spec, measures, self.thresholds, self.vdd))
+                self.transients += len(spec.plans)
+                if not hit:
+                    self.transients_run += len(spec.plans)
+            self.record(points, found)
+            every.append(found)
+        return every
+
+    def record(self, points, found):
+        """Keeps measured results, {(state index, output edge): [EdgeResult per point]}, for pick()."""
+        for (state, edge), results in found.items():
+            if len(results) != len(points):
+                raise NldmError(f"{self.cell} {self.pin}: {len(results)} results for {len(points)} points")
+            for point, result in zip(points, results):
+                self.results[(point, state, edge)] = result
+
+    def pick(self, point, states):
+        """The point's PointResult over the given states of each output edge, from the results simulated so far"""
+        rise_state, rise = pick_from(states["rise"], [self.results[(point, index, "rise")] for index in states["rise"]])
+        fall_state, fall = pick_from(states["fall"], [self.results[(point, index, "fall")] for index in states["fall"]])
+        return PointResult(rise_state, rise, fall_state, fall)
 
     def __call__(self, points, states=None):
         points = list(points)
         chosen = self.wanted(states)
         if not chosen["rise"] or not chosen["fall"]:
             raise ValueError(f"{self.cell} {self.pin}: each output edge needs a state to pick from")
-        found = self.measure(points, chosen)
-        for (state, edge), results in found.items():
-            for point, result in zip(points, results):
-                self.results[(point, state, edge)] = result
-        picked = {}
-        for k, point in enumerate(points):
-            rise_state, rise = pick_from(chosen["rise"], [found[(index, "rise")][k] for index in chosen["rise"]])
-            fall_state, fall = pick_from(chosen["fall"], [found[(index, "fall")][k] for index in chosen["fall"]])
-            picked[point] = PointResult(rise_state, rise, fall_state, fall)
-        return picked
+        self.measure(points, chosen)
+        return {point: self.pick(point, chosen) for point in points}
 
 
 def pick_from(indices, results):
@@ -693,23 +714,53 @@ def worst_intervals(misses, axis, room, count=GAINS_PER_ROUND):
 
 # dropped side states
 
-# a dropped state runs again in a cell where its gap to the kept states, at one of the cell's points, is less
-# than the gap's change across the cell plus this
+# A dropped state runs again in a first-round cell where its least gap to the kept states, over the cell's nine
+# first-round points, is less than the gap's departure from the bilinear of its four corners, at the five other
+# points, plus this. A gap that follows the bilinear of positive corners has its least value at a corner, so it
+# cannot close inside the cell; one that bends can, by about as much as it bends at the points simulated.
 GAP_MARGIN = 1e-12
+
+
+def first_cell_axes(transitions, loads, i, j):
+    """The first round's transitions and loads in one cell: its two ends and the midpoint between them."""
+    return ((transitions[i], midpoint(transitions[i], transitions[i + 1]), transitions[i + 1]),
+            (loads[j], midpoint(loads[j], loads[j + 1]), loads[j + 1]))
 
 
 def first_cell_points(transitions, loads, i, j):
     """The first round's points of one cell: its corners, the midpoints of its edges and its centre."""
-    xs = (transitions[i], midpoint(transitions[i], transitions[i + 1]), transitions[i + 1])
-    ys = (loads[j], midpoint(loads[j], loads[j + 1]), loads[j + 1])
+    xs, ys = first_cell_axes(transitions, loads, i, j)
     return [(x, y) for x in xs for y in ys]
 
 
-def gap_may_close(gaps, margin=GAP_MARGIN):
-    """True where the least gap is less than the gap's change across the cell plus the margin."""
-    if not gaps:
-        raise ValueError("a cell needs its gaps")
-    return min(gaps) < max(gaps) - min(gaps) + margin
+def corner_departure(xs, ys, gaps):
+    """The largest difference between the gaps at the cell's five inner points and the bilinear of its corners.
+
+    xs and ys are the three transitions and loads of the cell's first-round points, gaps[a][b] the gap at
+    (xs[a], ys[b]).
+    """
+    if len(xs) != 3 or len(ys) != 3 or len(gaps) != 3 or any(len(row) != 3 for row in gaps):
+        raise ValueError("a cell needs its gaps at three transitions by three loads")
+    worst = 0.0
+    for a in range(3):
+        for b in range(3):
+            if a != 1 and b != 1:
+                continue
+            u = (xs[a] - xs[0]) / (xs[2] - xs[0])
+            v = (ys[b] - ys[0]) / (ys[2] - ys[0])
+            plane = ((1 - u) * (1 - v) * gaps[0][0] + (1 - u) * v * gaps[0][2] + u * (1 - v) * gaps[2][0]
+                     + u * v * gaps[2][2])
+            worst = max(worst, abs(gaps[a][b] - plane))
+    return worst
+
+
+def gap_may_close(xs, ys, gaps, margin=GAP_MARGIN):
+    """True where the least gap is less than the gaps' departure from the bilinear of the corners plus the margin."""
+    departure = corner_departure(xs, ys, gaps)
+    values = [value for row in gaps for value in row]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"a gap is not a number: {values}")
+    return min(values) < departure + margin
 
 
 def rerun_cells(delays, transitions, loads, kept, count):
@@ -724,14 +775,19 @@ def rerun_cells(delays, transitions, loads, kept, count):
         for state in (index for index in range(count) if index not in kept[edge]):
             cells = set()
             for i, j in cells_of(transitions, loads):
-                gaps = []
-                for point in first_cell_points(transitions, loads, i, j):
-                    slowest = max(delays[(point, index, edge)] for index in kept[edge])
-                    gaps.append(slowest - delays[(point, state, edge)])
-                if gap_may_close(gaps):
+                xs, ys = first_cell_axes(transitions, loads, i, j)
+                gaps = [[max(delays[((x, y), index, edge)] for index in kept[edge]) - delays[((x, y), state, edge)]
+                         for y in ys] for x in xs]
+                if gap_may_close(xs, ys, gaps):
                     cells.add((i, j))
             found[edge][state] = cells
     return found
+
+
+def probe_points(transitions, loads):
+    """One point a first-round cell, at the middle of both axes in the logarithm, where every state runs."""
+    return [(short(math.sqrt(transitions[i] * transitions[i + 1])), short(math.sqrt(loads[j] * loads[j + 1])))
+            for i, j in cells_of(transitions, loads)]
 
 
 def inside(transitions, loads, cell, point):
@@ -835,9 +891,11 @@ def refine(evaluate, transitions, loads, state_count=1, cap=MAX_POINTS, log=None
 @dataclass(frozen=True)
 class TableAccuracy:
     """Every point off the grid held to the accuracy bound: how many, how many past it, and the worst,
-    as the miss over the bound, the ngspice value, the interpolated value and where it lies."""
+    as the miss over the bound, the ngspice value, the interpolated value and where it lies. points counts the
+    off-grid points, the check points and the probes."""
     points: int
     checks: int
+    probes: int
     over: int
     ratio: float
     simulated: float
@@ -855,11 +913,15 @@ class TableAccuracy:
         return self.interpolated - self.simulated
 
 
-def table_accuracy(grid, transitions, loads, off_grid, checks):
-    """{table: TableAccuracy} of the grid's values against every simulated point off the grid and the checks."""
+def table_accuracy(grid, transitions, loads, off_grid, checks, probes=None):
+    """{table: TableAccuracy} of the grid's values against every simulated point off the grid, the checks and
+    the probes (points picked from every state)."""
+    probes = probes or {}
     on_grid = set(grid_points(transitions, loads))
     points = [(point, result, "off_grid") for point, result in off_grid.items() if point not in on_grid]
     points += [(point, result, "check") for point, result in checks.items()]
+    probed = [(point, result, "probe") for point, result in probes.items() if point not in on_grid]
+    points += probed
     if not points:
         raise NldmError("no point off the grid to hold the tables to")
     arrays = table_arrays(grid, transitions, loads)
@@ -876,8 +938,8 @@ def table_accuracy(grid, transitions, loads, off_grid, checks):
             if worst is None or ratio > worst[0]:
                 worst = (ratio, simulated, interpolated, point, kind)
         ratio, simulated, interpolated, point, kind = worst
-        found[table] = TableAccuracy(len(points), len(checks), over, ratio, simulated, interpolated,
-                                     point[0], point[1], kind)
+        found[table] = TableAccuracy(len(points), len(checks), len(probed),
+                                     over, ratio, simulated, interpolated, point[0], point[1], kind)
     return found
 
 
@@ -893,14 +955,63 @@ def points_by_state(points, first, rerun):
     return found
 
 
-def add_dropped(simulator, picks, first, rerun):
-    """The picks with every dropped state that the rule brings back at each point taken in."""
-    picks = dict(picks)
-    for (edge, state), points in sorted(points_by_state(list(picks), first, rerun).items()):
-        found = simulator.measure(points, {edge: (state,)})[(state, edge)]
-        for point, result in zip(points, found):
-            picks[point] = merge_edge(picks[point], edge, [(state, result)])
-    return picks
+def rule_states(point, first, rerun, kept):
+    """{output edge: the kept states and the dropped ones that the rule runs again at the point}"""
+    again = states_at(point, *first, rerun)
+    return {edge: tuple(sorted(set(kept[edge]) | set(again[edge]))) for edge in EDGES}
+
+
+@dataclass(frozen=True)
+class RuleMisses:
+    """Probes of one output edge at which a state that the rule leaves out is slower than every state it runs:
+    how many, and the largest excess (s)."""
+    count: int
+    excess: float
+
+
+def rule_misses(simulator, probes, first, rerun, kept):
+    """{output edge: RuleMisses} at the probes, from the results of every state there."""
+    found = {}
+    for edge in EDGES:
+        count, excess = 0, 0.0
+        for point in probes:
+            ruled = rule_states(point, first, rerun, kept)[edge]
+            every = simulator.pick(point, every_state(len(simulator.states)))
+            slowest = every.rise if edge == "rise" else every.fall
+            ruled_delay = max(simulator.results[(point, state, edge)].delay for state in ruled)
+            if slowest.delay > ruled_delay:
+                count += 1
+                excess = max(excess, slowest.delay - ruled_delay)
+        found[edge] = RuleMisses(count, excess)
+    return found
+
+
+def later_runs(simulator, refinement, first, transitions, loads):
+    """After the rounds: the check points at the kept states, the dropped states that the rule brings back at
+    every later point and check point, and the probes at every state, all in one batch.
+
+    Returns the values of every point simulated (picks over the states run there), the checks, the probes
+    and the rule's misses at the probes.
+    """
+    count = len(simulator.states)
+    delays = {key: result.delay for key, result in simulator.results.items()}
+    rerun = rerun_cells(delays, *first, refinement.kept, count)
+    later = [point for point in refinement.values if point not in refinement.every_state]
+    checks = check_points(transitions, loads)
+    dropped = any(len(refinement.kept[edge]) < count for edge in EDGES)
+    probes = probe_points(*first) if dropped else []
+    wanted = {"rise": tuple(refinement.kept["rise"]), "fall": tuple(refinement.kept["fall"])}
+    requests = [(checks, wanted), (probes, None)]
+    for (edge, state), points in sorted(points_by_state(later + checks, first, rerun).items()):
+        requests.append((points, {edge: (state,)}))
+    simulator.measure_many(requests)
+
+    values = dict(refinement.values)
+    for point in later:
+        values[point] = simulator.pick(point, rule_states(point, first, rerun, refinement.kept))
+    checked = {point: simulator.pick(point, rule_states(point, first, rerun, refinement.kept)) for point in checks}
+    probed = {point: simulator.pick(point, every_state(count)) for point in probes}
+    return values, checked, probed, rule_misses(simulator, probes, first, rerun, refinement.kept)
 
 
 def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir="build/cache",
@@ -923,28 +1034,23 @@ def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir
     if refined:
         refinement = refine(simulator, start_transitions, start_loads, count, cap, log, name)
         transitions, loads = refinement.transitions, refinement.loads
-        grid = {point: refinement.values[point] for point in grid_points(transitions, loads)}
 
         # A dropped state runs again only in the first-round cells where its gap to the kept states may close,
-        # at every point simulated there after the first round and at the check points. Each state runs once
-        # over all the points that need it, so that its decks are full.
+        # at every point simulated there after the first round and at the check points; every state runs at
+        # one probe a first-round cell, which holds the tables to the slowest of all the states.
         first = (tuple(short(value) for value in start_transitions), tuple(short(value) for value in start_loads))
-        delays = {key: result.delay for key, result in simulator.results.items()}
-        rerun = rerun_cells(delays, *first, refinement.kept, count)
-        values = dict(refinement.values)
-        later = [point for point in values if point not in refinement.every_state]
-        values.update(add_dropped(simulator, {point: values[point] for point in later}, first, rerun))
+        values, checks, probes, misses = later_runs(simulator, refinement, first, transitions, loads)
         grid = {point: values[point] for point in grid_points(transitions, loads)}
-
-        checks = add_dropped(simulator, simulator(check_points(transitions, loads), refinement.kept), first, rerun)
         off_grid = {point: result for point, result in values.items() if point not in grid}
-        accuracy = table_accuracy(grid, transitions, loads, off_grid, checks)
+        accuracy = table_accuracy(grid, transitions, loads, off_grid, checks, probes)
         kept, rounds = refinement.kept, refinement.rounds
         capped = (refinement.transitions_capped, refinement.loads_capped)
         if log:
             worst = max(accuracy.values(), key=lambda found: found.ratio)
             print(f"lib: {name} done: {len(transitions)} x {len(loads)} grid in {rounds} rounds, "
-                  f"{simulator.transients} transients, worst off-grid ratio {worst.ratio:.3g}", file=log, flush=True)
+                  f"{simulator.transients} transients, worst off-grid ratio {worst.ratio:.3g}, probes "
+                  f"{len(probes)}, rule misses rise {misses['rise'].count} fall {misses['fall'].count}",
+                  file=log, flush=True)
     else:
         transitions = tuple(short(value) for value in start_transitions)
         loads = tuple(short(value) for value in start_loads)
@@ -952,6 +1058,7 @@ def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir
         check_axis("load", loads, cap)
         grid = simulator(grid_points(transitions, loads), None)
         accuracy, kept, rounds, capped = None, every_state(count), 0, (False, False)
+        misses = None
 
     def table(read):
         return np.array([[read(grid[(x, y)]) for y in loads] for x in transitions])
@@ -971,6 +1078,6 @@ def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir
         rise_window=table(lambda point: point.rise.window),
         fall_charge=table(lambda point: point.fall.charge),
         fall_window=table(lambda point: point.fall.window),
-        accuracy=accuracy, kept=kept, rounds=rounds,
+        accuracy=accuracy, kept=kept, rounds=rounds, rule_misses=misses,
         transitions_capped=capped[0], loads_capped=capped[1],
         transients=simulator.transients, transients_run=simulator.transients_run)
