@@ -519,7 +519,7 @@ Rows 54 to 59 are findings 28 to 30 and 32 to 34 of the reviews of the plan's th
 Review of the library repair
 ----------------------------
 
-Rows 65 to 67 are findings 41 to 43 of the review of the library repair in the plan, which ran the NLDM decks at every axis corner, the refinement's side states on a222oi_1 A1 and OpenSTA on a resistive net before the repair was built.
+Rows 65 to 67 are findings 41 to 43 of the review of the library repair in the plan, which ran the NLDM decks at every axis corner, the refinement's side states on a222oi_1 A1 and OpenSTA on a resistive net before the repair was built. Rows 68 and 69 were found while building it.
 
 .. list-table:: Library repair
    :header-rows: 1
@@ -540,12 +540,24 @@ Rows 65 to 67 are findings 41 to 43 of the review of the library repair in the p
    * - 66
      - A rule that re-runs a dropped side state where it comes within 2% of the kept one would still re-run it in most of a222oi_1's cells: on A1 the kept state is the slowest at all 49 first-grid points of each edge, and the dropped ones trail it by 28.7 to 29.2 ps (rising) and 4.4 to 4.9 ps (falling) from 38.7 fF up, so 2% of the delay exceeds the gap in 20 of 36 first-round cells (rising) and 18 to 24 (falling).
      - medium
-     - A dropped state runs again in a first-round cell only where its gap to the slowest kept state, at one of the cell's nine first-round points, is less than the gap's change across the cell plus 1 ps, and then at every later point and check point inside the cell.
-     - ``tests/test_nldm.py`` (a constant 29 ps gap at 3 ns is not run again; a small moving gap is, in its own cells only; the rule just inside and past its limit; the gap from the slowest of two kept states); the transients per arc in ``doc/cells.md``
+     - A dropped state runs again in a first-round cell only where its least gap to the slowest kept state, over the cell's nine first-round points, is less than the gap's departure from the bilinear of the cell's corners plus 1 ps (row 68), and then at every later point and check point inside the cell.
+     - ``tests/test_nldm.py`` (a constant 29 ps gap at 3 ns is not run again; a small moving gap is, in its own cells only; a gap that bends below zero between the first round's points is found; the rule just inside and past its limit; the gap from the slowest of two kept states); the transients per arc in ``doc/cells.md``
      - now
    * - 67
      - Output limits alone do not catch a receiver input past the transition axis behind a resistive wire: clkinv_1 driving ten RC sections (4.5 kohm, 1.3 pF) into inv_4 with a 10 ns input stays within its own max_capacitance (1.31 against 1.444 pF) at a 9.70 ns slew, while inv_4 A sees 11.32 ns, and OpenSTA 3.1.0 reports nothing, even with default_max_transition in the header.
      - medium
      - max_transition at the transition axis's end on every input and output pin, and max_capacitance on every output from our own transition tables. A cell written with a left-out arc is dont_use.
      - ``tests/test_liberty_limits.py`` (OpenSTA's report_check_types on that net, a SPEF of our own, reports inv_4 A at 11.32 ns and not clkinv_1's load; a222oi_1 1% past its limit is reported and 1% within is not; one max_capacitance by hand); ``tests/test_yosys_dont_use.py``
+     - now
+   * - 68
+     - The gap's change across the cell, as the rule of row 66 first measured it, re-runs more of a222oi_1 than running every state did: its dropped states pull up through other transistors, so their gaps grow with the load (C1 rising, state 0, 140.5 to 385.5 ps across one first-round cell), and the change exceeds the least gap in 224 to 347 of each arc's 576 state, edge and cell triples. On the committed report's axes that is an estimated 247400 transients for a222oi_1 and mux2i_2 A0 and A1 against the 204980 they took with every state, and a cold ``make lib`` with it was stopped at about 1292 CPU-minutes with a222oi_1 unfinished.
+     - high
+     - The change becomes the gap's departure from the bilinear of the cell's four corners at its five other first-round points: a gap that follows the bilinear of positive corners cannot close inside the cell. Estimated 99936 transients on the same axes, probes included.
+     - the first round of the stopped run, read back from its deck cache (``doc/cells.md``, Refinement); ``tests/test_nldm.py`` (a gap that grows with the load is not run again); the cold ``make lib`` of this issue
+     - now
+   * - 69
+     - The departure does not see a gap that follows a plane at the first round's nine points of a cell and bends below zero only between them.
+     - medium
+     - Listed as ``miss:gap_rule_unseen_bend``. Every state runs at one probe a first-round cell wherever a state was dropped; the probes hold the tables to the slowest of all states within the bound, and ``lib/arcs_tt.csv`` counts the probes where a state the rule left out was slower.
+     - ``tests/test_nldm.py`` (the case, an expected failure); ``rule_misses`` in ``lib/arcs_tt.csv`` from the cold ``make lib``
      - now

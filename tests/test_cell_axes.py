@@ -31,6 +31,15 @@ def inv_4_rise_transition():
     return slews, loads, np.array(group.get_array("values"), dtype=float) * 1e-9
 
 
+def inv_4_limits():
+    """(max_capacitance of Y, max_transition of A) as our library states them, in F and s"""
+    cell = select_cell(parse_liberty(LIBRARY.read_text()), "sky130_fd_sc_hd__inv_4")
+    capacitance = select_pin(cell, "Y")["max_capacitance"]
+    transition = select_pin(cell, "A")["max_transition"]
+    assert capacitance is not None and transition is not None, "inv_4 states no design limits"
+    return float(capacitance) * 1e-12, float(transition) * 1e-9
+
+
 def driver_resistance():
     """inv_4's pull-up from our own table: the 20-80% slew of an RC grows as ln 4 R C at large loads."""
     _, loads, values = inv_4_rise_transition()
@@ -76,6 +85,16 @@ def test_the_study_nets_stay_on_the_axes():
     load, slew = worst_net()
     assert load <= LOAD_RANGE[1], f"the largest driver load {load * 1e12:.2f} pF leaves the load axis"
     assert slew <= TRANSITION_RANGE[1], f"the far-end slew estimate {slew * 1e9:.2f} ns leaves the transition axis"
+
+
+def test_the_study_nets_stay_within_the_design_limits():
+    """inv_4 drives and receives the study's nets: the driver's load within its max_capacitance and the far-end
+    slew within the receiver's max_transition, as our library states them."""
+    max_capacitance, max_transition = inv_4_limits()
+    assert max_capacitance <= LOAD_RANGE[1] and max_transition <= TRANSITION_RANGE[1]
+    load, slew = worst_net()
+    assert load <= max_capacitance, f"the largest driver load {load * 1e12:.2f} pF passes inv_4's max_capacitance"
+    assert slew <= max_transition, f"the far-end slew estimate {slew * 1e9:.2f} ns passes inv_4 A's max_transition"
     # the review's own figures: 2.3 pF and 6.2 to 8.8 ns on 5 mm of minimum-pitch met1
     assert 1.5e-12 < load and 5e-9 < slew
 

@@ -328,29 +328,50 @@ def test_a_small_moving_gap_is_run_again_in_its_cell_only():
 
 
 def test_a_dropped_state_that_overtakes_inside_a_cell_is_found():
-    """Corner gaps of 2 to 6 ps that move, and a gap that bends below zero between the first round's points:
-    the cell is flagged, and a later point there takes the dropped state, which is the slower."""
+    """Corner gaps of 2 to 14 ps that move, and a gap that bends down to 0.25 ps at the middle load and below
+    zero a third of the way along it, between the first round's points: the cell is flagged, and a later point
+    there takes the dropped state, which is the slower."""
     def gap(x, y):
         u = (x - FIRST_TRANSITIONS[0]) / (FIRST_TRANSITIONS[1] - FIRST_TRANSITIONS[0])
         v = (y - FIRST_LOADS[0]) / (FIRST_LOADS[1] - FIRST_LOADS[0])
-        return (2 + 4 * u - 16 * v * (1 - v) + 4 * v) * PS
+        return (2 + 4 * u + 8 * v - 23 * v * (1 - v)) * PS
 
     kept = lambda x, y: 1e-9 + 1e3 * y
     dropped = lambda x, y: kept(x, y) - gap(x, y)
     delays = first_round_delays(kept, dropped)
     xs, ys = nldm.first_cell_axes(FIRST_TRANSITIONS, FIRST_LOADS, 0, 0)
     corners = [gap(x, y) for x in (xs[0], xs[2]) for y in (ys[0], ys[2])]
-    assert min(corners) == pytest.approx(2 * PS) and max(corners) == pytest.approx(10 * PS)
+    assert min(corners) == pytest.approx(2 * PS) and max(corners) == pytest.approx(14 * PS)
     assert min(gap(x, y) for x in xs for y in ys) > 0
     rerun = nldm.rerun_cells(delays, FIRST_TRANSITIONS, FIRST_LOADS, {"rise": (0,), "fall": (0,)}, 2)
     assert (0, 0) in rerun["rise"][1]
     # a later point where the gap is below zero takes the dropped state in the pick
-    point = (xs[0] + 0.1 * (xs[2] - xs[0]), ys[0] + 0.3 * (ys[2] - ys[0]))
+    point = (xs[0], ys[0] + 0.326 * (ys[2] - ys[0]))
     assert gap(*point) < 0
     assert nldm.states_at(point, FIRST_TRANSITIONS, FIRST_LOADS, rerun)["rise"] == (1,)
     current = PointResult(0, edge(kept(*point)), 0, edge(kept(*point)))
     merged = nldm.merge_edge(current, "rise", [(1, edge(dropped(*point)))])
     assert merged.rise_state == 1 and merged.rise.delay == dropped(*point)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss miss:gap_rule_unseen_bend: a gap that bends only between the "
+                   "first round's points shows no departure, so the rule leaves the cell alone")
+def test_a_dropped_state_that_overtakes_between_the_first_rounds_points_is_found():
+    """Corner gaps of 2 to 10 ps that follow a plane at all nine first-round points, and a gap that dips below
+    zero at a quarter of the load between them: the change across the cell (8 ps) exceeds the least gap, but
+    the departure from the corners' bilinear is zero."""
+    def gap(x, y):
+        u = (x - FIRST_TRANSITIONS[0]) / (FIRST_TRANSITIONS[1] - FIRST_TRANSITIONS[0])
+        v = (y - FIRST_LOADS[0]) / (FIRST_LOADS[1] - FIRST_LOADS[0])
+        return (2 + 4 * u + 4 * v - 6 * (1 - u) * math.sin(2 * math.pi * v) ** 2) * PS
+
+    kept = lambda x, y: 1e-9 + 1e3 * y
+    delays = first_round_delays(kept, lambda x, y: kept(x, y) - gap(x, y))
+    xs, ys = nldm.first_cell_axes(FIRST_TRANSITIONS, FIRST_LOADS, 0, 0)
+    assert min(gap(x, y) for x in xs for y in ys) == pytest.approx(2 * PS, abs=1e-3 * PS)
+    assert gap(xs[0], ys[0] + 0.25 * (ys[2] - ys[0])) < 0
+    rerun = nldm.rerun_cells(delays, FIRST_TRANSITIONS, FIRST_LOADS, {"rise": (0,), "fall": (0,)}, 2)
+    assert (0, 0) in rerun["rise"][1]
 
 
 def test_each_dropped_state_runs_over_all_the_points_that_need_it():

@@ -13,7 +13,7 @@ Both commands do all set-up on a fresh machine, from the project root.
 | `make` | installs the Python packages, then runs the study: every method on the 100 cases of the study draw against the same ngspice ladders. It writes `doc/results.md`, and the CSVs and histograms under `build/study/`. Then it runs the five-line check of every geometry and writes its tables into `doc/geometry.md`, and the driver study (the six cells on the study draw's first six nets, transistor-level nets against the model chain), whose tables go into `doc/results.md` and rows under `build/drivers/` |
 | `make test` | installs, runs pytest, the fixed build (extraction, the characterisation sample of inv_4 and nand3_2 in one pass on the committed axes, every cell's thresholds, the geometry, line and proximity benches, which fill the ngspice cache, and a smoke run of the driver study on inv_4 and nand3_2 and two nets, which must run to its end) and `signoff run signoff/dacrel.toml` |
 
-Other targets: `make lib` characterises the cells, refining each arc's grid and holding it to points off the grid, and writes the committed library, its sample and `lib/arcs_tt.csv` (about 5 hours on 8 cores from a cold cache: 262664 transients in 4 h 51 min plus 9 min 41 s after a restart, in the run of 2026-12-20 that `doc/cells.md` describes; progress lines on stderr), then `lib/states_tt.csv`, the side state that each grid point of the line pins holds (`make states` alone; 13 min 31 s on 5 workers for a222oi_1 A1 and mux2i_2 A0 from a cold deck cache, in the run that wrote the committed file), `make layouts` redraws the committed Magic layouts, `make tune` runs both readings of equation 3.16 and the reduction rules of the coupled model on the tuning draw, and `make clean` removes `build/`. The benches run alone as `python3 -m dacrel.bench geometry|line|proximity`, the five-line check as `python3 -m dacrel five-line`, and the driver study as `python3 -m dacrel drivers` (`--cells` and `--count` take a subset, whose report then goes under `build/drivers/`). The study takes its own cases with `python3 -m dacrel study --cases FILE` (the format of `build/study/study_cases.csv`) or another draw with `--seed` and `--count`, and then writes its report under `build/study/`.
+Other targets: `make lib` characterises the cells, refining each arc's grid and holding it to points off the grid, and writes the committed library, its sample and `lib/arcs_tt.csv`, then `lib/states_tt.csv`, the side state that each grid point of the line pins holds (`make states` alone). From a cold deck cache on 8 cores the whole target took 1 h 42 min wall and 791 CPU-minutes in the run of 2026-12-21 that `doc/cells.md` describes (155778 NLDM transients, and 10146 for the side states, 5 min 22 s of the wall time); it prints progress lines on stderr, and SIGTERM or SIGINT to `python3 -m dacrel.cells lib` stops that step with its workers and their ngspice runs, keeping the finished decks in `build/cache`. `make layouts` redraws the committed Magic layouts, `make tune` runs both readings of equation 3.16 and the reduction rules of the coupled model on the tuning draw, and `make clean` removes `build/`. The benches run alone as `python3 -m dacrel.bench geometry|line|proximity`, the five-line check as `python3 -m dacrel five-line`, and the driver study as `python3 -m dacrel drivers` (`--cells` and `--count` take a subset, whose report then goes under `build/drivers/`). The study takes its own cases with `python3 -m dacrel study --cases FILE` (the format of `build/study/study_cases.csv`) or another draw with `--seed` and `--count`, and then writes its report under `build/study/`.
 
 The package is run as `python3 -m dacrel ...` from the root and is never installed, so a copy of the project runs its own code.
 

@@ -123,7 +123,7 @@ Histograms written in this run: `build/study/proximity.png`, `build/study/two_po
 
 ## Real drivers on the lines
 
-Written by `python3 -m dacrel drivers --workers 6 --cache-dir build/drivers_cold_cache` at f9642ef with ngspice-45, on the first 6 cases of the study draw (seed 2) and the cells buf_8, inv_4, nand3_2, a222oi_1, mux2i_2, clkinv_1: 288 net decks (288 run, 0 from the deck cache) and 222 ideal-source ladders, 2831 s of CPU in ngspice and its workers, 488 s wall on 6 workers.
+Written by `python3 -m dacrel drivers --workers 8 --cache-dir build/drivers_cold18` at 83f891e with uncommitted changes with ngspice-45, on the first 6 cases of the study draw (seed 2) and the cells buf_8, inv_4, nand3_2, a222oi_1, mux2i_2, clkinv_1: 288 net decks (288 run, 0 from the deck cache) and 222 ideal-source ladders, 3382 s of CPU in ngspice and its workers, 447 s wall on 8 workers.
 
 Wire delay runs from the victim driver's output pin to the receiver's input pin (the pi's far node), stage delay from the driver's input at 50% to the receiver's input pin, each at the cell's own V_il (rising wire) or V_ih (falling wire) and at the header's 50%. The error is the model chain's delay less the transistor-level net's; a ratio above one is past the larger of 5% and 2 ps. No gate holds these figures. An edge that a noise failure of its net breaks, or for which the chain gave no delay, is counted and not scored.
 
@@ -141,30 +141,30 @@ Wire delay runs from the victim driver's output pin to the receiver's input pin 
 | inv_4 | same | header 50% | 12 | -66.9 | 71.8 | -208.6 | 4.30 | 26.0 | 99.5 | -214.8 | 4.07 | 0 | 0 |
 | inv_4 | opposite | own V_il/V_ih | 12 | -201.8 | 160.3 | -620.2 | 5.84 | -667.8 | 546.3 | -1583.4 | 9.65 | 0 | 0 |
 | inv_4 | opposite | header 50% | 12 | -124.4 | 116.1 | -428.7 | 3.86 | -767.3 | 660.2 | -1819.6 | 9.80 | 0 | 0 |
-| nand3_2 | quiet | own V_il/V_ih | 12 | -62.1 | 104.8 | -313.8 | 3.82 | -327.1 | 227.0 | -793.6 | 4.55 | 0 | 0 |
-| nand3_2 | quiet | header 50% | 12 | -29.2 | 79.3 | -197.6 | 2.28 | -457.9 | 194.0 | -821.6 | 4.65 | 0 | 0 |
-| nand3_2 | same | own V_il/V_ih | 12 | -87.1 | 75.4 | -243.5 | 4.45 | 442.0 | 237.8 | 874.7 | 12.19 | 0 | 0 |
-| nand3_2 | same | header 50% | 12 | -68.4 | 66.7 | -190.3 | 3.21 | 426.1 | 263.8 | 870.1 | 11.49 | 0 | 0 |
-| nand3_2 | opposite | own V_il/V_ih | 12 | -14.4 | 189.2 | -420.2 | 4.77 | -2152.3 | 741.5 | -3493.7 | 9.90 | 0 | 0 |
-| nand3_2 | opposite | header 50% | 12 | 77.3 | 123.9 | 328.8 | 4.64 | -2379.5 | 714.3 | -3467.9 | 9.90 | 0 | 0 |
-| a222oi_1 | quiet | own V_il/V_ih | 12 | 48.4 | 27.1 | 102.3 | 1.75 | 308.6 | 732.8 | 1372.3 | 3.29 | 0 | 0 |
-| a222oi_1 | quiet | header 50% | 12 | 40.5 | 26.8 | 94.6 | 1.65 | -70.8 | 299.5 | -717.3 | 3.06 | 0 | 0 |
-| a222oi_1 | same | own V_il/V_ih | 12 | -23.8 | 30.2 | -60.6 | 1.91 | 3645.5 | 2982.5 | 9192.9 | 30.39 | 0 | 0 |
-| a222oi_1 | same | header 50% | 12 | -20.5 | 27.3 | -63.5 | 1.96 | 4143.3 | 3607.3 | 11034.4 | 28.12 | 0 | 0 |
-| a222oi_1 | opposite | own V_il/V_ih | 12 | 17.7 | 48.8 | -105.7 | 1.17 | -7631.1 | 7551.0 | -20315.3 | 11.22 | 0 | 0 |
-| a222oi_1 | opposite | header 50% | 12 | 2.1 | 46.8 | -126.5 | 1.41 | -8008.4 | 8029.4 | -21292.8 | 10.44 | 0 | 0 |
-| mux2i_2 | quiet | own V_il/V_ih | 12 | -41.4 | 96.3 | -288.0 | 3.36 | -161.9 | 388.3 | -666.3 | 5.50 | 0 | 0 |
-| mux2i_2 | quiet | header 50% | 12 | -29.5 | 112.3 | -298.6 | 3.54 | -364.2 | 198.5 | -637.7 | 5.36 | 0 | 0 |
-| mux2i_2 | same | own V_il/V_ih | 12 | -68.1 | 60.7 | -205.0 | 3.59 | 912.4 | 874.6 | 2542.9 | 23.25 | 0 | 0 |
-| mux2i_2 | same | header 50% | 12 | -55.2 | 59.8 | -199.9 | 3.60 | 1001.4 | 993.5 | 2997.8 | 21.21 | 0 | 0 |
-| mux2i_2 | opposite | own V_il/V_ih | 12 | 4.4 | 189.4 | -358.3 | 3.66 | -2735.2 | 2225.5 | -6795.7 | 10.97 | 0 | 0 |
-| mux2i_2 | opposite | header 50% | 12 | -10.4 | 193.3 | -378.7 | 3.94 | -2974.6 | 2515.9 | -7388.4 | 10.56 | 0 | 0 |
-| clkinv_1 | quiet | own V_il/V_ih | 12 | -7.5 | 75.6 | -208.1 | 2.50 | -260.6 | 236.5 | -779.4 | 3.63 | 0 | 0 |
-| clkinv_1 | quiet | header 50% | 12 | 21.7 | 49.6 | -110.1 | 1.59 | -400.9 | 239.6 | -845.6 | 4.13 | 0 | 0 |
-| clkinv_1 | same | own V_il/V_ih | 12 | -61.6 | 67.1 | -208.6 | 3.91 | 758.8 | 343.3 | 1530.6 | 16.30 | 0 | 0 |
-| clkinv_1 | same | header 50% | 12 | -40.0 | 50.7 | -141.4 | 2.81 | 761.6 | 376.5 | 1562.6 | 16.09 | 0 | 0 |
-| clkinv_1 | opposite | own V_il/V_ih | 12 | 30.2 | 240.8 | 457.2 | 7.00 | -2659.9 | 1098.0 | -4702.9 | 10.12 | 0 | 0 |
-| clkinv_1 | opposite | header 50% | 12 | 117.6 | 176.6 | 472.4 | 7.27 | -2944.3 | 1026.5 | -4781.4 | 10.10 | 0 | 0 |
+| nand3_2 | quiet | own V_il/V_ih | 12 | -62.1 | 104.8 | -313.8 | 3.82 | -327.4 | 226.9 | -793.7 | 4.55 | 0 | 0 |
+| nand3_2 | quiet | header 50% | 12 | -29.1 | 79.3 | -197.5 | 2.28 | -458.1 | 194.0 | -821.8 | 4.65 | 0 | 0 |
+| nand3_2 | same | own V_il/V_ih | 12 | -87.1 | 75.4 | -243.5 | 4.45 | 441.8 | 237.8 | 874.6 | 12.18 | 0 | 0 |
+| nand3_2 | same | header 50% | 12 | -68.4 | 66.7 | -190.3 | 3.21 | 425.9 | 263.8 | 870.0 | 11.49 | 0 | 0 |
+| nand3_2 | opposite | own V_il/V_ih | 12 | -14.4 | 189.2 | -420.2 | 4.77 | -2152.5 | 741.4 | -3493.8 | 9.90 | 0 | 0 |
+| nand3_2 | opposite | header 50% | 12 | 77.3 | 123.9 | 328.9 | 4.65 | -2379.8 | 714.2 | -3468.0 | 9.90 | 0 | 0 |
+| a222oi_1 | quiet | own V_il/V_ih | 12 | 48.4 | 27.1 | 102.3 | 1.75 | 306.6 | 732.0 | 1368.0 | 3.30 | 0 | 0 |
+| a222oi_1 | quiet | header 50% | 12 | 40.5 | 26.8 | 94.7 | 1.65 | -72.9 | 298.9 | -718.9 | 3.07 | 0 | 0 |
+| a222oi_1 | same | own V_il/V_ih | 12 | -23.8 | 30.2 | -60.6 | 1.91 | 3643.4 | 2981.7 | 9188.5 | 30.37 | 0 | 0 |
+| a222oi_1 | same | header 50% | 12 | -20.5 | 27.3 | -63.6 | 1.96 | 4141.2 | 3606.6 | 11030.0 | 28.11 | 0 | 0 |
+| a222oi_1 | opposite | own V_il/V_ih | 12 | 17.7 | 48.8 | -105.7 | 1.17 | -7633.2 | 7551.7 | -20319.6 | 11.22 | 0 | 0 |
+| a222oi_1 | opposite | header 50% | 12 | 2.1 | 46.8 | -126.5 | 1.41 | -8010.5 | 8030.1 | -21297.1 | 10.45 | 0 | 0 |
+| mux2i_2 | quiet | own V_il/V_ih | 12 | -41.4 | 96.3 | -288.0 | 3.36 | -162.2 | 388.0 | -666.3 | 5.50 | 0 | 0 |
+| mux2i_2 | quiet | header 50% | 12 | -29.4 | 112.2 | -298.5 | 3.54 | -364.5 | 198.3 | -638.4 | 5.36 | 0 | 0 |
+| mux2i_2 | same | own V_il/V_ih | 12 | -68.1 | 60.7 | -205.0 | 3.59 | 912.0 | 874.3 | 2542.2 | 23.24 | 0 | 0 |
+| mux2i_2 | same | header 50% | 12 | -55.2 | 59.8 | -199.9 | 3.60 | 1001.1 | 993.3 | 2997.1 | 21.20 | 0 | 0 |
+| mux2i_2 | opposite | own V_il/V_ih | 12 | 4.5 | 189.4 | -358.2 | 3.66 | -2735.4 | 2225.8 | -6796.3 | 10.97 | 0 | 0 |
+| mux2i_2 | opposite | header 50% | 12 | -10.3 | 193.3 | -378.6 | 3.94 | -2974.8 | 2516.2 | -7389.0 | 10.56 | 0 | 0 |
+| clkinv_1 | quiet | own V_il/V_ih | 12 | -7.4 | 75.6 | -208.0 | 2.50 | -261.5 | 236.6 | -780.9 | 3.63 | 0 | 0 |
+| clkinv_1 | quiet | header 50% | 12 | 21.8 | 49.5 | -110.1 | 1.59 | -401.8 | 239.5 | -847.1 | 4.13 | 0 | 0 |
+| clkinv_1 | same | own V_il/V_ih | 12 | -61.6 | 67.1 | -208.5 | 3.91 | 757.8 | 343.0 | 1528.8 | 16.28 | 0 | 0 |
+| clkinv_1 | same | header 50% | 12 | -40.0 | 50.7 | -141.4 | 2.81 | 760.7 | 376.2 | 1560.9 | 16.08 | 0 | 0 |
+| clkinv_1 | opposite | own V_il/V_ih | 12 | 30.3 | 240.9 | 457.5 | 7.00 | -2660.7 | 1098.3 | -4704.3 | 10.12 | 0 | 0 |
+| clkinv_1 | opposite | header 50% | 12 | 117.6 | 176.7 | 472.7 | 7.27 | -2945.1 | 1026.6 | -4782.8 | 10.10 | 0 | 0 |
 
 Noise with real holding drivers: the victim's input held, both aggressors switching together. A net fails when the glitch alone carries the receiver's output across 50%. The chain's class holds the victim with an ideal source and drives the aggressors with its Liberty exponentials; it fails where the far node's glitch reaches the receiver's V_ih (held high) or V_il (held low).
 
@@ -189,9 +189,9 @@ The interconnect-free practice on the quiet nets: the kit's shipped cell delay a
 |---|---|---|---|---|---|---|---|---|
 | buf_8 | 12 | 603.2 | 933.0 | 55.4 | -139.9 | -257.6 | 26.1 | 0 of 12 |
 | inv_4 | 12 | 628.2 | 933.0 | 60.8 | -294.0 | -543.3 | 32.4 | 12 of 12 |
-| nand3_2 | 12 | 823.4 | 1486.6 | 43.2 | -457.9 | -821.6 | 23.3 | 12 of 12 |
-| a222oi_1 | 12 | 563.2 | 1203.7 | 25.7 | -70.8 | -717.3 | 15.3 | 12 of 12 |
-| mux2i_2 | 12 | 1512.7 | 2514.2 | 55.8 | -364.2 | -637.7 | 26.8 | 12 of 12 |
-| clkinv_1 | 12 | 864.8 | 1784.9 | 40.1 | -400.9 | -845.6 | 20.6 | 12 of 12 |
+| nand3_2 | 12 | 823.4 | 1486.6 | 43.2 | -458.1 | -821.8 | 23.3 | 12 of 12 |
+| a222oi_1 | 12 | 563.2 | 1203.7 | 25.7 | -72.9 | -718.9 | 15.3 | 12 of 12 |
+| mux2i_2 | 12 | 1512.7 | 2514.2 | 55.8 | -364.5 | -638.4 | 26.8 | 12 of 12 |
+| clkinv_1 | 12 | 864.8 | 1784.9 | 40.1 | -401.8 | -847.1 | 20.7 | 12 of 12 |
 
 <!-- end of driver study -->
