@@ -89,7 +89,7 @@ A finished table is held to every point off its grid that was simulated (the edg
 
 `lib/arcs_tt.csv` gives, for each arc and table, the grid and the number of rounds, the transients the arc took, the states kept for each edge, the count of points held off the grid and of check points, how many lie past the bound, the worst ratio (miss over the bound) with its point, its ngspice and interpolated values, whether the arc is written, and the axes themselves. `tests/test_library.py` reads the committed file and fails when a written table has a worst ratio above 1 or a left-out arc has no pending row. That test is the gate for points between grid points.
 
-CI does not refine. `make sample` simulates inv_4 and nand3_2 once on the axes of the committed report, at every state, and signoff's `[[rebuilt]]` holds the resulting sample library to `lib/sample/`, its figures within 1%. It prints its transient count and wall time: 4550 transients and 1202 s on 2 cores in CI on a clean clone of 3396abf (2026-12-21), within a whole CI run of 2328 s.
+CI does not refine. `make sample` simulates inv_4 and nand3_2 once on the axes of the committed report, at every state, and signoff's `[[rebuilt]]` holds the resulting sample library to `lib/sample/`, its figures within 1%. It prints its transient count and wall time: 4550 transients and 632 s on 2 cores in CI on a clean clone of a0d9041 (2026-12-21), within a whole CI run of 2018 s, against 733 s at 89ac5d3 (a quiet machine) and 1202 s at 3396abf for the same 4550 transients in decks of 64 points.
 
 ### The tt library
 
@@ -158,4 +158,4 @@ Pin capacitance is the charge drawn from the input's source over a full swing di
 
 ## Comparison with the kit
 
-`signoff` compares every delay and slew table with the kit's own tt tables for the same cells. Its reference check on the committed library, in CI on a clean clone of 3396abf (2026-12-21), gave a median error of 10.8% over 9968 entries, against the bound of 25% for plain netlists, and mux2i_2 lies furthest at 19.4%. The library before issue 12 (at most 15 points an axis, every arc written) gave 12.4% over 6004 entries. The kit's tables are never read by the project. Our pin capacitances come out 5 to 20% below the kit's (inv_4 A 8.23 fF against 9.00 fF), and our leakage is of the same order (inv_4 5.89 pW against 4.46 pW), figures read off the kit's file once for this comparison and not used anywhere.
+`signoff` compares every delay and slew table with the kit's own tt tables for the same cells. Its reference check on the committed library, in CI on a clean clone of a0d9041 (2026-12-21), gave a median error of 10.8% over 9968 entries, as it did on the library of 2026-12-20 at 3396abf, against the bound of 25% for plain netlists, and mux2i_2 lies furthest at 19.4%. The library before issue 12 (at most 15 points an axis, every arc written) gave 12.4% over 6004 entries. The kit's tables are never read by the project. Our pin capacitances come out 5 to 20% below the kit's (inv_4 A 8.23 fF against 9.00 fF), and our leakage is of the same order (inv_4 5.89 pW against 4.46 pW), figures read off the kit's file once for this comparison and not used anywhere.
