@@ -50,11 +50,20 @@ OWN_CAPACITANCE = 10e-15
 INTRINSIC_TIME = 0.5e-9
 SETTLE_TIME_CONSTANTS = 8
 
-# 4000 steps a stop at reltol 1e-4 kept delays within 0.012% and transitions
-# within 0.18% (0.006 ps) of 40000 steps at reltol 1e-6, on inv_4 and a222oi_1
-# at the axis corners and four inner points
+# Step limit. Where the load's settling sets the stop, the output's edge is slow and the flat tail takes most
+# of the steps, so the limit follows the load's own time constant there (never past stop/1000, as the stop
+# holds eight of its R (C + 10 fF)); elsewhere it stays at stop/4000. A light load keeps the fine step whatever
+# its stop, because a slow input can still give a fast output edge (mux2i_2 S at 10 ns and 0.5 fF falls in
+# 88 ps). doc/cells.md holds the measurement against 40000 steps a stop at reltol 1e-6
+# (python3 -m dacrel.cells.steps).
 STEPS_PER_STOP = 4000
+STEPS_PER_LOAD_TIME = 160
 RELTOL = 1e-4
+
+# Arcs whose input drives an internal stage keep stop/4000: on a slow input that stage's lightly loaded node
+# switches in the middle of the ramp, which a coarse step misses (and2_1 A at 1 ns and 1 pF moved by 0.17 of
+# the bound).
+INTERNAL_STAGE = {("buf_8", "A"), ("and2_1", "A"), ("and2_1", "B"), ("mux2i_2", "S")}
 SIMULATED_PAST_STOP = 1e-5
 
 # the output must end this close to its rail, so that the supply charge is whole
@@ -63,7 +72,8 @@ FINAL_VALUE_TOLERANCE = 2e-3
 # control-mode measures keep seven significant digits
 MEASURED_TIME_TOLERANCE = 1e-5
 
-POINTS_PER_DECK = 64
+# Loading the kit's models takes about 5 s of CPU a deck, as long as some 30 points, so a deck carries many.
+POINTS_PER_DECK = 256
 
 MEASURES = ("tin", "tout", "tlower", "tupper", "qvdd", "vend")
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)$")
@@ -121,6 +131,7 @@ class ArcTables:
     accuracy: dict
     kept: dict
     rounds: int
+    rule_misses: dict
     transitions_capped: bool
     loads_capped: bool
     transients: int
@@ -223,12 +234,23 @@ class PointPlan:
     end: float
 
 
-def plan_point(cell, transition, load, thresholds, input_edge):
+def step_limit(cell, pin, load, stop):
+    """The largest time step at a point: stop/4000, or longer where the load's settling sets the stop and the
+    input drives the output stage itself."""
+    if (cell, pin) in INTERNAL_STAGE:
+        return stop / STEPS_PER_STOP
+    load_time = OHMS_AT_UNIT_DRIVE / drive_strength(cell) * load
+    return max(stop / STEPS_PER_STOP, load_time / STEPS_PER_LOAD_TIME)
+
+
+def plan_point(cell, pin, transition, load, thresholds, input_edge, steps_per_stop=None):
+    """A point's ramp, step and stop; steps_per_stop fixes the step at stop/steps_per_stop instead of the rule."""
     if not (math.isfinite(transition) and transition > 0 and math.isfinite(load) and load > 0):
         raise ValueError(f"a point needs a positive transition and load, got {transition} s and {load} F")
     stop = short(stop_time(cell, transition, load, thresholds, input_edge))
+    step = stop / steps_per_stop if steps_per_stop else step_limit(cell, pin, load, stop)
     return PointPlan(transition, short(load), short(ramp_time(transition, thresholds, input_edge)),
-                     short(stop / STEPS_PER_STOP), stop, short(stop * (1 + SIMULATED_PAST_STOP)))
+                     short(step), stop, short(stop * (1 + SIMULATED_PAST_STOP)))
 
 
 def describe_point(plan):
@@ -273,7 +295,7 @@ def levels(thresholds, vdd, input_edge, output):
             "upper_level": level(f"slew_upper_threshold_pct_{output}")}
 
 
-def render_deck(spec, thresholds, corner="tt", vdd=1.8, temp=25, kit=KIT, library=LIBRARY):
+def render_deck(spec, thresholds, corner="tt", vdd=1.8, temp=25, kit=KIT, library=LIBRARY, reltol=RELTOL):
     if not spec.plans:
         raise ValueError(f"{spec.describe()}: no points")
     subckt = f"{library}__{spec.cell}"
@@ -291,7 +313,7 @@ def render_deck(spec, thresholds, corner="tt", vdd=1.8, temp=25, kit=KIT, librar
         subckt=subckt, pin=spec.pin, input_edge=spec.input_edge, output_edge=spec.output_edge,
         side=describe_side(spec.side), corner=corner, vdd=number(vdd), temp=number(temp),
         models=kit_reference(models), netlist=kit_reference(netlist), ports=" ".join(ports),
-        start=number(start), end=number(end), reltol=number(RELTOL), points_file=POINTS_FILE,
+        start=number(start), end=number(end), reltol=number(reltol), points_file=POINTS_FILE,
         ramps=column(plan.ramp for plan in spec.plans), loads=column(plan.load for plan in spec.plans),
         steps=column(plan.step for plan in spec.plans), stops=column(plan.stop for plan in spec.plans),
         ends=column(plan.end for plan in spec.plans),
@@ -474,6 +496,7 @@ class ArcSimulator:
         self.log = log
         self.transients = 0
         self.transients_run = 0
+        self.results = {}
         self.batches = 0
 
     def wanted(self, states):
@@ -490,16 +513,23 @@ class ArcSimulator:
             for input_edge in EDGES:
                 if index not in chosen.get(output_edge(sense, input_edge), ()):
                     continue
-                plans = [plan_point(self.cell, transition, load, self.thresholds, input_edge)
+                plans = [plan_point(self.cell, self.pin, transition, load, self.thresholds, input_edge)
                          for transition, load in points]
+                if not plans:
+                    continue
                 for part in chunks(plans, POINTS_PER_DECK):
                     specs.append(DeckSpec(self.cell, self.pin, side, sense, input_edge, tuple(part)))
         return specs
 
     def measure(self, points, states=None):
         """{(state index, output edge): [EdgeResult per point]} for the states asked for"""
-        points = list(points)
-        specs = self.specs(points, states)
+        return self.measure_many([(points, states)])[0]
+
+    def measure_many(self, requests):
+        """measure() of several (points, states) requests in one batch of decks, so that they share the pool"""
+        requests = [(list(points), self.wanted(states)) for points, states in requests]
+        batches = [self.specs(points, states) for points, states in requests]
+        specs = [spec for batch in batches for spec in batch]
         decks = [render_deck(spec, self.thresholds, self.corner, self.vdd, self.temp, self.kit, self.library)
                  for spec in specs]
         jobs = [Job(spec.describe(), deck_job, {"deck_text": deck, "spec": spec, "cache_dir": str(self.cache_dir)})
@@ -514,28 +544,43 @@ class ArcSimulator:
         except SpiceError as error:
             raise NldmError(str(error)) from None
 
-        found = {}
         sides = [side for side, _ in self.states]
-        for spec, (measures, hit) in zip(specs, answers):
-            key = (sides.index(spec.side), spec.output_edge)
-            found.setdefault(key, []).extend(edge_results(spec, measures, self.thresholds, self.vdd))
-            self.transients += len(spec.plans)
-            if not hit:
-                self.transients_run += len(spec.plans)
-        return found
+        answers = iter(answers)
+        every = []
+        for (points, _), batch in zip(requests, batches):
+            found = {}
+            for spec in batch:
+                measures, hit = next(answers)
+                key = (sides.index(spec.side), spec.output_edge)
+                found.setdefault(key, []).extend(edge_results(spec, measures, self.thresholds, self.vdd))
+                self.transients += len(spec.plans)
+                if not hit:
+                    self.transients_run += len(spec.plans)
+            self.record(points, found)
+            every.append(found)
+        return every
+
+    def record(self, points, found):
+        """Keeps measured results, {(state index, output edge): [EdgeResult per point]}, for pick()."""
+        for (state, edge), results in found.items():
+            if len(results) != len(points):
+                raise NldmError(f"{self.cell} {self.pin}: {len(results)} results for {len(points)} points")
+            for point, result in zip(points, results):
+                self.results[(point, state, edge)] = result
+
+    def pick(self, point, states):
+        """The point's PointResult over the given states of each output edge, from the results simulated so far"""
+        rise_state, rise = pick_from(states["rise"], [self.results[(point, index, "rise")] for index in states["rise"]])
+        fall_state, fall = pick_from(states["fall"], [self.results[(point, index, "fall")] for index in states["fall"]])
+        return PointResult(rise_state, rise, fall_state, fall)
 
     def __call__(self, points, states=None):
         points = list(points)
         chosen = self.wanted(states)
         if not chosen["rise"] or not chosen["fall"]:
             raise ValueError(f"{self.cell} {self.pin}: each output edge needs a state to pick from")
-        found = self.measure(points, chosen)
-        picked = {}
-        for k, point in enumerate(points):
-            rise_state, rise = pick_from(chosen["rise"], [found[(index, "rise")][k] for index in chosen["rise"]])
-            fall_state, fall = pick_from(chosen["fall"], [found[(index, "fall")][k] for index in chosen["fall"]])
-            picked[point] = PointResult(rise_state, rise, fall_state, fall)
-        return picked
+        self.measure(points, chosen)
+        return {point: self.pick(point, chosen) for point in points}
 
 
 def pick_from(indices, results):
@@ -544,18 +589,6 @@ def pick_from(indices, results):
         raise ValueError(f"state indices {indices} must ascend without repeats")
     position, result = slowest(results)
     return indices[position], result
-
-
-def merge(first, second):
-    """One pick from two picks over separate sets of states, the pick that the union of the sets would give."""
-    def later(state, result, other_state, other):
-        if other.delay > result.delay or (other.delay == result.delay and other_state < state):
-            return other_state, other
-        return state, result
-
-    rise_state, rise = later(first.rise_state, first.rise, second.rise_state, second.rise)
-    fall_state, fall = later(first.fall_state, first.fall, second.fall_state, second.fall)
-    return PointResult(rise_state, rise, fall_state, fall)
 
 
 # grid geometry
@@ -679,6 +712,107 @@ def worst_intervals(misses, axis, room, count=GAINS_PER_ROUND):
     return tuple(added)
 
 
+# dropped side states
+
+# A dropped state runs again in a first-round cell where its least gap to the kept states, over the cell's nine
+# first-round points, is less than the gap's departure from the bilinear of its four corners, at the five other
+# points, plus this. A gap that follows the bilinear of positive corners has its least value at a corner, so it
+# cannot close inside the cell; one that bends can, by about as much as it bends at the points simulated.
+GAP_MARGIN = 1e-12
+
+
+def first_cell_axes(transitions, loads, i, j):
+    """The first round's transitions and loads in one cell: its two ends and the midpoint between them."""
+    return ((transitions[i], midpoint(transitions[i], transitions[i + 1]), transitions[i + 1]),
+            (loads[j], midpoint(loads[j], loads[j + 1]), loads[j + 1]))
+
+
+def first_cell_points(transitions, loads, i, j):
+    """The first round's points of one cell: its corners, the midpoints of its edges and its centre."""
+    xs, ys = first_cell_axes(transitions, loads, i, j)
+    return [(x, y) for x in xs for y in ys]
+
+
+def corner_departure(xs, ys, gaps):
+    """The largest difference between the gaps at the cell's five inner points and the bilinear of its corners.
+
+    xs and ys are the three transitions and loads of the cell's first-round points, gaps[a][b] the gap at
+    (xs[a], ys[b]).
+    """
+    if len(xs) != 3 or len(ys) != 3 or len(gaps) != 3 or any(len(row) != 3 for row in gaps):
+        raise ValueError("a cell needs its gaps at three transitions by three loads")
+    worst = 0.0
+    for a in range(3):
+        for b in range(3):
+            if a != 1 and b != 1:
+                continue
+            u = (xs[a] - xs[0]) / (xs[2] - xs[0])
+            v = (ys[b] - ys[0]) / (ys[2] - ys[0])
+            plane = ((1 - u) * (1 - v) * gaps[0][0] + (1 - u) * v * gaps[0][2] + u * (1 - v) * gaps[2][0]
+                     + u * v * gaps[2][2])
+            worst = max(worst, abs(gaps[a][b] - plane))
+    return worst
+
+
+def gap_may_close(xs, ys, gaps, margin=GAP_MARGIN):
+    """True where the least gap is less than the gaps' departure from the bilinear of the corners plus the margin."""
+    departure = corner_departure(xs, ys, gaps)
+    values = [value for row in gaps for value in row]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"a gap is not a number: {values}")
+    return min(values) < departure + margin
+
+
+def rerun_cells(delays, transitions, loads, kept, count):
+    """{output edge: {dropped state: set of first-round cells (i, j)}} where the dropped state may overtake.
+
+    delays maps (point, state, output edge) to the delay of every state at the first round's points. The gap
+    at a point is the slowest kept state's delay less the dropped state's.
+    """
+    found = {}
+    for edge in EDGES:
+        found[edge] = {}
+        for state in (index for index in range(count) if index not in kept[edge]):
+            cells = set()
+            for i, j in cells_of(transitions, loads):
+                xs, ys = first_cell_axes(transitions, loads, i, j)
+                gaps = [[max(delays[((x, y), index, edge)] for index in kept[edge]) - delays[((x, y), state, edge)]
+                         for y in ys] for x in xs]
+                if gap_may_close(xs, ys, gaps):
+                    cells.add((i, j))
+            found[edge][state] = cells
+    return found
+
+
+def probe_points(transitions, loads):
+    """One point a first-round cell, at the middle of both axes in the logarithm, where every state runs."""
+    return [(short(math.sqrt(transitions[i] * transitions[i + 1])), short(math.sqrt(loads[j] * loads[j + 1])))
+            for i, j in cells_of(transitions, loads)]
+
+
+def inside(transitions, loads, cell, point):
+    i, j = cell
+    return transitions[i] <= point[0] <= transitions[i + 1] and loads[j] <= point[1] <= loads[j + 1]
+
+
+def states_at(point, transitions, loads, rerun):
+    """{output edge: dropped states that run again at a point}: those flagged in a first-round cell holding it."""
+    return {edge: tuple(sorted(state for state, cells in rerun[edge].items()
+                               if any(inside(transitions, loads, cell, point) for cell in cells)))
+            for edge in EDGES}
+
+
+def merge_edge(result, edge, candidates):
+    """The point's pick with more states of one output edge taken in; candidates are (state, EdgeResult)."""
+    state, best = (result.rise_state, result.rise) if edge == "rise" else (result.fall_state, result.fall)
+    for other_state, other in candidates:
+        if other.delay > best.delay or (other.delay == best.delay and other_state < state):
+            state, best = other_state, other
+    if edge == "rise":
+        return PointResult(state, best, result.fall_state, result.fall)
+    return PointResult(result.rise_state, result.rise, state, best)
+
+
 # refinement
 
 @dataclass(frozen=True)
@@ -757,9 +891,11 @@ def refine(evaluate, transitions, loads, state_count=1, cap=MAX_POINTS, log=None
 @dataclass(frozen=True)
 class TableAccuracy:
     """Every point off the grid held to the accuracy bound: how many, how many past it, and the worst,
-    as the miss over the bound, the ngspice value, the interpolated value and where it lies."""
+    as the miss over the bound, the ngspice value, the interpolated value and where it lies. points counts the
+    off-grid points, the check points and the probes."""
     points: int
     checks: int
+    probes: int
     over: int
     ratio: float
     simulated: float
@@ -777,11 +913,15 @@ class TableAccuracy:
         return self.interpolated - self.simulated
 
 
-def table_accuracy(grid, transitions, loads, off_grid, checks):
-    """{table: TableAccuracy} of the grid's values against every simulated point off the grid and the checks."""
+def table_accuracy(grid, transitions, loads, off_grid, checks, probes=None):
+    """{table: TableAccuracy} of the grid's values against every simulated point off the grid, the checks and
+    the probes (points picked from every state)."""
+    probes = probes or {}
     on_grid = set(grid_points(transitions, loads))
     points = [(point, result, "off_grid") for point, result in off_grid.items() if point not in on_grid]
     points += [(point, result, "check") for point, result in checks.items()]
+    probed = [(point, result, "probe") for point, result in probes.items() if point not in on_grid]
+    points += probed
     if not points:
         raise NldmError("no point off the grid to hold the tables to")
     arrays = table_arrays(grid, transitions, loads)
@@ -798,12 +938,81 @@ def table_accuracy(grid, transitions, loads, off_grid, checks):
             if worst is None or ratio > worst[0]:
                 worst = (ratio, simulated, interpolated, point, kind)
         ratio, simulated, interpolated, point, kind = worst
-        found[table] = TableAccuracy(len(points), len(checks), over, ratio, simulated, interpolated,
-                                     point[0], point[1], kind)
+        found[table] = TableAccuracy(len(points), len(checks), len(probed),
+                                     over, ratio, simulated, interpolated, point[0], point[1], kind)
     return found
 
 
 # arc
+
+def points_by_state(points, first, rerun):
+    """{(output edge, dropped state): [points]} of the points at which each dropped state runs again."""
+    found = {}
+    for point in points:
+        for edge, states in states_at(point, *first, rerun).items():
+            for state in states:
+                found.setdefault((edge, state), []).append(point)
+    return found
+
+
+def rule_states(point, first, rerun, kept):
+    """{output edge: the kept states and the dropped ones that the rule runs again at the point}"""
+    again = states_at(point, *first, rerun)
+    return {edge: tuple(sorted(set(kept[edge]) | set(again[edge]))) for edge in EDGES}
+
+
+@dataclass(frozen=True)
+class RuleMisses:
+    """Probes of one output edge at which a state that the rule leaves out is slower than every state it runs:
+    how many, and the largest excess (s)."""
+    count: int
+    excess: float
+
+
+def rule_misses(simulator, probes, first, rerun, kept):
+    """{output edge: RuleMisses} at the probes, from the results of every state there."""
+    found = {}
+    for edge in EDGES:
+        count, excess = 0, 0.0
+        for point in probes:
+            ruled = rule_states(point, first, rerun, kept)[edge]
+            every = simulator.pick(point, every_state(len(simulator.states)))
+            slowest = every.rise if edge == "rise" else every.fall
+            ruled_delay = max(simulator.results[(point, state, edge)].delay for state in ruled)
+            if slowest.delay > ruled_delay:
+                count += 1
+                excess = max(excess, slowest.delay - ruled_delay)
+        found[edge] = RuleMisses(count, excess)
+    return found
+
+
+def later_runs(simulator, refinement, first, transitions, loads):
+    """After the rounds: the check points at the kept states, the dropped states that the rule brings back at
+    every later point and check point, and the probes at every state, all in one batch.
+
+    Returns the values of every point simulated (picks over the states run there), the checks, the probes
+    and the rule's misses at the probes.
+    """
+    count = len(simulator.states)
+    delays = {key: result.delay for key, result in simulator.results.items()}
+    rerun = rerun_cells(delays, *first, refinement.kept, count)
+    later = [point for point in refinement.values if point not in refinement.every_state]
+    checks = check_points(transitions, loads)
+    dropped = any(len(refinement.kept[edge]) < count for edge in EDGES)
+    probes = probe_points(*first) if dropped else []
+    wanted = {"rise": tuple(refinement.kept["rise"]), "fall": tuple(refinement.kept["fall"])}
+    requests = [(checks, wanted), (probes, None)]
+    for (edge, state), points in sorted(points_by_state(later + checks, first, rerun).items()):
+        requests.append((points, {edge: (state,)}))
+    simulator.measure_many(requests)
+
+    values = dict(refinement.values)
+    for point in later:
+        values[point] = simulator.pick(point, rule_states(point, first, rerun, refinement.kept))
+    checked = {point: simulator.pick(point, rule_states(point, first, rerun, refinement.kept)) for point in checks}
+    probed = {point: simulator.pick(point, every_state(count)) for point in probes}
+    return values, checked, probed, rule_misses(simulator, probes, first, rerun, refinement.kept)
+
 
 def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir="build/cache",
                      run_root="build/run/cells", workers=None, thresholds=None, kit=KIT, library=LIBRARY,
@@ -825,26 +1034,23 @@ def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir
     if refined:
         refinement = refine(simulator, start_transitions, start_loads, count, cap, log, name)
         transitions, loads = refinement.transitions, refinement.loads
-        grid = {point: refinement.values[point] for point in grid_points(transitions, loads)}
 
-        # the states that the rounds left out, at the grid points added after the first round
-        dropped = {edge: tuple(index for index in range(count) if index not in refinement.kept[edge])
-                   for edge in EDGES}
-        later = [point for point in grid if point not in refinement.every_state]
-        if later and any(dropped[edge] for edge in EDGES):
-            rest = {edge: dropped[edge] or refinement.kept[edge] for edge in EDGES}
-            for point, result in simulator(later, rest).items():
-                grid[point] = merge(grid[point], result)
-
-        checks = simulator(check_points(transitions, loads), None)
-        off_grid = {point: result for point, result in refinement.values.items() if point not in grid}
-        accuracy = table_accuracy(grid, transitions, loads, off_grid, checks)
+        # A dropped state runs again only in the first-round cells where its gap to the kept states may close,
+        # at every point simulated there after the first round and at the check points; every state runs at
+        # one probe a first-round cell, which holds the tables to the slowest of all the states.
+        first = (tuple(short(value) for value in start_transitions), tuple(short(value) for value in start_loads))
+        values, checks, probes, misses = later_runs(simulator, refinement, first, transitions, loads)
+        grid = {point: values[point] for point in grid_points(transitions, loads)}
+        off_grid = {point: result for point, result in values.items() if point not in grid}
+        accuracy = table_accuracy(grid, transitions, loads, off_grid, checks, probes)
         kept, rounds = refinement.kept, refinement.rounds
         capped = (refinement.transitions_capped, refinement.loads_capped)
         if log:
             worst = max(accuracy.values(), key=lambda found: found.ratio)
             print(f"lib: {name} done: {len(transitions)} x {len(loads)} grid in {rounds} rounds, "
-                  f"{simulator.transients} transients, worst off-grid ratio {worst.ratio:.3g}", file=log, flush=True)
+                  f"{simulator.transients} transients, worst off-grid ratio {worst.ratio:.3g}, probes "
+                  f"{len(probes)}, rule misses rise {misses['rise'].count} fall {misses['fall'].count}",
+                  file=log, flush=True)
     else:
         transitions = tuple(short(value) for value in start_transitions)
         loads = tuple(short(value) for value in start_loads)
@@ -852,6 +1058,7 @@ def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir
         check_axis("load", loads, cap)
         grid = simulator(grid_points(transitions, loads), None)
         accuracy, kept, rounds, capped = None, every_state(count), 0, (False, False)
+        misses = None
 
     def table(read):
         return np.array([[read(grid[(x, y)]) for y in loads] for x in transitions])
@@ -871,6 +1078,6 @@ def characterise_arc(cell, pin, states, corner="tt", vdd=1.8, temp=25, cache_dir
         rise_window=table(lambda point: point.rise.window),
         fall_charge=table(lambda point: point.fall.charge),
         fall_window=table(lambda point: point.fall.window),
-        accuracy=accuracy, kept=kept, rounds=rounds,
+        accuracy=accuracy, kept=kept, rounds=rounds, rule_misses=misses,
         transitions_capped=capped[0], loads_capped=capped[1],
         transients=simulator.transients, transients_run=simulator.transients_run)
