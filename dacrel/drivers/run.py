@@ -17,7 +17,8 @@ from ..spice.pool import Job, run_jobs
 from ..study.cases import aligned
 from ..study.references import coupled_case
 from ..study.run import error_ratio
-from .chain import LN4, chain_delays, driver_output, held_glitch, line_admittance, line_load, scenario_wire_edges
+from .chain import (LN4, chain_delays, driver_output, held_glitch, line_admittance, line_load,
+                    scenario_wire_edges, wire_tables)
 from .net import NEGATIVE, POSITIVE, NetCase, net_result, noise_failure
 
 SCENARIOS = ("quiet", "same", "opposite")
@@ -173,8 +174,7 @@ def settle_span(setup, cell, case, ladder_case, edges, slews, onsets, edge):
     load = net_load(setup, cell, case, edge)
     ends = []
     for line, wire_edge in edges.items():
-        delays, slew_table = (arc.tables["cell_rise"], arc.tables["rise_transition"]) if wire_edge == "rise" \
-            else (arc.tables["cell_fall"], arc.tables["fall_transition"])
+        delays, slew_table = wire_tables(arc, wire_edge)
         total = float(line_admittance(geometry, line, case.length_um, load)[1])
         delay = delays.lookup(slews[line], total)[0]
         slew = slew_table.lookup(slews[line], total)[0]
@@ -202,7 +202,7 @@ def victim_side(setup, cell, case, edge):
     geometry = setup.record[case.geometry]
     load = net_load(setup, cell, case, edge)
     victim = driver_output(arc, edge, slews_by_line(case)[2], line_admittance(geometry, 2, case.length_um, load), 0.0)
-    table = arc.tables["cell_rise" if edge == "rise" else "cell_fall"]
+    table = wire_tables(arc, edge)[0]
     return victim, setup.states.state(cell, pin, edge, table, victim.input_slew_s, victim.ceff_f)
 
 

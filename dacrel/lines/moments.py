@@ -36,23 +36,23 @@ def admittance_moments(load, count):
     raise TypeError(f"unknown load {load!r}")
 
 
-def line_moments(resistance, capacitance, length, load=None, count=4):
-    """Moments m_0 .. m_(count-1) of the far-end transfer function.
+def _recursion(resistance, capacitance, length, load, count):
+    """(far-end voltages, near-end currents) of moment orders 0 .. count-1, the near end held at a unit step.
 
-    resistance and capacitance are per metre, length in metres. The near end
-    is an ideal source and the far end meets the load admittance.
+    Position is normalised to xi = x / length, so V_k'' = (r c l^2) V_(k-1). The particular part of V_k starts
+    at xi^2, so the linear term alone carries the near-end current, -(r l)^-1 times its slope.
     """
     if not (resistance > 0 and capacitance > 0 and length > 0):
         raise ValueError("line resistance, capacitance and length must be positive")
     if count < 1:
         raise ValueError("at least one moment is needed")
 
-    # position is normalised to xi = x / length, so V_k'' = (r c l^2) V_(k-1)
     total = resistance * capacitance * length ** 2
     series = resistance * length
     admittance = admittance_moments(load, count)
 
     far_values = []
+    currents = []
     previous = None
     for k in range(count):
         if k == 0:
@@ -69,38 +69,24 @@ def line_moments(resistance, capacitance, length, load=None, count=4):
 
         voltage = polynomial.polyadd(particular, np.array([0.0, slope]))
         far_values.append(polynomial.polyval(1.0, voltage))
+        currents.append(-slope / series)
         previous = voltage
 
-    return np.array(far_values)
+    return np.array(far_values), np.array(currents)
+
+
+def line_moments(resistance, capacitance, length, load=None, count=4):
+    """Moments m_0 .. m_(count-1) of the far-end transfer function.
+
+    resistance and capacitance are per metre, length in metres. The near end
+    is an ideal source and the far end meets the load admittance.
+    """
+    return _recursion(resistance, capacitance, length, load, count)[0]
 
 
 def input_admittance_moments(resistance, capacitance, length, load=None, count=4):
     """Moments y_0 .. y_(count-1) of the near end's driving-point admittance Y(s) = sum y_k s^k.
 
-    The same recursion as line_moments, with the near end driven by a unit voltage: the near-end current
-    of moment order k is -(r l)^-1 times the slope of V_k at xi = 0, which is the linear term alone, since
-    the particular part starts at xi^2. y_0 is zero, y_1 the total capacitance, y_2 negative.
+    y_0 is zero, y_1 the total capacitance, y_2 negative.
     """
-    if not (resistance > 0 and capacitance > 0 and length > 0):
-        raise ValueError("line resistance, capacitance and length must be positive")
-    if count < 1:
-        raise ValueError("at least one moment is needed")
-    total = resistance * capacitance * length ** 2
-    series = resistance * length
-    admittance = admittance_moments(load, count)
-
-    far_values = []
-    currents = []
-    previous = None
-    for k in range(count):
-        particular = np.array([1.0]) if k == 0 else polynomial.polyint(previous, 2) * total
-        slope_particular = polynomial.polyval(1.0, polynomial.polyder(particular)) if particular.size > 1 else 0.0
-        value_particular = polynomial.polyval(1.0, particular)
-        load_current = sum(far_values[i] * admittance[k - i] for i in range(k))
-        slope = -(load_current + slope_particular / series + admittance[0] * value_particular) / (
-            1.0 / series + admittance[0])
-        voltage = polynomial.polyadd(particular, np.array([0.0, slope]))
-        far_values.append(polynomial.polyval(1.0, voltage))
-        currents.append(-slope / series)
-        previous = voltage
-    return np.array(currents)
+    return _recursion(resistance, capacitance, length, load, count)[1]
