@@ -1,9 +1,6 @@
 import math
-import os
 import re
 import shutil
-import signal
-import subprocess
 from decimal import Decimal
 from pathlib import Path
 
@@ -20,6 +17,7 @@ from dacrel.cells.tables import read_cells
 from dacrel.kit import liberty_header, liberty_path
 from test_cell_axes import worst_net
 from test_liberty import build_cell, build_library, cell_record, load_case
+from watched import run_watched
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "lib" / "dacrel_hd__tt_025C_1v80.lib"
@@ -410,18 +408,13 @@ def run_sta(commands, folder, name):
         raise StaError("no sta on PATH")
     script = folder / f"{name}.tcl"
     script.write_text("\n".join(commands) + "\n")
-    # sta runs in a session of its own, so that a hung sta is killed with anything it started
-    process = subprocess.Popen([program, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
-    try:
-        stdout, stderr = process.communicate(timeout=WATCHDOG_SECONDS)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
-        raise StaError(f"sta ran {name}.tcl for {WATCHDOG_SECONDS} s without ending and was killed") from None
+    found = run_watched([program, "-no_init", "-no_splash", "-exit", str(script)], folder, WATCHDOG_SECONDS)
+    if found is None:
+        raise StaError(f"sta ran {name}.tcl for {WATCHDOG_SECONDS} s without ending and was killed")
+    returncode, stdout, stderr = found
     text = stdout + stderr
-    if process.returncode != 0 or re.search(r"^(Error|Warning)", text, re.MULTILINE):
-        raise StaError(f"sta exited with {process.returncode} on {name}.tcl:\n{text[-2000:]}")
+    if returncode != 0 or re.search(r"^(Error|Warning)", text, re.MULTILINE):
+        raise StaError(f"sta exited with {returncode} on {name}.tcl:\n{text[-2000:]}")
     return text
 
 

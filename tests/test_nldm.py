@@ -247,23 +247,38 @@ def test_a_state_never_slowest_drops_out_of_the_rounds():
     assert evaluate.calls[0][1] == {"rise": (0, 1, 2), "fall": (0, 1, 2)}
 
 
+def point_results(point, delays):
+    """{(point, state, output edge): EdgeResult} from {(state, output edge): delay}"""
+    return {(point, state, output): edge(delay) for (state, output), delay in delays.items()}
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_merged_picks_keep_the_slowest_in_both_orders(order):
-    current = PointResult(0, edge(80 * PS), 0, edge(30 * PS))
-    candidates = [(2, edge(60 * PS)), (3, edge(45 * PS))]
-    if order == (1, 0):
-        candidates.reverse()
-    rise = nldm.merge_edge(current, "rise", candidates)
-    fall = nldm.merge_edge(current, "fall", candidates)
-    assert (rise.rise_state, rise.rise.delay, rise.fall_state, rise.fall.delay) == (0, 80 * PS, 0, 30 * PS)
-    assert (fall.rise_state, fall.fall_state, fall.fall.delay) == (0, 2, 60 * PS)
+def test_picks_over_the_states_run_keep_the_slowest_in_both_orders(order):
+    # a kept state 0 and dropped states 2 and 3 that the rule runs again; 60 and 45 ps change states by order
+    point = (1e-10, 1e-14)
+    second, third = (60 * PS, 45 * PS) if order == (0, 1) else (45 * PS, 60 * PS)
+    results = point_results(point, {(0, "rise"): 80 * PS, (0, "fall"): 30 * PS, (2, "rise"): second,
+                                    (2, "fall"): second, (3, "rise"): third, (3, "fall"): third})
+    picked = nldm.pick_results(results, point, {"rise": (0, 2, 3), "fall": (0, 2, 3)})
+    assert (picked.rise_state, picked.rise.delay) == (0, 80 * PS)
+    assert (picked.fall_state, picked.fall.delay) == ((2 if order == (0, 1) else 3), 60 * PS)
+    only_kept = nldm.pick_results(results, point, {"rise": (0,), "fall": (0,)})
+    assert (only_kept.fall_state, only_kept.fall.delay) == (0, 30 * PS)
 
 
-def test_merged_tie_keeps_the_lower_state():
-    merged = nldm.merge_edge(PointResult(3, edge(10 * PS), 3, edge(10 * PS)), "rise", [(1, edge(10 * PS))])
-    assert (merged.rise_state, merged.fall_state) == (1, 3)
-    merged = nldm.merge_edge(PointResult(1, edge(10 * PS), 1, edge(10 * PS)), "fall", [(5, edge(10 * PS))])
-    assert merged.fall_state == 1
+def test_a_tie_between_states_run_keeps_the_lower_state():
+    point = (1e-10, 1e-14)
+    results = point_results(point, {(1, "rise"): 10 * PS, (3, "rise"): 10 * PS, (1, "fall"): 10 * PS,
+                                    (5, "fall"): 10 * PS})
+    picked = nldm.pick_results(results, point, {"rise": (1, 3), "fall": (1, 5)})
+    assert (picked.rise_state, picked.fall_state) == (1, 1)
+
+
+def test_a_pick_of_a_state_not_run_fails():
+    point = (1e-10, 1e-14)
+    results = point_results(point, {(0, "rise"): 10 * PS, (0, "fall"): 10 * PS})
+    with pytest.raises(KeyError):
+        nldm.pick_results(results, point, {"rise": (0, 1), "fall": (0,)})
 
 
 # dropped side states
@@ -349,9 +364,12 @@ def test_a_dropped_state_that_overtakes_inside_a_cell_is_found():
     point = (xs[0], ys[0] + 0.326 * (ys[2] - ys[0]))
     assert gap(*point) < 0
     assert nldm.states_at(point, FIRST_TRANSITIONS, FIRST_LOADS, rerun)["rise"] == (1,)
-    current = PointResult(0, edge(kept(*point)), 0, edge(kept(*point)))
-    merged = nldm.merge_edge(current, "rise", [(1, edge(dropped(*point)))])
-    assert merged.rise_state == 1 and merged.rise.delay == dropped(*point)
+    ruled = nldm.rule_states(point, (FIRST_TRANSITIONS, FIRST_LOADS), rerun, {"rise": (0,), "fall": (0,)})
+    assert ruled == {"rise": (0, 1), "fall": (0, 1)}
+    results = point_results(point, {(0, "rise"): kept(*point), (1, "rise"): dropped(*point),
+                                    (0, "fall"): kept(*point), (1, "fall"): dropped(*point)})
+    picked = nldm.pick_results(results, point, ruled)
+    assert picked.rise_state == 1 and picked.rise.delay == dropped(*point)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss miss:gap_rule_unseen_bend: a gap that bends only between the "

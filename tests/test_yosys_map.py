@@ -2,14 +2,14 @@ import json
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+
+from watched import run_watched
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "cells"
@@ -101,21 +101,19 @@ def run_yosys(commands, folder, name):
     # library rewritten within the second could be read stale; each run gets its own TMPDIR instead
     temporary = short_temporary_folder()
     environment = dict(os.environ, TMPDIR=str(temporary))
-    # yosys runs in a session of its own, so that a hung yosys and its yosys-abc are killed together
-    process = subprocess.Popen(["yosys", "-q", "-l", str(log), "-s", str(script)], cwd=folder, env=environment,
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    # a hung yosys is killed together with its yosys-abc
     try:
-        stdout, stderr = process.communicate(timeout=WATCHDOG_SECONDS)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
-        raise YosysError(f"yosys ran {name}.ys for {WATCHDOG_SECONDS} s without ending and was killed as hung; "
-                         f"these designs map in about a second (TMPDIR {temporary}, "
-                         f"TERM {os.environ.get('TERM', 'unset')})") from None
+        found = run_watched(["yosys", "-q", "-l", str(log), "-s", str(script)], folder, WATCHDOG_SECONDS,
+                            env=environment)
     finally:
         shutil.rmtree(temporary, ignore_errors=True)
+    if found is None:
+        raise YosysError(f"yosys ran {name}.ys for {WATCHDOG_SECONDS} s without ending and was killed as hung; "
+                         f"these designs map in about a second (TMPDIR {temporary}, "
+                         f"TERM {os.environ.get('TERM', 'unset')})")
+    returncode, stdout, stderr = found
     text = log.read_text() if log.is_file() else ""
-    return process.returncode, text + stdout + stderr
+    return returncode, text + stdout + stderr
 
 
 def require(path):

@@ -348,22 +348,21 @@ def check_limits(where, limits, transition_end, load_end=None):
     (load_end given) max_capacitance positive and within the load axis."""
     if not isinstance(limits, Limits):
         raise LibertyError(f"{where}: {limits!r} is not a Limits")
-    transition = _number(limits.max_transition, f"{where}: max_transition")
-    if transition <= 0:
-        raise LibertyError(f"{where}: max_transition {transition:.6g} s is not positive")
-    if transition > transition_end:
-        raise LibertyError(f"{where}: max_transition {transition:.6g} s lies past the input transition axis, "
-                           f"which ends at {transition_end:.6g} s")
+    _within_axis(where, "max_transition", limits.max_transition, "s", "input transition axis", transition_end)
     if load_end is None:
         if limits.max_capacitance is not None:
             raise LibertyError(f"{where}: an input carries no max_capacitance in this model")
         return
-    capacitance = _number(limits.max_capacitance, f"{where}: max_capacitance")
-    if capacitance <= 0:
-        raise LibertyError(f"{where}: max_capacitance {capacitance:.6g} F is not positive")
-    if capacitance > load_end:
-        raise LibertyError(f"{where}: max_capacitance {capacitance:.6g} F lies past the load axis, "
-                           f"which ends at {load_end:.6g} F")
+    _within_axis(where, "max_capacitance", limits.max_capacitance, "F", "load axis", load_end)
+
+
+def _within_axis(where, name, value, unit, axis, end):
+    """A limit that is a positive number no further than its axis's end."""
+    value = _number(value, f"{where}: {name}")
+    if value <= 0:
+        raise LibertyError(f"{where}: {name} {value:.6g} {unit} is not positive")
+    if value > end:
+        raise LibertyError(f"{where}: {name} {value:.6g} {unit} lies past the {axis}, which ends at {end:.6g} {unit}")
 
 
 def check_library(library):

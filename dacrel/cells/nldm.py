@@ -570,9 +570,7 @@ class ArcSimulator:
 
     def pick(self, point, states):
         """The point's PointResult over the given states of each output edge, from the results simulated so far"""
-        rise_state, rise = pick_from(states["rise"], [self.results[(point, index, "rise")] for index in states["rise"]])
-        fall_state, fall = pick_from(states["fall"], [self.results[(point, index, "fall")] for index in states["fall"]])
-        return PointResult(rise_state, rise, fall_state, fall)
+        return pick_results(self.results, point, states)
 
     def __call__(self, points, states=None):
         points = list(points)
@@ -581,6 +579,14 @@ class ArcSimulator:
             raise ValueError(f"{self.cell} {self.pin}: each output edge needs a state to pick from")
         self.measure(points, chosen)
         return {point: self.pick(point, chosen) for point in points}
+
+
+def pick_results(results, point, states):
+    """PointResult of the slowest of the given states of each output edge at a point; results maps
+    (point, state, output edge) to an EdgeResult."""
+    picked = {edge: pick_from(states[edge], [results[(point, index, edge)] for index in states[edge]])
+              for edge in EDGES}
+    return PointResult(picked["rise"][0], picked["rise"][1], picked["fall"][0], picked["fall"][1])
 
 
 def pick_from(indices, results):
@@ -727,12 +733,6 @@ def first_cell_axes(transitions, loads, i, j):
             (loads[j], midpoint(loads[j], loads[j + 1]), loads[j + 1]))
 
 
-def first_cell_points(transitions, loads, i, j):
-    """The first round's points of one cell: its corners, the midpoints of its edges and its centre."""
-    xs, ys = first_cell_axes(transitions, loads, i, j)
-    return [(x, y) for x in xs for y in ys]
-
-
 def corner_departure(xs, ys, gaps):
     """The largest difference between the gaps at the cell's five inner points and the bilinear of its corners.
 
@@ -800,17 +800,6 @@ def states_at(point, transitions, loads, rerun):
     return {edge: tuple(sorted(state for state, cells in rerun[edge].items()
                                if any(inside(transitions, loads, cell, point) for cell in cells)))
             for edge in EDGES}
-
-
-def merge_edge(result, edge, candidates):
-    """The point's pick with more states of one output edge taken in; candidates are (state, EdgeResult)."""
-    state, best = (result.rise_state, result.rise) if edge == "rise" else (result.fall_state, result.fall)
-    for other_state, other in candidates:
-        if other.delay > best.delay or (other.delay == best.delay and other_state < state):
-            state, best = other_state, other
-    if edge == "rise":
-        return PointResult(state, best, result.fall_state, result.fall)
-    return PointResult(result.rise_state, result.rise, state, best)
 
 
 # refinement
