@@ -24,9 +24,11 @@ five_line: install
 drivers: install
 	$(PYTHON) -m dacrel drivers
 
-# NET.sub, the SPEFs and the Verilog of every listed net, OpenSTA's paths on them, written into doc/outputs.md
+# NET.sub, the SPEFs and the Verilog of every listed net, OpenSTA's paths on them, and the whole path list's
+# SDF and timed paths, written into doc/outputs.md
 outputs: install
 	$(PYTHON) -m dacrel.outputs --doc
+	$(PYTHON) -m dacrel.bench paths --doc
 
 test: install pytest build signoff
 
@@ -53,6 +55,7 @@ benches:
 	$(PYTHON) -m dacrel.bench line --rows build/bench/line_edges.csv | tee build/bench/line.txt
 	$(PYTHON) -m dacrel.bench proximity --rows build/bench/proximity_edges.csv | tee build/bench/proximity.txt
 	$(PYTHON) -m dacrel.bench playback --rows build/bench/playback_points.csv | tee build/bench/playback.txt
+	$(PYTHON) -m dacrel.bench paths --first 3 --rows build/bench/paths_rows.csv | tee build/bench/paths.txt
 
 # two cells on two nets of the driver study, which must run to its end; the report stays under build/
 drivers_smoke:

@@ -34,9 +34,9 @@ Before design work the plan was broken on concrete cases (Magic extractions, num
    * - 4
      - Aggressors change the driver delay and the receiver slew, which wire triples cannot carry (inv_4 into 1 mm).
      - high
-     - OpenSTA reads the SPEF for min with coupling x0 and for max with x2; the Liberty transition axis runs to 5 ns.
-     - paths bench, 10% on the fixed path list
-     - later
+     - OpenSTA reads the SPEF for min with coupling x0 and for max with x2; the Liberty transition axis runs to 5 ns. Grounded coupling still cannot carry the driver (row 38), so NET.sdf annotates the victim's whole path from the playback, and the x0 and x2 SPEFs give OpenSTA only its slews.
+     - paths bench (``python3 -m dacrel.bench paths``), gated at 10% by ``signoff/gates/paths.toml``; CI times the path list's first three nets, ``make`` all ten
+     - now
    * - 5
      - ngspice EXP sources fall back after one step without TD2 (EXP(0 1.8 1n 100p) reads -1.7e-13 V at 4 ns).
      - medium
@@ -132,9 +132,9 @@ A second reading of the plan raised three cases. Cases 17 and 18 were run as the
    * - 17
      - The SDF max searches onsets only over -1 to 0.5 of the quiet delay. On 3 mm of minimum-pitch met1 with a 50 fF, 100 ohm, 50 fF load, near-step edges and falling aggressors, the quiet 50% delay is 761.8 ps and the last crossing is 1853 ps at st/Delta(1) = 0.5, 2301 ps at 1.5, 2547 ps at 2 and 3038 ps at 3. The glitch alone bottoms at 1.05 V and never crosses; the pull-back comes from an aggressor that lands while the victim is still rising. A search to 0.5 is 64% short, and a paths bench aligned as the SDF case repeats it.
      - high
-     - The SDF search must widen its onset range until each extreme lies inside it (or take stated arrival windows), and report nets whose glitch alone crosses the threshold. The study draw stays as it is.
-     - ``run_review.py`` case 1 (sdf_range decks); pending row ``miss:sdf_onset_search`` until the SDF writer lands with a test at this case
-     - later
+     - The SDF search must widen its onset range until each extreme lies inside it (or take stated arrival windows), and report nets whose glitch alone crosses the threshold. The study draw stays as it is. The alignment search extends its lags past whichever end the extreme lies at, and a search that has not bracketed its extreme within its count of decks is undecided and fails the paths bench.
+     - ``tests/test_outputs_searches.py`` (inv_4 into that net with 10 ps inputs: each extreme strictly inside its search's lags, the greatest past st/Delta(1) = 0.5); ``tests/test_outputs_alignment.py``
+     - now
    * - 18
      - A macromodel that realises only H_ij draws no current, so the driver switches unloaded and feels no aggressor. With inv_4 driving 1 mm (125 ps ramp), the ladder gives a driver delay of 307 ps quiet and 1065 ps opposite on the rising output, while the macromodel's driver takes 33 ps in every case; driver input to receiver output comes out 38 to 83% short. The plan's 403 and 809 ps were not reproduced for either edge.
      - high
@@ -307,8 +307,8 @@ Rows 37 to 42 are findings 20 to 25 of the review of the driver, Liberty, output
      - Grounded coupling at any fixed factor cannot carry the victim's driver under opposite aggressors (three inv_4 drivers, 1 mm: 1168 ps in ngspice, 874 ps from OpenSTA at x2).
      - high
      - The SDF's IOPATH for the victim's driver comes from playback against NET.sub with the aggressors' drivers at the same alignment.
-     - paths bench, 10% on the fixed path list; pending rows ``step6:sdf`` and ``step6:timed_paths``
-     - later
+     - paths bench, 10% on the fixed path list (inv_4 into 1 mm, rising wire: OpenSTA's max path with NET.sdf within 0.05% of ngspice's greatest in the run of this step, doc/outputs.md)
+     - now
    * - 39
      - Reducing the near-end admittance like a transfer gives no load (1 mm, 9 fF far end: k1 = m0 p1 = 0).
      - high
@@ -325,7 +325,7 @@ Rows 37 to 42 are findings 20 to 25 of the review of the driver, Liberty, output
      - The table axes did not cover the study's nets (inv_4 into 5 mm: far-end slew 6.2 to 6.4 ns, driver loads 0.7 to 2.3 pF).
      - medium
      - Transition axis 10 ps to 10 ns and load axis 0.5 fF to 3 pF.
-     - ``tests/test_cell_axes.py`` (the study's worst net against both axes); the paths bench later
+     - ``tests/test_cell_axes.py`` (the study's worst net against both axes); the paths bench, which counts every victim-path lookup off an axis in OpenSTA with the x0 and x2 SPEFs (``off_axis_lookups``, gated at zero in ``signoff/dacrel.toml``)
      - now
    * - 42
      - signoff's rebuilt check compares whole files with the same cells, so a two-cell sample against the six-cell library fails.
@@ -565,7 +565,7 @@ Rows 65 to 67 are findings 41 to 43 of the review of the library repair in the p
 Review of the outputs
 ---------------------
 
-Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classification and of the outputs in the plan, which ran three-line nets of real cells in ngspice, OpenSTA on hand-written SPEF and SDF files and 4800 reductions of the near-end admittance before this part was built. Rows 71 to 73 belong to the SDF and timed paths, which are not built yet and stand in ``signoff/pending``. Rows 76 to 78 were found while building NET.sub, its playback and the SPEF.
+Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classification and of the outputs in the plan, which ran three-line nets of real cells in ngspice, OpenSTA on hand-written SPEF and SDF files and 4800 reductions of the near-end admittance before this part was built. Rows 76 to 78 were found while building NET.sub, its playback and the SPEF, and rows 79 to 84 while building the SDF and the timed paths.
 
 .. list-table:: Review of the outputs
    :header-rows: 1
@@ -581,26 +581,26 @@ Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classifi
      - The plan's own timed-path nets are noise failures: bare inv_4 nets held high dip to 0.542 to 0.564 V at 1 to 3 mm and the receiver switches, while with a 100 ohm, 150/150 fF pi all six cells at 1 mm hold (1.33 to 1.58 V held high, 0.06 to 0.23 V held low).
      - medium
      - The fixed net list keeps every cell on a pi-loaded net and the bare 3 mm inv_4 net as a noise failure, each with its expected class. Noise-failed paths are printed as their own figure and never skipped.
-     - ``tests/cases/outputs/nets.csv``; the playback bench's ``noise_class_misses``, gated at zero (the bare net fails held high, every other net holds); ``tests/test_outputs_nets.py`` (every cell has a timed net). The paths bench is not built yet.
+     - ``tests/cases/outputs/nets.csv``; the playback bench's ``noise_class_misses``, gated at zero (the bare net fails held high, every other net holds); ``tests/test_outputs_nets.py`` (every cell has a timed net); the paths bench prints ``noise_failures`` and names the bare net's two edges, which CI's first three nets include
      - now
    * - 71
      - The SDF summed a driver extreme and a wire extreme taken at different alignments: inv_4 into 1 mm with a 100 ohm, 150/150 fF pi came out at 2627 ps against 1947 ps in ngspice (+35%), and buf_8 +23.5%.
      - high
-     - Each aggressor's onset is searched on the whole path, and the driver's IOPATH, the INTERCONNECT and the receiver's IOPATH of an extreme all come from that one deck.
-     - not built yet (``step6:sdf``, ``step6:timed_paths``)
-     - later
+     - Each aggressor's onset is searched on the whole path, and the driver's IOPATH, the INTERCONNECT and the receiver's IOPATH of an extreme all come from that one deck (row 81).
+     - the paths bench on ``inv_4_m1_1mm``, the first net of CI's part: OpenSTA with NET.sdf 1963.9 ps against 1964.9 ps in ngspice on the rising wire, where the greatest driver, wire and receiver parts of the playback's search, taken at different lags, sum to 2194.1 ps (+11.7%); ``tests/test_outputs_sdf.py`` (OpenSTA's min and max paths are the sums of the slots as written)
+     - now
    * - 72
      - The wire's greatest delay at 50% grows without end on a net that passes the noise check (inv_4 into 3 mm, 50 ohm, 50/50 fF: 8959 ps at 8 ns of lag while the path is back at its quiet 1647 ps).
      - high
-     - The wire's time ends at the far node's last crossing before the receiver's output makes its last crossing, and the search ends where the receiver no longer switches back; a search at its deck count is undecided.
-     - not built yet (``miss:sdf_onset_search``); the net is on the list as ``inv_4_m1_3mm``
-     - later
+     - The wire's time ends at the far node's crossing that belongs to the receiver output's last crossing (row 79), and the search ends where the receiver no longer switches back; a search at its deck count is undecided.
+     - ``tests/test_outputs_searches.py`` (that net: the playback's greatest path at 6.631 ns of lag, switched back, 7865.7 ps; at 6.703 ns the receiver holds and the path is 1657.0 ps); ``tests/test_outputs_alignment.py``
+     - now
    * - 73
      - The greatest path sits at a cliff, so a reference at the SDF's own alignment is decided by the sign of a 1% error (7807 ps at 6.55 ns of lag, 1647 ps at 6.60 ns).
      - high
      - The ngspice reference searches its own extreme from the playback's lag, extreme against extreme.
-     - not built yet (``step6:timed_paths``)
-     - later
+     - ``tests/test_outputs_searches.py`` (that net with the reference's c12 and c23 at 0.99 of the record's, within 10%); the paths bench
+     - now
    * - 74
      - Weak cells slew far past the 10 ns transition axis on the plan's path nets (a222oi_1 into 1 mm with a 100 ohm, 150/150 fF pi: 16.8 ns at the receiver).
      - high
@@ -622,12 +622,42 @@ Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classifi
    * - 77
      - Two timed nets of the list lie within their driver's max_capacitance at the coupling's own value and past it with the coupling grounded at twice, as ``NET_x2.spef`` gives OpenSTA's max path: a222oi_1 on 1 mm of met1_s0p42 (379 against 312 fF, a 12.08 ns slew at the receiver in OpenSTA) and clkinv_1 on 5 mm of met1_s0p14 (2395 against 1444 fF). No study net keeps a222oi_1 within its limit at x2.
      - medium
-     - None in this part: the playback reads no table. Listed as ``miss:x2_past_max_capacitance`` for the paths bench, which fails a lookup off any axis.
-     - ``tests/test_outputs_nets.py`` (every timed net at x2, these two expected failures)
-     - later
+     - The path list leaves both nets out and gives a222oi_1 a 0.5 mm net of met1_s0p42 (241 fF at x2). The two nets stay on the net list for the playback and stand in ``signoff/pending`` as ``miss:x2_past_max_capacitance``.
+     - ``tests/test_outputs_nets.py`` (every timed net at x2, these two expected failures); ``tests/test_outputs_timed_paths.py`` (every net of the path list within its limit at x2); the paths bench's ``off_axis_lookups``
+     - now
    * - 78
      - The plan's hand case (72.6 against 72.9 ps) is not reproduced by the coupled lines with the neighbours' near ends grounded (55.7 ps), because their far ends float and carry charge.
      - low
      - The case is the victim alone with its couplings grounded, which the single-line admittance realises; the test says so.
      - ``tests/test_outputs_macromodel.py``
+     - now
+   * - 79
+     - The receiver's output crosses 50% before its input does wherever the far node's edge is slow, so "the far node's last crossing before the receiver output's last" finds an earlier crossing or none. inv_4 into 1 mm with a 100 ohm, 150/150 fF pi at 8 sections, quiet rising wire: the far node crosses 50% at 1282.9 ps and the receiver's output at 1256.2 ps.
+     - high
+     - The far node's crossing is its first in the wire's direction after the last time before the receiver output's last crossing at which it lay on the far side of 50% since its first crossing; the driver output's the same. A glitch after the receiver's last crossing adds nothing, a recovery that switched the receiver back is the crossing taken, and a receiver part may be negative.
+     - ``tests/test_outputs_playback.py`` (the looped deck: parts against the single decks' crossings, the quiet receiver part negative); row 72's test
+     - now
+   * - 80
+     - ngspice prints a vector substituted with ``$&`` to six significant digits, so a ``td`` taken from the last sample before a crossing can round past it and the measure fails ("out of interval"). inv_4 into 1 mm, rising wire, opposite aggressors at 436 ps of lag: the driver output's sample at 1413.09 ps, its crossing at 1413.57 ps.
+     - medium
+     - ``td`` is set 2e-5 of itself earlier than the sample, more than the rounding and less than a time step.
+     - the paths bench on ``inv_4_m1_1mm`` in CI (that deck)
+     - now
+   * - 81
+     - Taking each part's own least and greatest over the two extreme decks adds parts of different decks. inv_4 into 1 mm, rising wire: the greatest deck's receiver part is -43.3 ps and the least deck's +5.5 ps, so OpenSTA's min path came to 681.3 ps against the least deck's 730.1 ps and ngspice's 731.7 ps (6.9%).
+     - high
+     - Every min slot takes its part from the deck whose path is least and every max slot from the deck whose path is greatest, whichever case each deck is. A part's min slot may then exceed its max slot, which OpenSTA 3.1.0 reads as written.
+     - ``tests/test_outputs_sdf.py`` (decks in both orders with unequal parts, slots from whole decks; OpenSTA's paths as the slots' sums); ``[[fault]] sdf_min_max_swapped`` against ``spec:timed_paths``
+     - now
+   * - 82
+     - OpenSTA 3.1.0 refuses an SDF without a cell (Error 170, syntax error), which a net whose noise failure breaks both edges would have.
+     - low
+     - Such a net gets no SDF, and OpenSTA times it from the Liberty and the SPEFs; its paths are printed as noise failures and not compared.
+     - ``tests/test_outputs_sdf.py`` (no edge, no SDF); the paths bench on ``inv_4_m1_3mm_bare`` in CI
+     - now
+   * - 83
+     - Each aggressor's onset is searched as one lag shared by both aggressors, not as two. The listed geometries and cells are symmetric about the victim, so the extreme of a symmetric function of two onsets is taken on the diagonal; an extreme off the diagonal (a saddle there) would be missed.
+     - medium
+     - The search keeps one lag. After each playback search one deck runs its best lag with the two onsets moved apart by 0.5, 1 and 2 first steps (line 1 later, line 3 earlier; the other way gives the same path on these lines), and the bench prints how far past the extreme any of them went. Three spreads one way are a sample of the plane, not a search of it.
+     - the paths bench's ``off_diagonal_excess_ps`` and ``off_diagonal_beyond_bound``: over the whole list every probe fell short of its extreme, the nearest by 0.97 ps (``inv_4_m1_1mm``, falling wire, greatest), in the run that wrote doc/outputs.md
      - now

@@ -48,7 +48,7 @@ def test_one_row_is_read_field_by_field(tmp_path):
 @pytest.mark.parametrize("row, message", [
     ("inv_4_m1_1mm,inv_4,met1_s0p14,1000,pi,100,150,150,100,-1.01,0,0,0,holds,holds,timed", "same_st1 -1.01"),
     ("inv_4_m1_1mm,inv_4,met1_s0p14,1000,pi,100,150,150,100,0,0,0,0.51,holds,holds,timed", "opposite_st3 0.51"),
-    ("inv_4_m1_1mm,inv_4,met1_s0p14,999,pi,100,150,150,100,0,0,0,0,holds,holds,timed", "length_um 999"),
+    ("inv_4_m1_1mm,inv_4,met1_s0p14,499,pi,100,150,150,100,0,0,0,0,holds,holds,timed", "length_um 499"),
     ("inv_4_m1_1mm,inv_4,met1_s0p14,1000,pi,49,150,150,100,0,0,0,0,holds,holds,timed", "load_ohm 49"),
     ("inv_4_m1_1mm,inv_4,met1_s0p14,1000,pi,100,150,251,100,0,0,0,0,holds,holds,timed", "far_load_ff 251"),
     ("inv_4_m1_1mm,inv_4,met1_s0p14,1000,bare,0,0,1,100,0,0,0,0,holds,holds,timed", "three load fields must be 0"),

@@ -92,8 +92,14 @@ def net_case(scenario, onsets=(0.0, 0.0), **changes):
 def test_a_scenario_deck_refuses_cases_that_differ():
     with pytest.raises(ValueError, match="sections differs"):
         render_scenario_deck([net_case("quiet"), net_case("same", sections=16)])
-    with pytest.raises(ValueError, match="each scenario once"):
+    with pytest.raises(ValueError, match="each label once"):
         render_scenario_deck([net_case("quiet"), net_case("quiet")])
+    with pytest.raises(ValueError, match="each label once"):
+        render_scenario_deck([net_case("same"), net_case("same")], labels=["lag_0", "lag_0"])
+    with pytest.raises(ValueError, match="one word"):
+        render_scenario_deck([net_case("same")], labels=["lag 0"])
+    with pytest.raises(ValueError, match="1 labels for 2 runs"):
+        render_scenario_deck([net_case("same"), net_case("same")], labels=["lag_0"])
     with pytest.raises(ValueError, match="at least one case"):
         render_scenario_deck([])
 
@@ -113,10 +119,20 @@ def test_the_scenario_loop_gives_the_single_decks_delays(tmp_path):
         assert looped[case.scenario].result.path_s == pytest.approx(single.path_s, abs=0.05e-12)
         assert not looped[case.scenario].switched_back
 
+        # no crossing comes twice here, so the path's parts end at the single deck's crossings, and the
+        # receiver's output crosses 50% before its input does, a negative receiver part
+        driver, wire, receiver = looped[case.scenario].parts_s
+        assert driver == pytest.approx(single.stage_s[0.5] - single.wire_s[0.5], abs=0.05e-12)
+        assert wire == pytest.approx(single.wire_s[0.5], abs=0.05e-12)
+        assert driver + wire + receiver == pytest.approx(single.path_s, abs=0.05e-12)
+        if case.scenario == "quiet":
+            assert receiver < 0
+
 
 def test_a_receiver_output_that_crosses_twice_switched_back():
     case = net_case("quiet")
-    measures = {"tdin": 0.0, "tdo_50": 1e-10, "trx_50": 3e-10, "try": 9e-10, "try_first": 4e-10}
+    measures = {"tdin": 0.0, "tdo_50": 1e-10, "trx_50": 3e-10, "try": 9e-10, "try_first": 4e-10,
+                "tdo_path": 1e-10, "trx_path": 3e-10}
     from dacrel.drivers.net import final_levels, time_origin
     measures.update(final_levels(case))
     measures = {name: value + (time_origin(case) if name.startswith("t") else 0.0) for name, value in measures.items()}
@@ -175,7 +191,7 @@ NETS = {net.name: net for net in read_nets(NET_LIST, load_record())}
 def test_stops_double_at_most_twice(monkeypatch, failures, settles):
     stops = []
 
-    def fake(cases, interconnect, kind, cache_dir, run_dir):
+    def fake(cases, interconnect, kind, cache_dir, run_dir, labels=None):
         stops.append(cases[0].stop_s)
         if len(stops) <= failures:
             raise SimulationError("loop-quiet: vrx2_end reads 1.7 V at the stop time, not 1.8 V, so the net had "

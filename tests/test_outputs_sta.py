@@ -131,9 +131,10 @@ def path_report(k, edge, kinds=("min", "max"), mark=None):
     lines = [f"dacrel path {k} {edge} begin"]
     for kind in kinds:
         lines += [f"Startpoint: a{k} (input port)", f"Endpoint: y{k} (output port)", "Path Group: unconstrained",
-                  f"Path Type: {kind}", "", "      Delay        Time   Description", "-" * 40,
+                  f"Path Type: {kind}", "", "      Cap      Slew     Delay      Time   Description", "-" * 40,
                   "   0.000000    0.000000 v input external delay",
-                  f"   0.821456    0.821456 {mark} y{k} (out)", "               0.821456   data arrival time",
+                  f"   0.008200    0.100000    0.000000    0.000000 {mark} a{k} (in)",
+                  f"               0.100000    0.821456    0.821456 {mark} y{k} (out)", "               0.821456   data arrival time",
                   "(Path is unconstrained)", ""]
     return lines + [f"dacrel path {k} {edge} end"]
 

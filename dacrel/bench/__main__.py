@@ -4,7 +4,7 @@ import argparse
 import importlib
 import sys
 
-BENCHES = ("geometry", "line", "proximity", "playback")
+BENCHES = ("geometry", "line", "proximity", "playback", "paths")
 
 
 def main(argv=None):

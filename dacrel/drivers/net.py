@@ -1,6 +1,7 @@
 """The transistor-level net: three copies of one cell drive the three lines, three more receive them."""
 
 import math
+import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -33,6 +34,8 @@ SIMULATED_PAST_STOP = 1e-6
 # a node read at the stop time must lie this close to its rail, as a share of the supply
 FINAL_VALUE_TOLERANCE = 2e-3
 RECEIVER_LOAD_FF = 5.0
+# td of a path measure is set this share before the sample it names
+TD_MARGIN = 2e-5
 
 
 @dataclass(frozen=True)
@@ -373,7 +376,33 @@ def scenario_measures(case):
     lines = [line.replace(".meas tran", "meas tran", 1) for line in measures_text(case).splitlines()]
     lines += [line.replace(".meas tran", "meas tran", 1) for line in finals_text(case).splitlines()]
     if not case.held:
-        lines.append(f"meas tran try_first when v(y{VICTIM})={number(case.vdd / 2)} cross=1")
+        half = number(case.vdd / 2)
+        lines.append(f"meas tran try_first when v(y{VICTIM})={half} cross=1")
+        lines += path_measures(case)
+    return lines
+
+
+def path_measures(case):
+    """Control-language lines that measure where the path's parts end, at 50%, on a switching victim.
+
+    The receiver's output ends the path at its last crossing, T. The far node's crossing that belongs to T is its
+    first crossing in the wire's direction after the last time before T at which it lay on the far side of 50%
+    since its first crossing (none: its first crossing). So a glitch after T that the receiver ignores adds no
+    wire time, a recovery before T that switched the receiver back is the crossing taken, and a receiver whose
+    output crosses 50% before its input does (a negative receiver delay) still finds its input's crossing. The
+    driver output's crossing is found in the same way, against the same T.
+    """
+    half = number(case.vdd / 2)
+    direction, behind = ("rise", "lt") if case.edge == "rise" else ("fall", "gt")
+    lines = []
+    for name, node in (("trx_path", receiver_node(case, VICTIM)), ("tdo_path", f"in{VICTIM}")):
+        first, back, start = f"{name}_first", f"{name}_back", f"{name}_td"
+        # $& prints six significant digits, which can round td past the last sample before the crossing, so
+        # td is set that share earlier
+        lines += [f"meas tran {first} when v({node})={half} {direction}=1",
+                  f"let {back} = vecmax(time * ((v({node}) {behind} {half}) & (time gt {first}) & (time lt try)))",
+                  f"let {start} = {back} * {number(1 - TD_MARGIN)}",
+                  f"meas tran {name} when v({node})={half} {direction}=1 td=$&{start}"]
     return lines
 
 
@@ -381,16 +410,38 @@ def measure_name(line):
     return line.split()[2].lower()
 
 
+def measure_names(lines):
+    """The names that a scenario's control lines measure; its let lines measure nothing."""
+    return [measure_name(line) for line in lines if line.startswith("meas ")]
+
+
 def ladder_interconnect(case):
     return "\n".join(ladder_lines(case) + coupling_lines(case)) + "\n" + loads_text(case)
 
 
-def render_scenario_deck(cases, interconnect=None, interconnect_kind=None, kit=KIT, library=LIBRARY):
-    """One deck that runs each case's scenario in turn, in the order given, with the models loaded once.
+RUN_LABEL = re.compile(r"\w+")
 
-    The cases differ only in scenario, onsets and stop. interconnect is the netlist text between the near ends
-    in<k> and the receivers' nodes (far<k> behind a pi, out<k> on a bare line); without it the deck holds the
-    three ladders, coupling and loads of render_net_deck.
+
+def run_labels(cases, labels=None):
+    """The label of each case's run in a deck: its scenario, or the labels given (one a case, each a word)."""
+    labels = [case.scenario for case in cases] if labels is None else list(labels)
+    if len(labels) != len(cases):
+        raise ValueError(f"{len(labels)} labels for {len(cases)} runs")
+    for label in labels:
+        if not isinstance(label, str) or not RUN_LABEL.fullmatch(label):
+            raise ValueError(f"run label {label!r} is not one word of letters, digits and underscores")
+    if len(set(labels)) != len(labels):
+        raise ValueError(f"a scenario deck runs each label once, got {labels}")
+    return labels
+
+
+def render_scenario_deck(cases, interconnect=None, interconnect_kind=None, kit=KIT, library=LIBRARY, labels=None):
+    """One deck that runs each case in turn, in the order given, with the models loaded once.
+
+    The cases differ only in scenario, onsets and stop. Each run is marked with its label, the case's scenario
+    unless labels are given (a deck that runs one scenario at several lags names each run). interconnect is the
+    netlist text between the near ends in<k> and the receivers' nodes (far<k> behind a pi, out<k> on a bare
+    line); without it the deck holds the three ladders, coupling and loads of render_net_deck.
     """
     if not cases:
         raise ValueError("a scenario deck needs at least one case")
@@ -400,17 +451,16 @@ def render_scenario_deck(cases, interconnect=None, interconnect_kind=None, kit=K
             if getattr(case, label) != getattr(first, label):
                 raise ValueError(f"{case.name}: {label} differs from {first.name}'s, so they cannot share a deck")
     scenarios = [case.scenario for case in cases]
-    if len(set(scenarios)) != len(scenarios):
-        raise ValueError(f"a scenario deck runs each scenario once, got {scenarios}")
+    labels = run_labels(cases, labels)
     models, netlist, drivers, receivers = cell_lines(first, kit, library)
     sources = [f"Va{line} a{line} 0 PWL({' '.join(f'{t} {v}' for t, v in ramp_points(first, line))})"
                for line in LINES]
 
     blocks = []
-    for case in cases:
+    for case, label in zip(cases, labels):
         stop = stop_time(case)
         step = stop / STEPS_PER_STOP
-        blocks.append(f"echo \"dacrel scenario {case.scenario}\"")
+        blocks.append(f"echo \"dacrel scenario {label}\"")
         for line in LINES:
             points = " ".join(f"{t} {v}" for t, v in ramp_points(case, line))
             blocks.append(f"alter @va{line}[pwl] = [ {points} ]")
@@ -419,7 +469,8 @@ def render_scenario_deck(cases, interconnect=None, interconnect_kind=None, kit=K
         blocks.append("destroy all")
 
     return SCENARIO_TEMPLATE.read_text().format(
-        cell=first.cell, pin=first.pin, edge=first.edge, scenario_names=" ".join(scenarios),
+        cell=first.cell, pin=first.pin, edge=first.edge, scenario_names=" ".join(
+            scenarios if labels == scenarios else [f"{name} ({label})" for name, label in zip(scenarios, labels)]),
         interconnect_kind=interconnect_kind or f"{first.sections} pi sections a line",
         models=kit_reference(models), netlist=kit_reference(netlist), corner=first.corner,
         temp=number(first.temp), vdd=number(first.vdd), sources="\n".join(sources),
@@ -433,31 +484,42 @@ def render_scenario_deck(cases, interconnect=None, interconnect_kind=None, kit=K
 @dataclass(frozen=True)
 class ScenarioResult:
     """A scenario's NetResult, and whether the receiver's output crossed 50% more than once (a switching
-    victim) or at all (a held one)."""
+    victim) or at all (a held one). parts_s is (driver, wire, receiver) of a switching victim's path at 50%:
+    driver input to the driver output's last crossing before the receiver output's last, that to the far node's
+    last crossing before it, and that to the receiver output's last; their sum is path_s."""
     result: NetResult
     switched_back: bool
+    parts_s: tuple = None
 
 
-def expected_measures(cases):
-    return {case.scenario: [measure_name(line) for line in scenario_measures(case)] for case in cases}
+def expected_measures(cases, labels=None):
+    return {label: measure_names(scenario_measures(case))
+            for case, label in zip(cases, run_labels(cases, labels))}
 
 
-def read_scenarios(cases, measures):
-    """{scenario: ScenarioResult}, each scenario's measures read as read_result reads a deck of its own."""
+def path_parts(case, values):
+    """(driver, wire, receiver) of a switching victim's path, in s, from the crossings that path_measures finds;
+    any part may be negative (a receiver whose output crosses before its input does, a far node pulled ahead
+    by its neighbours)."""
+    origin, driver, far, output = values["tdin"], values["tdo_path"], values["trx_path"], values["try"]
+    return driver - origin, far - driver, output - far
+
+
+def read_scenarios(cases, measures, labels=None):
+    """{label: ScenarioResult}, each run's measures read as read_result reads a deck of its own."""
     found = {}
-    for case in cases:
-        values = measures[case.scenario]
+    for case, label in zip(cases, run_labels(cases, labels)):
+        values = measures[label]
         result = read_result(case, values)
         if case.held:
-            switched = noise_failure(case, result)
+            found[label] = ScenarioResult(result, noise_failure(case, result))
         else:
-            switched = values["try_first"] != values["try"]
-        found[case.scenario] = ScenarioResult(result, switched)
+            found[label] = ScenarioResult(result, values["try_first"] != values["try"], path_parts(case, values))
     return found
 
 
 def scenario_results(cases, interconnect=None, interconnect_kind=None, cache_dir="build/cache",
-                     run_dir="build/run/main"):
-    run = cached_scenario_run(render_scenario_deck(cases, interconnect, interconnect_kind), run_dir,
-                              expected_measures(cases), cache_dir)
-    return read_scenarios(cases, run.measures), run.hit
+                     run_dir="build/run/main", labels=None):
+    run = cached_scenario_run(render_scenario_deck(cases, interconnect, interconnect_kind, labels=labels), run_dir,
+                              expected_measures(cases, labels), cache_dir)
+    return read_scenarios(cases, run.measures, labels), run.hit

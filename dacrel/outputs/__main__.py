@@ -49,12 +49,14 @@ def output_edge(net, setup, wire_edge):
     return wire_edge if sense == POSITIVE else flipped(wire_edge)
 
 
-def replace_block(text, block):
-    if text.count(BEGIN) != text.count(END) or text.count(BEGIN) > 1:
-        raise ValueError(f"the document must hold the markers {BEGIN!r} and {END!r} once each, or neither")
-    if BEGIN not in text:
+def replace_block(text, block, begin=BEGIN, end=END):
+    if text.count(begin) != text.count(end) or text.count(begin) > 1:
+        raise ValueError(f"the document must hold the markers {begin!r} and {end!r} once each, or neither")
+    if begin not in text:
         return text.rstrip("\n") + "\n\n" + block + "\n"
-    return text[:text.index(BEGIN)] + block + text[text.index(END) + len(END):]
+    if text.index(end) < text.index(begin):
+        raise ValueError(f"{end!r} comes before {begin!r}")
+    return text[:text.index(begin)] + block + text[text.index(end) + len(end):]
 
 
 def block_text(run_text, rows, values):

@@ -21,8 +21,9 @@ CLASSES = ("holds", "fails")
 EXPECT = ("timed", "design_rule_violation")
 # the study's range of st/Delta(1)
 SEPARATION = (-1.0, 0.5)
-# the study's range of the line length and the pi's elements
-LENGTH_UM = (1000.0, 5000.0)
+# the study's range of the pi's elements, and of the line length down to 0.5 mm, where a222oi_1 stays within its
+# max_capacitance with the coupling grounded at twice its value
+LENGTH_UM = (500.0, 5000.0)
 LOAD_OHM = (50.0, 150.0)
 LOAD_FF = (50.0, 250.0)
 # a net's name becomes file names and SPEF and Verilog names

@@ -79,6 +79,12 @@ class PlaybackOutcome:
     paths: dict = field(default_factory=dict)
     # {net: sections} of every net whose ladders ran, design-rule violations included
     sections: dict = field(default_factory=dict)
+    # {(net, wire edge): (ladder, playback)}, each {scenario: ScenarioResult} of that edge's deck
+    results: dict = field(default_factory=dict)
+    # {net: quiet rising delay of the ideal-source ladder at the header's threshold, s}, the onsets' unit
+    quiet_delays: dict = field(default_factory=dict)
+    # {(net, wire edge): (sections, side state, thresholds)} of every timed net's decks
+    plans: dict = field(default_factory=dict)
     decks: int = 0
     decks_run: int = 0
     cpu_s: float = 0.0
@@ -137,35 +143,42 @@ def settle_span(setup, net, edges, onsets, ideal):
     return max(ends) + SETTLE_TIME_CONSTANTS * line_time(ideal)
 
 
-def net_cases(setup, net, edge, sections, side, quiet_delay_s, thresholds):
-    """The NetCase of each scenario of one edge's deck: quiet, same, opposite, and the hold that a noise failure
-    of this edge's polarity would show."""
+def net_case(setup, net, edge, sections, side, thresholds, scenario, onsets_s, name=None):
+    """The NetCase of one run: onsets_s is (line 1, line 3), each aggressor input's 50% point after the
+    victim's, and its stop leaves every node time to settle."""
     arc = setup.library[net.cell].arc(net.pin)
     g = net.geometry
     ideal = ideal_case(net, "quiet", edge, thresholds)
+    onsets = {1: onsets_s[0], 2: 0.0, 3: onsets_s[1]}
+    span = settle_span(setup, net, wire_edges(scenario, edge), onsets, ideal)
+    return NetCase(
+        name=name or f"{net.name}-{scenario}-{edge}", cell=net.cell, pin=net.pin, side=side, sense=arc_sense(arc),
+        r_ohm_per_um=g.r_ohm_per_um, c_ground_ff_per_um=g.c_ground_ff_per_um, c12_ff_per_um=g.c12_ff_per_um,
+        c23_ff_per_um=g.c23_ff_per_um, c13_ff_per_um=g.c13_ff_per_um, length_um=net.length_um, load=ladder_load(net),
+        sections=sections, scenario=scenario, edge=edge, slews_ps=(net.input_slew_ps,) * 3,
+        onsets_s=tuple(onsets_s), stop_s=span, thresholds=thresholds, vdd=VDD)
+
+
+def net_cases(setup, net, edge, sections, side, quiet_delay_s, thresholds):
+    """The NetCase of each scenario of one edge's deck: quiet, same, opposite, and the hold that a noise failure
+    of this edge's polarity would show."""
     cases = []
     for scenario in SWITCHING + (HELD_OF[edge],):
         separation = net.separation.get(scenario, (0.0, 0.0))
-        onsets = {1: separation[0] * quiet_delay_s, 2: 0.0, 3: separation[1] * quiet_delay_s}
+        onsets = (separation[0] * quiet_delay_s, separation[1] * quiet_delay_s)
         if scenario.startswith("held_"):
-            onsets = {1: 0.0, 2: 0.0, 3: 0.0}
-        span = settle_span(setup, net, wire_edges(scenario, edge), onsets, ideal)
-        cases.append(NetCase(
-            name=f"{net.name}-{scenario}-{edge}", cell=net.cell, pin=net.pin, side=side, sense=arc_sense(arc),
-            r_ohm_per_um=g.r_ohm_per_um, c_ground_ff_per_um=g.c_ground_ff_per_um, c12_ff_per_um=g.c12_ff_per_um,
-            c23_ff_per_um=g.c23_ff_per_um, c13_ff_per_um=g.c13_ff_per_um, length_um=net.length_um, load=ladder_load(net),
-            sections=sections, scenario=scenario, edge=edge, slews_ps=(net.input_slew_ps,) * 3,
-            onsets_s=(onsets[1], onsets[3]), stop_s=span, thresholds=thresholds, vdd=VDD))
+            onsets = (0.0, 0.0)
+        cases.append(net_case(setup, net, edge, sections, side, thresholds, scenario, onsets))
     return cases
 
 
 def settled_scenarios(cases, interconnect=None, interconnect_kind=None, cache_dir="build/cache",
-                      run_dir="build/run/main"):
+                      run_dir="build/run/main", labels=None):
     """scenario_results, with every stop doubled where a scenario had not settled, at most STOP_DOUBLINGS
     times."""
     for attempt in range(STOP_DOUBLINGS + 1):
         try:
-            return scenario_results(cases, interconnect, interconnect_kind, cache_dir, run_dir)
+            return scenario_results(cases, interconnect, interconnect_kind, cache_dir, run_dir, labels)
         except SimulationError as error:
             if "had not settled" not in str(error) or attempt == STOP_DOUBLINGS:
                 raise
@@ -181,13 +194,13 @@ def playback_interconnect(sub_path, net_name, bare):
             f"NET.sub {Path(sub_path).name}")
 
 
-def playback_run(cases, sub_path, net_name, bare, cache_dir="build/cache", run_dir="build/run/main"):
+def playback_run(cases, sub_path, net_name, bare, cache_dir="build/cache", run_dir="build/run/main", labels=None):
     interconnect, kind = playback_interconnect(sub_path, net_name, bare)
-    return settled_scenarios(cases, interconnect, kind, cache_dir, run_dir)
+    return settled_scenarios(cases, interconnect, kind, cache_dir, run_dir, labels)
 
 
-def reference_run(cases, cache_dir="build/cache", run_dir="build/run/main"):
-    return settled_scenarios(cases, cache_dir=cache_dir, run_dir=run_dir)
+def reference_run(cases, cache_dir="build/cache", run_dir="build/run/main", labels=None):
+    return settled_scenarios(cases, cache_dir=cache_dir, run_dir=run_dir, labels=labels)
 
 
 def sub_header(net):
@@ -252,6 +265,7 @@ def run_playback(nets, setup, log=None):
 
     delays, sections, failed = align_and_count(nets, setup, log)
     outcome.failed.update(failed)
+    outcome.quiet_delays.update(delays)
     for (name, _), count in sections.items():
         outcome.sections[name] = max(outcome.sections.get(name, 0), count)
 
@@ -279,6 +293,7 @@ def run_playback(nets, setup, log=None):
             side = victim_side(setup, net, edge)
             cases = net_cases(setup, net, edge, sections[(net.name, edge)], side, delays[net.name], thresholds)
             plans.append((net, edge, cases, sub))
+            outcome.plans[(net.name, edge)] = (sections[(net.name, edge)], side, thresholds)
 
     jobs = []
     for net, edge, cases, sub in plans:
@@ -324,6 +339,7 @@ def collect(setup, net, total, limit, plans, measured, outcome):
         if reference is None or playback is None:
             return
         net_sections = max(net_sections, cases[0].sections)
+        outcome.results[(net.name, edge)] = (reference, playback)
         hold = HELD_OF[edge]
         held[hold] = hold_class(reference[hold].switched_back)
         played_held[hold] = hold_class(playback[hold].switched_back)

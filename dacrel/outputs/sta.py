@@ -29,12 +29,14 @@ MARKER = re.compile(r"dacrel (net line(\d)|path (\d) (rise|fall)) (begin|end)")
 NET_LINES = (re.compile(r"Net line\d"), re.compile(r"(Pin|Wire|Total) capacitance: \S+"),
              re.compile(r"Number of (drivers|loads|pins): \d+"), re.compile(r"(Driver|Load) pins"),
              re.compile(r"(driver|receiver)\d/\w+ (input|output) \(\w+\)( \S+)?"))
-PATH_LINES = (re.compile(r"Path Group: unconstrained"), re.compile(r"Delay\s+Time\s+Description"),
+PATH_LINES = (re.compile(r"Path Group: unconstrained"), re.compile(r"Cap\s+Slew\s+Delay\s+Time\s+Description"),
               re.compile(r"-+"), re.compile(r"\(Path is unconstrained\)"))
 START = re.compile(r"Startpoint: (\S+) \(input port\)")
 END = re.compile(r"Endpoint: (\S+) \(output port\)")
 TYPE = re.compile(r"Path Type: (min|max)")
-POINT = re.compile(rf"({NUMBER})\s+({NUMBER}) ([\^v]) (.+)")
+# a point's columns: Cap and Slew where OpenSTA gives them (an output pin or port: both; an input pin: the
+# slew alone; the external delay: neither), then Delay and Time
+POINT = re.compile(rf"(?:(?:({NUMBER})\s+)?({NUMBER})\s+)?({NUMBER})\s+({NUMBER}) ([\^v]) (.+)")
 ARRIVAL = re.compile(rf"({NUMBER})\s+data arrival time")
 
 
@@ -43,12 +45,24 @@ class StaError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class PathPoint:
+    """One line of a path report: the pin (as `instance/pin` or a port), its edge mark, and the capacitance
+    (F) and slew (s) that OpenSTA gives there, None where it gives none."""
+    pin: str
+    mark: str
+    capacitance_f: float
+    slew_s: float
+
+
+@dataclass(frozen=True)
 class Paths:
     """delays_s[(k, edge)] is (min, max) of the path from a<k> to y<k> whose output edge at y<k> is edge;
-    wire_capacitance_f[k] and total_capacitance_f[k] are (min, max) of line<k> as report_net gives them."""
+    points[(k, edge)] is (min, max) of those paths' PathPoint lists; wire_capacitance_f[k] and
+    total_capacitance_f[k] are (min, max) of line<k> as report_net gives them."""
     delays_s: dict
     wire_capacitance_f: dict
     total_capacitance_f: dict
+    points: dict = None
 
 
 # run
@@ -72,9 +86,9 @@ def _positive(label, value):
 
 
 def run_sta_paths(liberty, verilog, spef, top, folder, input_slew_ps, receiver_load_ff=5.0, min_spef=None,
-                  max_spef=None):
+                  max_spef=None, sdf=None):
     """Paths of the net `top`: with spef, one SPEF for both min and max; with spef None, min_spef read with
-    read_spef -min and max_spef with read_spef -max."""
+    read_spef -min and max_spef with read_spef -max; with sdf, that SDF read after them."""
     _positive("input_slew_ps", input_slew_ps)
     _positive("receiver_load_ff", receiver_load_ff)
     if spef is not None and (min_spef is not None or max_spef is not None):
@@ -93,7 +107,8 @@ def run_sta_paths(liberty, verilog, spef, top, folder, input_slew_ps, receiver_l
 
     env = dict(os.environ, DACREL_LIBERTY=absolute(liberty), DACREL_VERILOG=absolute(verilog), DACREL_TOP=str(top),
                DACREL_SPEF=absolute(spef), DACREL_MIN_SPEF=absolute(min_spef),
-               DACREL_MAX_SPEF=absolute(max_spef), DACREL_INPUT_SLEW_NS=repr(input_slew_ps * 1e-3),
+               DACREL_MAX_SPEF=absolute(max_spef), DACREL_SDF=absolute(sdf),
+               DACREL_INPUT_SLEW_NS=repr(input_slew_ps * 1e-3),
                DACREL_RECEIVER_LOAD_PF=repr(receiver_load_ff * 1e-3))
     returncode, output = run_watched([program, "-no_init", "-no_splash", "-exit", str(SCRIPT)], folder, env)
 
@@ -181,7 +196,9 @@ def parse_paths(line_number, edge, body):
         elif match := TYPE.fullmatch(line):
             path["type"] = match.group(1)
         elif match := POINT.fullmatch(line):
-            path["points"].append((float(match.group(2)), match.group(3), match.group(4)))
+            cap, slew, _, time, mark, description = match.groups()
+            path["points"].append((float(time), mark, description, None if cap is None else float(cap) * PF,
+                                   None if slew is None else float(slew) * NS))
         elif match := ARRIVAL.fullmatch(line):
             path["arrival"] = float(match.group(1))
             kind = path.get("type")
@@ -199,11 +216,14 @@ def parse_paths(line_number, edge, body):
             raise StaError(f"sta's {kind} path {label} runs from {path['start']} to {path.get('end')}")
         if not path["points"]:
             raise StaError(f"sta's {kind} path {label} lists no point")
-        time, mark, description = path["points"][-1]
+        time, mark, description = path["points"][-1][:3]
         if mark != EDGE_MARKS[edge] or description != f"y{line_number} (out)" or time != path["arrival"]:
             raise StaError(f"sta's {kind} path {label} ends at {mark} {description} {time}, not its {edge} "
                            f"arrival {path['arrival']}")
-    return paths["min"]["arrival"] * NS, paths["max"]["arrival"] * NS
+    points = tuple([PathPoint(description.split(" (")[0], mark, cap, slew)
+                    for _, mark, description, cap, slew in paths[kind]["points"] if description.endswith(")")]
+                   for kind in ("min", "max"))
+    return (paths["min"]["arrival"] * NS, paths["max"]["arrival"] * NS), points
 
 
 def parse_report(text):
@@ -214,5 +234,48 @@ def parse_report(text):
     wire, total = {}, {}
     for line in LINES:
         wire[line], total[line] = parse_net(line, found[("net", line, None)])
-    delays = {(line, edge): parse_paths(line, edge, found[("path", line, edge)]) for line in LINES for edge in EDGES}
-    return Paths(delays, wire, total)
+    delays, points = {}, {}
+    for line in LINES:
+        for edge in EDGES:
+            delays[(line, edge)], points[(line, edge)] = parse_paths(line, edge, found[("path", line, edge)])
+    return Paths(delays, wire, total, points)
+
+
+# lookups
+
+def off_axis_lookups(paths, line, cells, library):
+    """Descriptions of every lookup of line k's min and max paths that leaves its table's axes: at each cell
+    instance on the path, the slew at its input pin against index_1 and the capacitance its output drives
+    against index_2 of the arc's tables for the output's edge. cells maps instance name to (cell, input pin,
+    output pin) in `library`; a path through any other instance, or a point without its slew or capacitance,
+    is an error."""
+    found = []
+    for edge in EDGES:
+        for kind, points in zip(("min", "max"), paths.points[(line, edge)]):
+            pins = {point.pin: point for point in points}
+            instances = []
+            for point in points:
+                if "/" in point.pin and point.pin.split("/")[0] not in instances:
+                    instances.append(point.pin.split("/")[0])
+            for instance in instances:
+                if instance not in cells:
+                    raise StaError(f"the {kind} path of line {line} passes {instance}, which is not one of "
+                                   f"{sorted(cells)}")
+                cell, input_pin, output_pin = cells[instance]
+                into, out = pins.get(f"{instance}/{input_pin}"), pins.get(f"{instance}/{output_pin}")
+                if into is None or out is None or into.slew_s is None or out.capacitance_f is None:
+                    raise StaError(f"the {kind} path of line {line} lacks the slew at {instance}/{input_pin} or "
+                                   f"the capacitance at {instance}/{output_pin}")
+                output_edge = "rise" if out.mark == "^" else "fall"
+                arc = library[cell].arc(input_pin)
+                for name in (f"cell_{output_edge}", f"{output_edge}_transition"):
+                    table = arc.tables[name]
+                    if not table.index_1[0] <= into.slew_s <= table.index_1[-1]:
+                        found.append(f"{instance} {cell} {name} ({kind} path, {edge} at y{line}): input slew "
+                                     f"{into.slew_s * 1e12:.1f} ps outside {table.index_1[0] * 1e12:g} to "
+                                     f"{table.index_1[-1] * 1e12:g} ps")
+                    if not table.index_2[0] <= out.capacitance_f <= table.index_2[-1]:
+                        found.append(f"{instance} {cell} {name} ({kind} path, {edge} at y{line}): load "
+                                     f"{out.capacitance_f * 1e15:.2f} fF outside {table.index_2[0] * 1e15:g} to "
+                                     f"{table.index_2[-1] * 1e15:g} fF")
+    return found

@@ -1,6 +1,6 @@
 # Outputs
 
-The study's models leave the kit as files that other tools read. For each net of a fixed list we write the reduced lines as an ngspice subcircuit (`NET.sub`), the distributed lines as SPEF for OpenSTA (`NET.spef`, with two copies whose coupling is grounded at 0 and at twice its value), and a structural Verilog netlist of the net's nine cells (`NET.v`). OpenSTA and Yosys never read `NET.sub`, so we play it back in ngspice between the net's own cells and hold it to the full ladder with the same cells. The SDF, which carries the playback's extremes into OpenSTA, is the next step and stands in `signoff/pending`.
+The study's models leave the kit as files that other tools read. For each net of a fixed list we write the reduced lines as an ngspice subcircuit (`NET.sub`), the distributed lines as SPEF for OpenSTA (`NET.spef`, with two copies whose coupling is grounded at 0 and at twice its value), and a structural Verilog netlist of the net's nine cells (`NET.v`). OpenSTA and Yosys never read `NET.sub`, so we play it back in ngspice between the net's own cells and hold it to the full ladder with the same cells. The playback then searches the aggressors' alignment for the victim's least and greatest path, and `NET.sdf` carries both into OpenSTA, which we hold to ngspice's own extremes on whole timed paths.
 
 | file | content | reader |
 |---|---|---|
@@ -8,8 +8,9 @@ The study's models leave the kit as files that other tools read. For each net of
 | `build/outputs/NET.spef` | each line as N pi sections, ground capacitance on every node, coupling as `*CAP` between nets | OpenSTA `read_spef` |
 | `build/outputs/NET_x0.spef`, `NET_x2.spef` | the same lines with the coupling grounded at 0 and at twice its value | OpenSTA `read_spef -min`, `-max` |
 | `build/outputs/NET.v` | three drivers, three lines (`line1` to `line3`) and three receivers | OpenSTA, Yosys |
+| `build/outputs/NET.sdf` | the victim's path at its least and greatest alignment: the driver's IOPATH, the INTERCONNECT and the receiver's IOPATH, each (min:typ:max) | OpenSTA `read_sdf` |
 
-`python3 -m dacrel.outputs` writes them for every net of `tests/cases/outputs/nets.csv` (`make` runs it with `--doc`, which refreshes the table at the end of this page), and `python3 -m dacrel.bench playback` runs the comparison that signoff gates.
+`python3 -m dacrel.outputs` writes the first four for every net of `tests/cases/outputs/nets.csv`, and `python3 -m dacrel.bench playback` runs the comparison that signoff gates. `python3 -m dacrel.bench paths` writes `NET.sdf` and times the paths of `tests/cases/outputs/paths.csv`. `make` runs both commands with `--doc`, which refreshes the tables at the end of this page.
 
 ## The net list
 
@@ -20,12 +21,13 @@ Each net is three copies of one cell driving three parallel lines of one drawn g
 | `inv_4_m1_1mm` and the same for buf_8, nand3_2, mux2i_2, clkinv_1 | each | 1 mm of met1_s0p14 | 100 ohm, 150/150 fF | every cell at 1 mm; all hold the noise check (design review row 70) |
 | `a222oi_1_m1_1mm` | a222oi_1 | 1 mm of met1_s0p14 | 100 ohm, 150/150 fF | 535 fF against a222oi_1's max_capacitance of 312 fF, so a design-rule violation, reported and not timed |
 | `a222oi_1_m1r_1mm` | a222oi_1 | 1 mm of met1_s0p42 | 50 ohm, 50/50 fF | the lightest study net, 248 fF |
+| `a222oi_1_m1r_0p5mm` | a222oi_1 | 0.5 mm of met1_s0p42 | 50 ohm, 50/50 fF | a222oi_1's timed path, within its limit with the coupling doubled (241 fF) |
 | `inv_4_m1_3mm` | inv_4 | 3 mm of met1_s0p14 | 50 ohm, 50/50 fF | passes the noise check close to failing (the receiver's output moves to 0.04 V held high) |
 | `clkinv_1_m1_5mm` | clkinv_1 | 5 mm of met1_s0p14 | 50 ohm, 50/50 fF | the weakest driver on the longest line |
 | `inv_4_m2_4mm`, `buf_8_m2_4mm` | inv_4, buf_8 | 4 mm of met2_s0p14 | 100 ohm, 150/150 fF | met2 |
 | `inv_4_m1_3mm_bare` | inv_4 | 3 mm of met1_s0p14 | none, the receiver at the line's end | a noise failure held high |
 
-A net is a design-rule violation when the victim's driver drives more than its output's max_capacitance in our Liberty: the line with its couplings grounded, the pi's two capacitors and the receiver pin's larger capacitance. Two timed nets pass at the coupling's own value but not with it doubled, as `NET_x2.spef` gives OpenSTA for the max path (a222oi_1 at 379 fF, clkinv_1 at 2395 fF). That matters for the timed paths of the next step and stands in `signoff/pending` as `miss:x2_past_max_capacitance`.
+A net is a design-rule violation when the victim's driver drives more than its output's max_capacitance in our Liberty: the line with its couplings grounded, the pi's two capacitors and the receiver pin's larger capacitance. Two timed nets pass at the coupling's own value but not with it doubled, as `NET_x2.spef` gives OpenSTA for the max path (a222oi_1 at 379 fF, clkinv_1 at 2395 fF). The path list leaves them out, and they stand in `signoff/pending` as `miss:x2_past_max_capacitance`. a222oi_1 gets a 0.5 mm net instead, the only one on the list shorter than the study's 1 mm.
 
 ## NET.sub
 
@@ -49,15 +51,41 @@ The Verilog ties each side input to its level in the victim's rising-wire state.
 
 `dacrel/outputs/paths.tcl` reads our Liberty, the Verilog and the SPEF (or `-min` x0 and `-max` x2), sets the inputs' slew and 5 fF on each output, and reports every driver's min and max path to its receiver's output, both edges, with `report_checks -unconstrained`. Any line with "warning" or "error" fails the run. A SPEF that names an unknown net fails it (`Warning 1650`), as `tests/test_outputs_sta.py` shows. At one section, OpenSTA's wire capacitance of line 2 on `inv_4_m1_1mm` is 307.331, 532.971 and 758.611 fF for x0, the base file and x2, as the record gives by hand.
 
+## The alignment search
+
+Both aggressor inputs take one lag, their 50% points that long after the victim input's. The listed geometries are symmetric about the victim and all three lines carry the same cell, so the path is a symmetric function of the two onsets and we search its diagonal. The path runs from the victim driver's input at 50% to its receiver's output at its last 50% crossing. Same-direction aggressors give the least path and opposite ones the greatest. Each deck is the playback deck of the net with one scenario run at several lags in its `.control` block, so the models load once a deck.
+
+The first deck runs five lags, two steps either side of the seed, where the step is a quarter of the quiet playback path and the seed is the lag at which the proximity model with our Liberty's exponentials makes the stage (driver input to receiver pin) least or greatest. While the extreme lies at an end of the lags run, the next deck adds four lags past that end at 1, 2, 4 and 8 steps, and the step grows 16 times. A greatest path needs one more thing before it counts as bracketed: the highest lag run must leave the receiver unswitched, because while the receiver still switches back a later lag may pull it back later still. Once bracketed, two decks of four lags each narrow the bracket, evenly on both sides of a smooth extreme, or all above the best lag where the best lag switched back and the next did not (a cliff). A search has at most six decks, and one that has not bracketed its extreme by then is undecided.
+
+The path is split at two crossings. Let T be the receiver output's last 50% crossing. The far node's crossing is its first crossing in the wire's direction after the last time before T at which it lay on the far side of 50% since its first crossing, and the driver output's crossing is found the same way. A glitch after T that the receiver ignores adds no wire time, while a pull-back before T that switched the receiver back is the crossing taken. The receiver's output often crosses 50% before its input does (inv_4's output crosses at an input of 0.79 V), so the receiver part is often negative, and the rule still finds the input's crossing (design review row 79).
+
+`inv_4_m1_3mm` shows the cliff. With opposite-direction aggressors on its rising wire, the playback's path grows from 4834 ps at 2.0 ns of lag to 7865.7 ps at 6.631 ns, each switching the receiver back, and at 6.703 ns the receiver holds and the path is its quiet 1657.0 ps. The far node's dip keeps crossing 50% at every later lag, so a wire measured to the far node's last crossing would grow without end.
+
+The ngspice reference searches its own extreme in the same way on the full ladder, from the playback's best lag with a step of half the playback's final bracket (at least 2% of the quiet path) and one narrowing deck. A 1% change in the coupling moves the cliff by more than the bracket, so comparing ngspice at the playback's own lag would let the sign of a 1% model error decide the result; extreme is compared with extreme (`tests/test_outputs_searches.py` holds that net with a reference whose c12 and c23 are 0.99 of the record's).
+
+After each playback search, one deck runs the best lag with the two onsets moved apart by 0.5, 1 and 2 steps each way. The bench prints how far those probes went past the extreme, which is the check on searching the diagonal alone (design review row 83).
+
+## SDF
+
+`NET.sdf` (SDF 3.0, times in ps) annotates the victim's path: the driver's IOPATH, the INTERCONNECT from the driver's output pin to the receiver's input pin, and the receiver's IOPATH, each as a (min:typ:max) triple for the rise and the fall of its output. The writer is given the path's parts from the deck of each extreme and never assumes which aggressor case is which. Every min slot takes its part from the deck whose path is least and every max slot from the deck whose path is greatest, so OpenSTA's sum along the path is a path that the circuit takes. Taking each part's own least and greatest would add parts of different alignments: on `inv_4_m1_1mm`'s rising wire that gave a min path of 681.3 ps against the least deck's 730.1 ps (design review row 81). A part's min slot can therefore exceed its max slot, and any slot may be negative. typ is the quiet playback's, which OpenSTA ignores.
+
+A triple is written whole or not at all, since OpenSTA reads an empty max slot such as `(-120.0:300.0:)` without a warning and falls back to its own wire delay. A net whose noise check fails on a polarity gets `()` for the edges that polarity breaks: held high breaks the rising wire's greatest and the falling wire's least, and a triple needs both, so the bare 3 mm net gets no entry and, with no cell left to annotate, no SDF (OpenSTA refuses an SDF without a cell). Its paths are printed as noise failures. sdf-timing reads every SDF that the tests write back to the values written, and OpenSTA reads it after the two SPEFs with no warning (`tests/test_outputs_sdf.py`).
+
+## Timed paths
+
+For each net of the path list, OpenSTA reads our Liberty, `NET.v`, `read_spef -min NET_x0.spef`, `read_spef -max NET_x2.spef` and `read_sdf NET.sdf`, and reports the victim's min and max path from `a2` to `y2` for each output edge. The SDF gives every delay on that path; the SPEFs give only the slews that OpenSTA looks up with. Stock OpenSTA, for comparison, reads our Liberty and `NET.spef` alone. The bench holds OpenSTA with `NET.sdf` to ngspice's least and greatest on the full ladder with the real aggressor drivers and prints `worst_error_pct`, the largest |OpenSTA - ngspice| over ngspice in percent, which signoff gates at 10% (`signoff/gates/paths.toml`). It also prints `undecided` (gated at zero), `noise_failures`, `paths` and `off_axis_lookups`, the lookups on the victim's paths whose input slew or driven capacitance in OpenSTA's report lies outside the table's axes, which `signoff/dacrel.toml` gates at zero. With the writer's slots swapped (`tests/faults/sdf_min_max_swapped.patch`) the max path becomes the least, which `spec:timed_paths` must catch.
+
+The path list gives every cell a net within its max_capacitance at x2: the five 1 mm nets, a222oi_1's 0.5 mm net, the two 4 mm met2 nets, inv_4 on 3 mm and the bare 3 mm net. CI times its first three (`inv_4_m1_1mm`, the weak `clkinv_1_m1_1mm` and the bare noise failure), and `make` all ten.
+
 ## A worked net
 
 `inv_4_m1_1mm` is three inv_4 driving 1 mm of met1_s0p14, each line ending in a 100 ohm, 150/150 fF pi, into three more inv_4 (figures from `python3 -m dacrel.outputs --doc` at cbfe63d). The receiver pin's 8.23 fF joins the far capacitor. The three modes of R C carry 340, 467 and 668 fF in all, and their slowest poles are 3.39, 3.00 and 2.52 per ns in the transfer and in the admittance alike. The first mode's admittance is three branches of 896 ohm with 329 fF, 2514 ohm with 2.5 fF and 141 ohm with 8.6 fF. The ideal-source ladders of the net settled at 16 sections, so each line of `inv_4_m1_1mm.spef` has 17 nodes and the far node, and line 2 totals 532.97 fF: (0.00733 + 2 x 0.11282) fF/um over 1000 um, and the pi's 300 fF.
 
-On a rising victim wire the quiet path, from the victim driver's input at 50% to its receiver's output at 50%, is 1162.7 ps in ngspice with the full ladder, 1161.7 ps in the playback and 1130.4 ps in OpenSTA with `NET.spef`. Same-direction neighbours at the list's onsets take ngspice to 755.0 ps and opposite ones to 1934.8 ps. OpenSTA's `read_spef -min` of `NET_x0.spef` and `-max` of `NET_x2.spef` give 681.2 and 1555.1 ps, so grounded coupling misses the opposite-direction path by 20%, which is why the SDF will carry the playback's extremes. Over the net's twelve points the playback lands within 0.084 of the bound.
+On a rising victim wire the quiet path, from the victim driver's input at 50% to its receiver's output at 50%, is 1162.7 ps in ngspice with the full ladder, 1161.7 ps in the playback and 1130.4 ps in OpenSTA with `NET.spef`. Same-direction neighbours at the list's onsets take ngspice to 755.0 ps and opposite ones to 1934.8 ps. OpenSTA's `read_spef -min` of `NET_x0.spef` and `-max` of `NET_x2.spef` give 681.2 and 1555.1 ps, so grounded coupling misses the opposite-direction path by 20%. Over the net's twelve points the playback lands within 0.084 of the bound. The playback's search puts the least path at 730.1 ps (aggressors 387 ps early) and the greatest at 1963.9 ps (597 ps late), and OpenSTA with `NET.sdf` gives exactly those, against 731.7 and 1964.9 ps from ngspice's own search (the paths bench in this step's runs). Summing the greatest driver, wire and receiver parts that the playback's search met at different lags (436, 1017 and 1307 ps) would give 2194.1 ps, 11.7% long.
 
 ## Results
 
-The table below compares the quiet path from OpenSTA with `NET.spef` with ngspice's quiet path on the same net. In the run below, stock OpenSTA lands 2.9% short to 5.9% long of ngspice on the five 1 mm nets of minimum-pitch met1 and up to 9.8% long on a222oi_1's net, while on the long nets it runs long by up to 18.2% (inv_4 on 3 mm), 21.0 to 23.4% (clkinv_1 on 5 mm) and 22.0% (the bare 3 mm net). The ngspice same and opposite paths show the spread that no single SPEF can carry, and that spread is what the SDF of the next step is for.
+The table below compares the quiet path from OpenSTA with `NET.spef` with ngspice's quiet path on the same net. In the run below, stock OpenSTA lands 2.9% short to 5.9% long of ngspice on the five 1 mm nets of minimum-pitch met1 and up to 9.8% long on a222oi_1's net, while on the long nets it runs long by up to 18.2% (inv_4 on 3 mm), 21.0 to 23.4% (clkinv_1 on 5 mm) and 22.0% (the bare 3 mm net). The ngspice same and opposite paths show the spread that no single SPEF can carry, which the SDF below carries.
 
 <!-- outputs: written by python3 -m dacrel.outputs --doc, do not edit by hand -->
 
@@ -95,3 +123,63 @@ Playback figures of this run: worst ratio 0.322 of the bound over 132 points on 
 Paths run from the victim driver's input at 50% to its receiver's output at 50%, in ps. OpenSTA reads our Liberty, NET.v and the SPEF named, with the inputs' 20 to 80% slew and 5 fF on each receiver output; x0 / x2 is `read_spef -min` of NET_x0.spef and `-max` of NET_x2.spef.
 
 <!-- end of outputs -->
+
+### Timed paths
+
+The first table below holds OpenSTA with `NET.sdf` and the x0 / x2 SPEFs against ngspice's least and greatest path over the whole path list. In the run below the worst error is 1.09% (inv_4 on 3 mm, the rising wire's least path) and every other path lands within 0.5%, because OpenSTA's sum along the SDF's slots is the playback's extreme path and the playback tracks the ladder. Stock OpenSTA gives one figure for min and max, 33 to 484% past ngspice's least path and 9 to 76% short of its greatest, while it lands within 19% of the quiet playback path (within 8% on the nets of 1 mm and less). The bare 3 mm net is a noise failure and gets no SDF. From a cold deck cache the whole list took 5860 s of CPU in ngspice and 1223 s wall on 6 workers, and the off-diagonal probes 760 s of CPU more, in the runs of this step; the block below, on a warm cache, names its own cost. The second table gives the searches behind each triple: the lags, the wire alone, and the stage in the playback beside the proximity model with our Liberty's exponentials.
+
+<!-- paths: written by python3 -m dacrel.bench paths --doc, do not edit by hand -->
+
+Written by `python3 -m dacrel.bench paths --doc` at e459ce9 with uncommitted changes with ngspice-45 and OpenSTA (`sta`), on the 10 nets of tests/cases/outputs/paths.csv: 760 s of CPU in ngspice, 245 s wall (the deck cache's hits cost none).
+
+Figures of this run: worst error 1.09% over 18 compared victim edges (each a min and a max path), 0 undecided searches of 72 (201 decks, 876 lags), 0 lookups off a table's axes, 1 noise failure.
+
+| net | wire | stock OpenSTA | OpenSTA with NET.sdf, min / max | ngspice least / greatest | error min / max (%) | typ (quiet playback) |
+|---|---|---|---|---|---|---|
+| inv_4_m1_1mm | rise | 1130.4 | 730.1 / 1963.9 | 731.7 / 1964.9 | 0.21 / 0.05 | 1161.7 |
+| inv_4_m1_1mm | fall | 820.1 | 522.8 / 982.0 | 522.0 / 980.1 | 0.16 / 0.19 | 789.1 |
+| clkinv_1_m1_1mm | rise | 2693.9 | 1544.3 / 4104.6 | 1546.0 / 4106.5 | 0.11 / 0.05 | 2609.4 |
+| clkinv_1_m1_1mm | fall | 3460.3 | 1949.6 / 5429.6 | 1948.1 / 5427.9 | 0.08 / 0.03 | 3351.7 |
+| inv_4_m1_3mm_bare | rise | 1633.4 | noise failure, no SDF entry | | | |
+| inv_4_m1_3mm_bare | fall | 1419.4 | noise failure, no SDF entry | | | |
+| inv_4_m1_3mm | rise | 1895.1 | 421.0 / 7865.7 | 425.7 / 7816.9 | 1.09 / 0.62 | 1780.2 |
+| inv_4_m1_3mm | fall | 1710.6 | 291.4 / 3261.3 | 292.9 / 3256.6 | 0.51 / 0.14 | 1446.8 |
+| buf_8_m1_1mm | rise | 858.6 | 622.1 / 1290.8 | 622.1 / 1291.5 | 0.00 / 0.05 | 884.0 |
+| buf_8_m1_1mm | fall | 851.1 | 638.2 / 971.8 | 637.5 / 971.2 | 0.11 / 0.06 | 818.7 |
+| nand3_2_m1_1mm | rise | 2204.3 | 1271.9 / 3472.0 | 1272.9 / 3471.9 | 0.08 / 0.00 | 2147.8 |
+| nand3_2_m1_1mm | fall | 2742.9 | 1578.9 / 4108.8 | 1577.9 / 4106.4 | 0.06 / 0.06 | 2633.9 |
+| mux2i_2_m1_1mm | rise | 4151.7 | 2403.0 / 7420.7 | 2406.0 / 7422.8 | 0.12 / 0.03 | 4026.2 |
+| mux2i_2_m1_1mm | fall | 2186.3 | 1210.0 / 2563.5 | 1208.9 / 2560.1 | 0.09 / 0.13 | 2066.4 |
+| a222oi_1_m1r_0p5mm | rise | 4471.5 | 2932.1 / 7473.1 | 2934.7 / 7474.4 | 0.09 / 0.02 | 4382.0 |
+| a222oi_1_m1r_0p5mm | fall | 1721.9 | 1060.0 / 1894.3 | 1058.8 / 1891.2 | 0.12 / 0.16 | 1596.0 |
+| inv_4_m2_4mm | rise | 3160.2 | 1141.9 / 8347.0 | 1147.2 / 8345.4 | 0.46 / 0.02 | 3149.4 |
+| inv_4_m2_4mm | fall | 3271.3 | 1100.3 / 5548.4 | 1102.3 / 5555.3 | 0.18 / 0.13 | 2896.8 |
+| buf_8_m2_4mm | rise | 2750.7 | 1177.1 / 6085.8 | 1180.8 / 6084.5 | 0.31 / 0.02 | 2676.0 |
+| buf_8_m2_4mm | fall | 3259.5 | 1407.0 / 6016.1 | 1408.5 / 6010.7 | 0.11 / 0.09 | 2989.2 |
+
+Paths run from the victim driver's input at 50% to its receiver's output at 50%, in ps. Stock OpenSTA reads our Liberty, NET.v and NET.spef alone (one figure for min and max); OpenSTA with NET.sdf also reads `read_spef -min` NET_x0.spef and `-max` NET_x2.spef.
+
+| net | wire | playback least / greatest | its lags | ngspice's lags | wire alone, least / greatest | stage, playback least / greatest | stage, proximity model least / greatest | decks |
+|---|---|---|---|---|---|---|---|---|
+| inv_4_m1_1mm | rise | 730.1 / 1963.9 | -387.2 / 597.0 | -376.5 / 597.0 | 300.9 / 679.2 | 724.6 / 2007.3 | 814.0 / 1084.4 | 10 |
+| inv_4_m1_1mm | fall | 522.8 / 982.0 | -219.2 / -591.8 | -197.3 / -599.1 | 267.1 / 503.9 | 357.4 / 772.9 | 370.2 / 514.1 | 11 |
+| clkinv_1_m1_1mm | rise | 1544.3 / 4104.6 | -1449.7 / -724.8 | -1449.7 / -749.0 | 245.5 / 574.2 | 1362.6 / 3952.6 | 2247.1 / 2529.8 | 12 |
+| clkinv_1_m1_1mm | fall | 1949.6 / 5429.6 | -1582.7 / -46.6 | -1582.7 / -77.6 | 269.1 / 689.7 | 1519.1 / 4836.0 | 2626.4 / 2940.3 | 12 |
+| inv_4_m1_3mm | rise | 421.0 / 7865.7 | -939.6 / 6631.3 | -939.6 / 6545.9 | 279.9 / 7734.6 | 419.3 / 8328.5 | 699.3 / 3681.4 | 11 |
+| inv_4_m1_3mm | fall | 291.4 / 3261.3 | -823.9 / 1446.8 | -810.5 / 1422.7 | -472.7 / 2226.9 | 7.7 / 1106.6 | 351.0 / 2683.9 | 11 |
+| buf_8_m1_1mm | rise | 622.1 / 1290.8 | -24.6 / 319.2 | -32.7 / 311.0 | 263.9 / 789.6 | 477.1 / 1137.2 | 446.8 / 631.8 | 10 |
+| buf_8_m1_1mm | fall | 638.2 / 971.8 | -68.2 / -11.4 | -68.2 / -3.8 | 235.4 / 453.8 | 370.2 / 629.2 | 384.5 / 551.0 | 10 |
+| nand3_2_m1_1mm | rise | 1271.9 / 3472.0 | -1312.5 / -328.1 | -1292.6 / -328.1 | 251.8 / 654.3 | 1189.3 / 3469.7 | 1881.1 / 2164.0 | 12 |
+| nand3_2_m1_1mm | fall | 1578.9 / 4108.8 | -1134.0 / -146.3 | -1109.6 / -121.9 | 255.4 / 600.1 | 1157.2 / 3507.7 | 1898.4 / 2168.0 | 11 |
+| mux2i_2_m1_1mm | rise | 2403.0 / 7420.7 | -1621.7 / 3075.6 | -1658.9 / 3038.3 | 296.6 / 436.3 | 2445.0 / 7651.9 | 4033.3 / 4674.8 | 11 |
+| mux2i_2_m1_1mm | fall | 1210.0 / 2563.5 | -1291.5 / -3185.8 | -1272.4 / -3147.5 | 304.0 / 429.4 | 764.9 / 2022.6 | 1256.9 / 1420.9 | 12 |
+| a222oi_1_m1r_0p5mm | rise | 2932.1 / 7473.1 | -1338.9 / 3895.1 | -1298.4 / 3935.7 | 50.9 / 67.1 | 2716.7 / 7344.4 |  /  | 12 |
+| a222oi_1_m1r_0p5mm | fall | 1060.0 / 1894.3 | -886.7 / -2371.8 | -901.5 / -2431.0 | 51.3 / 68.8 | 553.8 / 1305.5 | 1022.7 / 1053.9 | 12 |
+| inv_4_m2_4mm | rise | 1141.9 / 8347.0 | -1399.7 / 5774.0 | -1399.7 / 5774.0 | 1049.6 / 8593.3 | 1252.8 / 9126.3 | 1481.1 / 5148.5 | 12 |
+| inv_4_m2_4mm | fall | 1100.3 / 5548.4 | -1207.0 / 2414.0 | -1207.0 / 2414.0 | 620.3 / 4263.6 | 700.6 / 2342.5 | 1037.2 / 4497.8 | 10 |
+| buf_8_m2_4mm | rise | 1177.1 / 6085.8 | -1040.7 / 3322.7 | -1065.4 / 3340.5 | 901.7 / 6121.2 | 1043.7 / 6239.4 | 1120.6 / 4707.8 | 11 |
+| buf_8_m2_4mm | fall | 1407.0 / 6016.1 | -830.3 / 3030.7 | -802.6 / 3030.7 | 676.7 / 4358.4 | 826.2 / 2198.3 | 990.5 / 4563.1 | 11 |
+
+Lags are the aggressor inputs' 50% points after the victim input's. The wire alone is the least and greatest INTERCONNECT over every lag that the playback's search ran; the stage runs from the driver's input to the receiver's pin, in the playback at its extremes and in the proximity model with our Liberty's exponentials at the model's own extremes over its seed grid.
+
+<!-- end of paths -->
