@@ -605,13 +605,13 @@ Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classifi
      - Weak cells slew far past the 10 ns transition axis on the plan's path nets (a222oi_1 into 1 mm with a 100 ohm, 150/150 fF pi: 16.8 ns at the receiver).
      - high
      - max_capacitance on every output from our own transition tables (row 67). The list keeps each timed net within its driver's limit, and a net past it is a design-rule violation, reported and not timed.
-     - ``tests/test_outputs_nets.py`` (the check just within and just past a222oi_1's limit, and the list marks exactly its violations); the playback bench reports ``a222oi_1_m1_1mm`` (535 fF against 312 fF) and does not time it. The x2 lookups are row 77.
+     - ``tests/test_outputs_nets.py`` (the check just within and just past a222oi_1's limit, and the list marks exactly its violations); the playback bench reports ``a222oi_1_m1_1mm`` (535 fF against 312 fF) and does not time it. The x2 lookups are row 77: the paths bench counts every lookup on the victim's paths in OpenSTA with NET.sdf and the x0 and x2 SPEFs whose slew or load leaves its table's axes (``off_axis_lookups``, gated at zero; none over the whole list), and ``tests/test_outputs_lookups.py`` holds that count just inside and just past each end of both axes.
      - now
    * - 75
      - The CI budget did not close with a playback row of 15 minutes, one net deck taking 9.1 to 11.1 s of which half is loading the models.
      - high
      - Each playback and reference deck runs its scenarios in one ``.control`` block with ``alter`` on the input ramps, so the models load once a deck: 44 decks for the list's 11 timed nets, 939 s of CPU from a cold cache on 6 workers.
-     - ``tests/test_outputs_playback.py`` (the looped deck against the single decks); CI's wall time in the closing note of this step
+     - ``tests/test_outputs_playback.py`` (the looped deck against the single decks); the alignment decks loop over lags in the same way (the whole path list: 201 search decks and 876 lags, 5860 s of CPU from a cold cache); CI's wall time and the paths bench's own time in the closing notes of the playback and paths steps
      - now
    * - 76
      - OpenSTA 3.1.0 grounds a coupling capacitor only on the node of the ``*D_NET`` that it is reading: with c12 written under line 1 alone, line 2 of ``inv_4_m1_1mm`` read 420.2 fF of wire instead of 533.0 fF.
@@ -632,7 +632,7 @@ Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classifi
      - ``tests/test_outputs_macromodel.py``
      - now
    * - 79
-     - The receiver's output crosses 50% before its input does wherever the far node's edge is slow, so "the far node's last crossing before the receiver output's last" finds an earlier crossing or none. inv_4 into 1 mm with a 100 ohm, 150/150 fF pi at 8 sections, quiet rising wire: the far node crosses 50% at 1282.9 ps and the receiver's output at 1256.2 ps.
+     - The receiver's output crosses 50% before its input does wherever the far node's edge is slow, so "the far node's last crossing before the receiver output's last" finds an earlier crossing or none. inv_4 into 1 mm with a 100 ohm, 150/150 fF pi at 8 sections, quiet rising wire: the far node crosses 50% 1189.6 ps after the victim's input and the receiver's output 1162.8 ps after it.
      - high
      - The far node's crossing is its first in the wire's direction after the last time before the receiver output's last crossing at which it lay on the far side of 50% since its first crossing; the driver output's the same. A glitch after the receiver's last crossing adds nothing, a recovery that switched the receiver back is the crossing taken, and a receiver part may be negative.
      - ``tests/test_outputs_playback.py`` (the looped deck: parts against the single decks' crossings, the quiet receiver part negative); row 72's test
