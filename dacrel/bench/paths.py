@@ -21,14 +21,22 @@ def ps(value):
     return "" if value != value else f"{value:.1f}"
 
 
+def probe_text(values):
+    excess = values["off_diagonal_excess_ps"]
+    if excess != excess:
+        return "No off-diagonal probe ran."
+    if excess < 0:
+        return f"Every off-diagonal probe fell short of its extreme, the nearest by {-excess:.2f} ps."
+    return (f"An off-diagonal probe went {excess:.2f} ps past its extreme, and "
+            f"{values['off_diagonal_beyond_bound']} went past the larger of 5% and 2 ps.")
+
+
 def block_text(run_text, outcome, values):
     lines = [BEGIN, "", run_text, "",
              f"Figures of this run: worst error {values['worst_error_pct']:.2f}% over {values['paths']} compared "
              f"victim edges (each a min and a max path), {values['undecided']} undecided searches of "
              f"{values['searches']} ({values['decks']} decks, {values['lags']} lags), {values['off_axis_lookups']} "
-             f"lookups off a table's axes, {values['noise_failures']} noise failure. The off-diagonal probes "
-             f"went at most {values['off_diagonal_excess_ps']:.2f} ps past their extremes (a negative figure: "
-             "none reached one).", "",
+             f"lookups off a table's axes, {values['noise_failures']} noise failure. {probe_text(values)}", "",
              "| net | wire | stock OpenSTA | OpenSTA with NET.sdf, min / max | ngspice least / greatest | "
              "error min / max (%) | typ (quiet playback) |",
              "|---|---|---|---|---|---|---|"]

@@ -89,9 +89,9 @@ The table below compares the quiet path from OpenSTA with `NET.spef` with ngspic
 
 <!-- outputs: written by python3 -m dacrel.outputs --doc, do not edit by hand -->
 
-Written by `python3 -m dacrel.outputs --doc` at cbfe63d with ngspice-45 and OpenSTA (`sta`), on the 12 nets of tests/cases/outputs/nets.csv: 44 scenario decks (22 run, 22 from the deck cache), 599 s of CPU in ngspice, 113 s wall.
+Written by `python3 -m dacrel.outputs --doc` at c719540 with ngspice-45 and OpenSTA (`sta`), on the 13 nets of tests/cases/outputs/nets.csv: 48 scenario decks (0 run, 48 from the deck cache), 7 s of CPU in ngspice, 1 s wall.
 
-Playback figures of this run: worst ratio 0.322 of the bound over 132 points on 11 nets, 0 class mismatches, 1 noise failure and 1 design-rule violation.
+Playback figures of this run: worst ratio 0.322 of the bound over 144 points on 12 nets, 0 class mismatches, 1 noise failure and 1 design-rule violation.
 
 | net | wire | ngspice quiet | playback quiet | OpenSTA NET.spef | OpenSTA x0 / x2 | ngspice same | ngspice opposite | playback worst ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -109,6 +109,8 @@ Playback figures of this run: worst ratio 0.322 of the bound over 132 points on 
 | a222oi_1_m1_1mm | fall | design-rule violation, not run | | 4303.0 | 2693.8 / 5855.5 | | | |
 | a222oi_1_m1r_1mm | rise | 5926.5 | 5924.6 | 6081.6 | 3191.4 / 8894.2 | 3421.2 | 11654.3 | 0.052 |
 | a222oi_1_m1r_1mm | fall | 2077.1 | 2078.8 | 2279.9 | 1301.6 / 3210.4 | 1307.0 | 2298.7 | 0.052 |
+| a222oi_1_m1r_0p5mm | rise | 4383.3 | 4382.0 | 4471.5 | 3012.2 / 5894.9 | 3069.8 | 7274.8 | 0.059 |
+| a222oi_1_m1r_0p5mm | fall | 1594.2 | 1596.0 | 1721.9 | 1232.6 / 2195.6 | 1178.6 | 1727.5 | 0.059 |
 | inv_4_m1_3mm | rise | 1784.9 | 1780.2 | 1895.1 | 438.0 / 3277.1 | 648.6 | 4173.4 | 0.137 |
 | inv_4_m1_3mm | fall | 1447.3 | 1446.8 | 1710.6 | 470.0 / 2904.6 | 569.0 | 2872.0 | 0.137 |
 | clkinv_1_m1_5mm | rise | 5458.9 | 5453.6 | 6733.5 | 984.1 / 12316.2 | 1796.3 | 14752.6 | 0.031 |
@@ -130,9 +132,9 @@ The first table below holds OpenSTA with `NET.sdf` and the x0 / x2 SPEFs against
 
 <!-- paths: written by python3 -m dacrel.bench paths --doc, do not edit by hand -->
 
-Written by `python3 -m dacrel.bench paths --doc` at e459ce9 with uncommitted changes with ngspice-45 and OpenSTA (`sta`), on the 10 nets of tests/cases/outputs/paths.csv: 760 s of CPU in ngspice, 245 s wall (the deck cache's hits cost none).
+Written by `python3 -m dacrel.bench paths --doc` at c719540 with uncommitted changes with ngspice-45 and OpenSTA (`sta`), on the 10 nets of tests/cases/outputs/paths.csv: 39 s of CPU in ngspice, 79 s wall (the deck cache's hits cost none).
 
-Figures of this run: worst error 1.09% over 18 compared victim edges (each a min and a max path), 0 undecided searches of 72 (201 decks, 876 lags), 0 lookups off a table's axes, 1 noise failure.
+Figures of this run: worst error 1.09% over 18 compared victim edges (each a min and a max path), 0 undecided searches of 72 (201 decks, 876 lags), 0 lookups off a table's axes, 1 noise failure. The off-diagonal probes went at most -0.97 ps past their extremes (a negative figure: none reached one).
 
 | net | wire | stock OpenSTA | OpenSTA with NET.sdf, min / max | ngspice least / greatest | error min / max (%) | typ (quiet playback) |
 |---|---|---|---|---|---|---|
