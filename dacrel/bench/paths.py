@@ -102,7 +102,7 @@ def main(argv=None):
             print(f"paths: {row.net} {row.edge} wire: {row.status.replace('_', ' ')}, not compared", file=sys.stderr)
     for line in outcome.off_axis:
         print(f"paths: off the axes: {line}", file=sys.stderr)
-    print(f"paths: {outcome.cpu_s:.0f} s of CPU in ngspice, {outcome.wall_s:.0f} s wall", file=sys.stderr)
+    print(f"paths: {outcome.cpu_s:.0f} s of CPU in ngspice and sta, {outcome.wall_s:.0f} s wall", file=sys.stderr)
     values = figures(outcome)
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
