@@ -109,8 +109,8 @@ def main(argv=None):
     if arguments.doc and not outcome.failed:
         run_text = (f"Written by `python3 -m dacrel.bench paths --doc` at {commit()} with "
                     f"{version_line().split()[0]} and OpenSTA (`sta`), on the {len(nets)} nets of {arguments.paths}: "
-                    f"{outcome.cpu_s:.0f} s of CPU in ngspice and sta, {outcome.wall_s:.0f} s wall (the deck cache's hits "
-                    "cost none).")
+                    f"{outcome.cpu_s:.0f} s of CPU in ngspice and sta, {outcome.wall_s:.0f} s wall (the deck "
+                    "cache's hits cost none).")
         text = DOC.read_text() if DOC.exists() else "# Outputs\n"
         DOC.write_text(replace_block(text, block_text(run_text, outcome, values), BEGIN, END))
     if outcome.failed:

@@ -114,7 +114,8 @@ def victim_side(setup, net, edge):
     """The side state that our Liberty records as slowest for the wire's edge at the grid point nearest the
     victim driver's looked-up point (input slew, C_eff)."""
     arc = setup.library[net.cell].arc(net.pin)
-    victim = driver_output(arc, edge, net.input_slew_ps * 1e-12, line_admittance(net.geometry, 2, net.length_um, net_load(setup, net)), 0.0)
+    admittance = line_admittance(net.geometry, 2, net.length_um, net_load(setup, net))
+    victim = driver_output(arc, edge, net.input_slew_ps * 1e-12, admittance, 0.0)
     return setup.states.state(net.cell, net.pin, edge, wire_tables(arc, edge)[0], victim.input_slew_s, victim.ceff_f)
 
 

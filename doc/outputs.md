@@ -132,9 +132,9 @@ The first table below holds OpenSTA with `NET.sdf` and the x0 / x2 SPEFs against
 
 <!-- paths: written by python3 -m dacrel.bench paths --doc, do not edit by hand -->
 
-Written by `python3 -m dacrel.bench paths --doc` at c719540 with uncommitted changes with ngspice-45 and OpenSTA (`sta`), on the 10 nets of tests/cases/outputs/paths.csv: 39 s of CPU in ngspice, 79 s wall (the deck cache's hits cost none).
+Written by `python3 -m dacrel.bench paths --doc` at eeb0024 with ngspice-45 and OpenSTA (`sta`), on the 10 nets of tests/cases/outputs/paths.csv: 39 s of CPU in ngspice and sta, 78 s wall (the deck cache's hits cost none).
 
-Figures of this run: worst error 1.09% over 18 compared victim edges (each a min and a max path), 0 undecided searches of 72 (201 decks, 876 lags), 0 lookups off a table's axes, 1 noise failure. The off-diagonal probes went at most -0.97 ps past their extremes (a negative figure: none reached one).
+Figures of this run: worst error 1.09% over 18 compared victim edges (each a min and a max path), 0 undecided searches of 72 (201 decks, 876 lags), 0 lookups off a table's axes, 1 noise failure. Every off-diagonal probe fell short of its extreme, the nearest by 0.97 ps.
 
 | net | wire | stock OpenSTA | OpenSTA with NET.sdf, min / max | ngspice least / greatest | error min / max (%) | typ (quiet playback) |
 |---|---|---|---|---|---|---|
