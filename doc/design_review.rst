@@ -638,7 +638,7 @@ Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classifi
      - ``tests/test_outputs_playback.py`` (the looped deck: parts against the single decks' crossings, the quiet receiver part negative); row 72's test
      - now
    * - 80
-     - ngspice prints a vector substituted with ``$&`` to six significant digits, so a ``td`` taken from the last sample before a crossing can round past it and the measure fails ("out of interval"). inv_4 into 1 mm, rising wire, opposite aggressors at 436 ps of lag: the driver output's sample at 1413.09 ps, its crossing at 1413.57 ps.
+     - ngspice prints a vector substituted with ``$&`` to six significant digits, so a ``td`` taken from the last sample before a crossing can round past it and the measure fails ("out of interval"). inv_4 into 1 mm, rising wire, opposite aggressors at 436 ps of lag: the driver output's last sample below 50% at 1413.090 ps of deck time, its crossing at 1413.574 ps.
      - medium
      - ``td`` is set 2e-5 of itself earlier than the sample, more than the rounding and less than a time step.
      - the paths bench on ``inv_4_m1_1mm`` in CI (that deck)

@@ -59,7 +59,7 @@ The first deck runs five lags, two steps either side of the seed, where the step
 
 The path is split at two crossings. Let T be the receiver output's last 50% crossing. The far node's crossing is its first crossing in the wire's direction after the last time before T at which it lay on the far side of 50% since its first crossing, and the driver output's crossing is found the same way. A glitch after T that the receiver ignores adds no wire time, while a pull-back before T that switched the receiver back is the crossing taken. The receiver's output often crosses 50% before its input does (inv_4's output crosses at an input of 0.79 V), so the receiver part is often negative, and the rule still finds the input's crossing (design review row 79).
 
-`inv_4_m1_3mm` shows the cliff. With opposite-direction aggressors on its rising wire, the playback's path grows from 4834 ps at 2.0 ns of lag to 7865.7 ps at 6.631 ns, each switching the receiver back, and at 6.703 ns the receiver holds and the path is its quiet 1657.0 ps. The far node's dip keeps crossing 50% at every later lag, so a wire measured to the far node's last crossing would grow without end.
+`inv_4_m1_3mm` shows the cliff. With opposite-direction aggressors on its rising wire, the playback's path grows from 4834 ps at 2.0 ns of lag to 7865.7 ps at 6.631 ns, each switching the receiver back, and at 6.703 ns the receiver holds and the path is 1657.0 ps, as with the neighbours resting high (the quiet deck, whose neighbours rest low, gives 1780.2 ps). The far node's dip keeps crossing 50% at every later lag, so a wire measured to the far node's last crossing would grow without end.
 
 The ngspice reference searches its own extreme in the same way on the full ladder, from the playback's best lag with a step of half the playback's final bracket (at least 2% of the quiet path) and one narrowing deck. A 1% change in the coupling moves the cliff by more than the bracket, so comparing ngspice at the playback's own lag would let the sign of a 1% model error decide the result; extreme is compared with extreme (`tests/test_outputs_searches.py` holds that net with a reference whose c12 and c23 are 0.99 of the record's).
 
@@ -73,7 +73,7 @@ A triple is written whole or not at all, since OpenSTA reads an empty max slot s
 
 ## Timed paths
 
-For each net of the path list, OpenSTA reads our Liberty, `NET.v`, `read_spef -min NET_x0.spef`, `read_spef -max NET_x2.spef` and `read_sdf NET.sdf`, and reports the victim's min and max path from `a2` to `y2` for each output edge. The SDF gives every delay on that path; the SPEFs give only the slews that OpenSTA looks up with. Stock OpenSTA, for comparison, reads our Liberty and `NET.spef` alone. The bench holds OpenSTA with `NET.sdf` to ngspice's least and greatest on the full ladder with the real aggressor drivers and prints `worst_error_pct`, the largest |OpenSTA - ngspice| over ngspice in percent, which signoff gates at 10% (`signoff/gates/paths.toml`). It also prints `undecided` (gated at zero), `noise_failures`, `paths` and `off_axis_lookups`, the lookups on the victim's paths whose input slew or driven capacitance in OpenSTA's report lies outside the table's axes, which `signoff/dacrel.toml` gates at zero. With the writer's slots swapped (`tests/faults/sdf_min_max_swapped.patch`) the max path becomes the least, which `spec:timed_paths` must catch.
+For each net of the path list, OpenSTA reads our Liberty, `NET.v`, `read_spef -min NET_x0.spef`, `read_spef -max NET_x2.spef` and `read_sdf NET.sdf`, and reports the victim's min and max path from `a2` to `y2` for each output edge. The SDF gives every delay on that path; the SPEFs give only the slews that OpenSTA looks up with. Stock OpenSTA, for comparison, reads our Liberty and `NET.spef` alone. The bench holds OpenSTA with `NET.sdf` to ngspice's least and greatest on the full ladder with the real aggressor drivers and prints `worst_error_pct`, the largest |OpenSTA - ngspice| over ngspice in percent, which signoff gates at 10% (`signoff/gates/paths.toml`). It also prints `undecided` (gated at zero), `noise_failures`, `paths` and `off_axis_lookups`, the lookups on the victim's paths whose input slew or driven capacitance in OpenSTA's report lies outside the table's axes, which `signoff/dacrel.toml` gates at zero. With the writer's slots swapped (`tests/faults/sdf_min_max_swapped.patch`) the max path becomes the least, which `spec:timed_paths` must catch; signoff's fault run of this step caught it at 178.7%.
 
 The path list gives every cell a net within its max_capacitance at x2: the five 1 mm nets, a222oi_1's 0.5 mm net, the two 4 mm met2 nets, inv_4 on 3 mm and the bare 3 mm net. CI times its first three (`inv_4_m1_1mm`, the weak `clkinv_1_m1_1mm` and the bare noise failure), and `make` all ten.
 
