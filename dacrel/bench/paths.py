@@ -5,7 +5,8 @@ import os
 import sys
 
 from ..lines.table import default_table
-from ..outputs.__main__ import DOC, commit, replace_block
+from ..drivers.report import replace_block
+from ..outputs.__main__ import DOC, commit
 from ..outputs.nets import NET_LIST, read_nets
 from ..outputs.playback import read_setup
 from ..outputs.timed_paths import PATH_LIST, PathRow, figures, read_path_list, run_paths, select_nets

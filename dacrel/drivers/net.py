@@ -484,9 +484,8 @@ def render_scenario_deck(cases, interconnect=None, interconnect_kind=None, kit=K
 @dataclass(frozen=True)
 class ScenarioResult:
     """A scenario's NetResult, and whether the receiver's output crossed 50% more than once (a switching
-    victim) or at all (a held one). parts_s is (driver, wire, receiver) of a switching victim's path at 50%:
-    driver input to the driver output's last crossing before the receiver output's last, that to the far node's
-    last crossing before it, and that to the receiver output's last; their sum is path_s."""
+    victim) or at all (a held one). parts_s is (driver, wire, receiver) of a switching victim's path at 50%,
+    split at the driver output's and the far node's crossings that path_measures finds; their sum is path_s."""
     result: NetResult
     switched_back: bool
     parts_s: tuple = None

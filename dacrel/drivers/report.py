@@ -14,16 +14,17 @@ class ReportError(ValueError):
     pass
 
 
-def replace_block(text, block):
-    """The document with the block between BEGIN and END replaced, or the block added at the end."""
-    if text.count(BEGIN) != text.count(END) or text.count(BEGIN) > 1:
-        raise ReportError(f"the document must hold the markers {BEGIN!r} and {END!r} once each, or neither")
-    if BEGIN not in text:
+def replace_block(text, block, begin=BEGIN, end=END):
+    """The document with the block between the markers (the driver study's unless given) replaced, or the
+    block added at the end."""
+    if text.count(begin) != text.count(end) or text.count(begin) > 1:
+        raise ReportError(f"the document must hold the markers {begin!r} and {end!r} once each, or neither")
+    if begin not in text:
         return text.rstrip("\n") + "\n\n" + block + "\n"
-    start, end = text.index(BEGIN), text.index(END)
-    if end < start:
-        raise ReportError(f"{END!r} comes before {BEGIN!r}")
-    return text[:start] + block + text[end + len(END):]
+    start, stop = text.index(begin), text.index(end)
+    if stop < start:
+        raise ReportError(f"{end!r} comes before {begin!r}")
+    return text[:start] + block + text[stop + len(end):]
 
 
 def carried_block(old_text):

@@ -5,15 +5,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ..drivers.net import POSITIVE, flipped
+from ..drivers.report import replace_block
 from ..spice.coupled import VICTIM
 from ..spice.errors import SpiceError
 from ..spice.ngspice import version_line
 from .nets import NET_LIST, NetListError, read_nets
-from .playback import EDGES, LIBRARY, SWITCHING, figures, read_setup, run_playback, victim_side
-from .spef import write_spef
+from .playback import (EDGES, LIBRARY, SWITCHING, figures, output_edge, read_setup, run_playback,
+                       write_net_files)
 from .sta import StaError, run_sta_paths
-from .verilog import write_verilog
 
 DOC = Path("doc/outputs.md")
 BEGIN = "<!-- outputs: written by python3 -m dacrel.outputs --doc, do not edit by hand -->"
@@ -29,34 +28,6 @@ def commit():
         return head + (" with uncommitted changes" if dirty else "")
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git checkout)"
-
-
-def write_net_files(setup, net, sections):
-    """NET.spef, NET_x0.spef, NET_x2.spef and NET.v; the Verilog ties each side input to the state of the
-    victim's rising wire."""
-    out = setup.out_dir
-    side = victim_side(setup, net, "rise")
-    files = {"spef": write_spef(net, sections, out / f"{net.name}.spef"),
-             "x0": write_spef(net, sections, out / f"{net.name}_x0.spef", coupling_factor=0),
-             "x2": write_spef(net, sections, out / f"{net.name}_x2.spef", coupling_factor=2),
-             "v": write_verilog(net, side, out / f"{net.name}.v")}
-    return files
-
-
-def output_edge(net, setup, wire_edge):
-    """The receiver output's edge for the victim wire's edge."""
-    sense = setup.library[net.cell].arc(net.pin).timing_sense
-    return wire_edge if sense == POSITIVE else flipped(wire_edge)
-
-
-def replace_block(text, block, begin=BEGIN, end=END):
-    if text.count(begin) != text.count(end) or text.count(begin) > 1:
-        raise ValueError(f"the document must hold the markers {begin!r} and {end!r} once each, or neither")
-    if begin not in text:
-        return text.rstrip("\n") + "\n\n" + block + "\n"
-    if text.index(end) < text.index(begin):
-        raise ValueError(f"{end!r} comes before {begin!r}")
-    return text[:text.index(begin)] + block + text[text.index(end) + len(end):]
 
 
 def block_text(run_text, rows, values):
@@ -110,7 +81,7 @@ def main(argv=None):
             continue
         row = status[net.name]
         for edge in EDGES:
-            key = (VICTIM, output_edge(net, setup, edge))
+            key = (VICTIM, output_edge(setup, net, edge))
             sta = plain.delays_s[key][1] * 1e12
             low, high = (value * 1e12 for value in bounded.delays_s[key])
             if row.status != "timed":
@@ -135,7 +106,7 @@ def main(argv=None):
     (setup.out_dir / "report.md").write_text(report + "\n")
     if arguments.doc:
         text = DOC.read_text() if DOC.exists() else "# Outputs\n"
-        DOC.write_text(replace_block(text, report))
+        DOC.write_text(replace_block(text, report, BEGIN, END))
     print(f"outputs: wrote NET.sub, the SPEFs and the Verilog of {len(nets)} nets under {setup.out_dir}",
           file=sys.stderr)
     return 0

@@ -6,6 +6,7 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from ..cells.nldm import output_edge as sensed_edge
 from ..cells.states import LINE_PINS
 from ..drivers.chain import LN4, driver_output, line_admittance, scenario_wire_edges, wire_tables
 from ..drivers.net import NetCase, scenario_results
@@ -17,6 +18,8 @@ from ..spice.pool import Job, run_jobs
 from ..study.run import error_ratio
 from .macromodel import reduce_lines, subckt_name, write_subckt
 from .nets import design_rule_violation, receiver_pin_capacitance
+from .spef import write_spef
+from .verilog import write_verilog
 
 EDGES = ("rise", "fall")
 SWITCHING = ("quiet", "same", "opposite")
@@ -117,6 +120,22 @@ def victim_side(setup, net, edge):
     admittance = line_admittance(net.geometry, 2, net.length_um, net_load(setup, net))
     victim = driver_output(arc, edge, net.input_slew_ps * 1e-12, admittance, 0.0)
     return setup.states.state(net.cell, net.pin, edge, wire_tables(arc, edge)[0], victim.input_slew_s, victim.ceff_f)
+
+
+def output_edge(setup, net, wire_edge):
+    """The receiver output's edge for the victim wire's edge."""
+    return sensed_edge(arc_sense(setup.library[net.cell].arc(net.pin)), wire_edge)
+
+
+def write_net_files(setup, net, sections):
+    """NET.spef, NET_x0.spef, NET_x2.spef and NET.v; the Verilog ties each side input to the state of the
+    victim's rising wire."""
+    out = setup.out_dir
+    side = victim_side(setup, net, "rise")
+    return {"spef": write_spef(net, sections, out / f"{net.name}.spef"),
+            "x0": write_spef(net, sections, out / f"{net.name}_x0.spef", coupling_factor=0),
+            "x2": write_spef(net, sections, out / f"{net.name}_x2.spef", coupling_factor=2),
+            "v": write_verilog(net, side, out / f"{net.name}.v")}
 
 
 def wire_edges(scenario, edge):

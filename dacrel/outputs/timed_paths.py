@@ -9,19 +9,18 @@ from pathlib import Path
 
 from ..cells.liberty import kit_cell_name
 from ..drivers.chain import ChainError, chain_delays
-from ..drivers.net import POSITIVE
 from ..drivers.run import broken, children_cpu_s
 from ..lines.reduce import FitError
 from ..spice.coupled import VICTIM
 from ..spice.errors import JobError
 from ..spice.pool import Job, run_jobs
-from .alignment import EXTREMES, GREATEST, LEAST, SCENARIO_OF, LagPoint, search
-from .playback import (EDGES, LIBRARY, net_case, net_load, playback_run, reference_run, run_playback, settle_span,
-                       ideal_case, wire_edges)
+from ..study.run import error_ratio
+from .alignment import EXTREMES, GREATEST, LEAST, REFINE_DECKS, SCENARIO_OF, LagPoint, search
+from .playback import (EDGES, LIBRARY, ideal_case, net_case, net_load, output_edge, playback_run, reference_run,
+                       run_playback, settle_span, wire_edges, write_net_files)
 from .sdf import EdgeTiming, VictimTiming, write_sdf
-from .spef import driver, receiver, write_spef
+from .spef import driver, receiver
 from .sta import StaError, off_axis_lookups, run_sta_paths
-from .verilog import write_verilog
 
 PATH_LIST = Path("tests/cases/outputs/paths.csv")
 # the first search's step, a share of the quiet playback path
@@ -206,17 +205,14 @@ class PathsOutcome:
     searches: dict = field(default_factory=dict)
     # {(net, edge, extreme): [LagPoint]} of the playback at its extreme's lag with the onsets moved apart
     probes: dict = field(default_factory=dict)
+    # {(net, edge, extreme): (lag, stage delay)} of the proximity model, each search's seed
+    seeds: dict = field(default_factory=dict)
     failed: dict = field(default_factory=dict)
     off_axis: list = field(default_factory=list)
     noise_failures: list = field(default_factory=list)
     playback: object = None
     cpu_s: float = 0.0
     wall_s: float = 0.0
-
-
-def output_edge(setup, net, wire_edge):
-    sense = setup.library[net.cell].arc(net.pin).timing_sense
-    return wire_edge if sense == POSITIVE else ("fall" if wire_edge == "rise" else "rise")
 
 
 def broken_edges(row):
@@ -279,42 +275,44 @@ def run_paths(nets, setup, table, log=None):
             quiet = played.results[(net.name, edge)][1]["quiet"].result.path_s
             step = STEP_SHARE * quiet
             for extreme in EXTREMES:
-                seed, _ = model_seed(setup, net, edge, extreme, step, table)
+                outcome.seeds[(net.name, edge, extreme)] = model_seed(setup, net, edge, extreme, step, table)
                 plan = lag_plan(setup, played.plans, net, edge, extreme, PLAYBACK, sub)
-                specs.append(((net.name, edge, extreme, PLAYBACK), plan, extreme, seed, step, None))
-    outcome.searches.update(run_batch([search_spec(*spec[:5], 2) for spec in specs], setup, log,
-                                      "paths: playback searches"))
+                specs.append((net, edge, extreme, plan, step))
+    outcome.searches.update(run_batch(
+        [search_spec((net.name, edge, extreme, PLAYBACK), plan, extreme, outcome.seeds[(net.name, edge, extreme)][0],
+                     step, REFINE_DECKS) for net, edge, extreme, plan, step in specs],
+        setup, log, "paths: playback searches"))
 
     # ngspice's own searches, from the playback's extremes, and the playback's off-diagonal probes
     batch = []
-    for key, plan, extreme, seed, step, _ in specs:
-        found = outcome.searches[key]
+    for net, edge, extreme, plan, step in specs:
+        found = outcome.searches[(net.name, edge, extreme, PLAYBACK)]
         if isinstance(found, JobError):
             continue
-        net_name, edge = key[0], key[1]
-        net = next(net for net, _ in timed if net.name == net_name)
-        quiet = played.results[(net_name, edge)][1]["quiet"].result.path_s
+        quiet = played.results[(net.name, edge)][1]["quiet"].result.path_s
         width = (found.bracket[1] - found.bracket[0]) if found.decided else step
-        batch.append(search_spec((net_name, edge, extreme, LADDER),
+        batch.append(search_spec((net.name, edge, extreme, LADDER),
                                  lag_plan(setup, played.plans, net, edge, extreme, LADDER), extreme, found.best.lag_s,
                                  max(width / 2, REFERENCE_STEP_SHARE * quiet), REFERENCE_REFINE_DECKS))
-        batch.append(((net_name, edge, extreme, "probe"), probe_job,
+        batch.append(((net.name, edge, extreme, "probe"), probe_job,
                       {"plan": plan, "lag_s": found.best.lag_s, "spreads_s": [k * step for k in PROBE_SPREADS]}))
-    answers = run_batch(batch, setup, log, "paths: ngspice searches and off-diagonal probes")
-    for key, answer in answers.items():
-        (outcome.probes if key[3] == "probe" else outcome.searches)[key[:3] if key[3] == "probe" else key] = answer
+    for key, answer in run_batch(batch, setup, log, "paths: ngspice searches and off-diagonal probes").items():
+        if key[3] == "probe":
+            outcome.probes[key[:3]] = answer
+        else:
+            outcome.searches[key] = answer
     for key, answer in list(outcome.searches.items()) + list(outcome.probes.items()):
         if isinstance(answer, JobError):
             outcome.failed["-".join(key)] = str(answer)
 
     for net, breaks in timed:
-        time_net(setup, net, breaks, played, table, outcome)
+        time_net(setup, net, breaks, played, outcome)
     outcome.cpu_s = children_cpu_s() - cpu
     outcome.wall_s = time.monotonic() - started
     return outcome
 
 
-def time_net(setup, net, breaks, played, table, outcome):
+def time_net(setup, net, breaks, played, outcome):
     """NET.sdf, the SPEFs and NET.v of one timed net, OpenSTA stock and with our SDF, and its PathRows."""
     edges, rows = {}, {}
     for edge in EDGES:
@@ -347,9 +345,8 @@ def time_net(setup, net, breaks, played, table, outcome):
         row.wire_greatest_ps = max(point.parts_s[1] for point in greatest.points) * 1e12
         row.playback_least_stage_ps = sum(least.best.parts_s[:2]) * 1e12
         row.playback_greatest_stage_ps = sum(greatest.best.parts_s[:2]) * 1e12
-        step = STEP_SHARE * quiet.result.path_s
-        row.model_least_stage_ps = model_seed(setup, net, edge, LEAST, step, table)[1] * 1e12
-        row.model_greatest_stage_ps = model_seed(setup, net, edge, GREATEST, step, table)[1] * 1e12
+        row.model_least_stage_ps = outcome.seeds[(net.name, edge, LEAST)][1] * 1e12
+        row.model_greatest_stage_ps = outcome.seeds[(net.name, edge, GREATEST)][1] * 1e12
         for extreme, label in ((LEAST, "least"), (GREATEST, "greatest")):
             probes = outcome.probes.get((net.name, edge, extreme))
             if isinstance(probes, list) and probes:
@@ -359,13 +356,7 @@ def time_net(setup, net, breaks, played, table, outcome):
                 setattr(row, f"{label}_probe_excess_ps", excess * 1e12)
 
     out = setup.out_dir
-    sections = played.sections[net.name]
-    side = played.plans[(net.name, "rise")][1]
-    files = {"spef": write_spef(net, sections, out / f"{net.name}.spef"),
-             "x0": write_spef(net, sections, out / f"{net.name}_x0.spef", coupling_factor=0),
-             "x2": write_spef(net, sections, out / f"{net.name}_x2.spef", coupling_factor=2),
-             "v": write_verilog(net, side, out / f"{net.name}.v"),
-             "sdf": None}
+    files = dict(write_net_files(setup, net, played.sections[net.name]), sdf=None)
     sdf = out / f"{net.name}.sdf"
     sdf.unlink(missing_ok=True)
     if any(edges.values()):
@@ -409,7 +400,7 @@ def figures(outcome):
         "decks": sum(value.decks for value in searches),
         "lags": sum(len(value.points) for value in searches),
         "off_diagonal_excess_ps": max(excesses) if excesses else math.nan,
-        "off_diagonal_beyond_bound": sum(value > 0 and value / max(0.05 * abs(path), 2.0) > 1
+        "off_diagonal_beyond_bound": sum(value > 0 and error_ratio((path + value) * 1e-12, path * 1e-12) > 1
                                          for value, path in probed),
         "design_rule_violations": len({row.net for row in outcome.rows if row.status == "design_rule_violation"}),
         "failed": len(outcome.failed),
