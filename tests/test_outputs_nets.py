@@ -7,8 +7,8 @@ import pytest
 from dacrel.cells.states import LINE_PINS
 from dacrel.cells.tables import read_cells
 from dacrel.geometry.record import load_record
-from dacrel.outputs.nets import (COLUMNS, NET_LIST, NetListError, design_rule_violation, read_nets,
-                                 receiver_pin_capacitance)
+from dacrel.outputs.nets import (COLUMNS, LEAD_LIST, NET_LIST, NetListError, design_rule_violation, read_leads,
+                                 read_nets, receiver_pin_capacitance)
 
 RECORD = load_record()
 LIBRARY = read_cells("lib/dacrel_hd__tt_025C_1v80.lib", list(LINE_PINS))
@@ -146,3 +146,53 @@ def test_timed_nets_stay_within_max_capacitance_with_the_coupling_doubled(net):
     loads = (net.load[2] + net.load[3]) * 1e-15 if net.pi else 0.0
     pin = max(LIBRARY[net.cell].capacitances[net.pin])
     assert line + loads + pin <= LIBRARY[net.cell].max_capacitance
+
+
+# the lead list
+
+NETS = read_nets(NET_LIST, RECORD)
+
+
+def write_leads(tmp_path, *rows, header="net,wire_edge,lead_ps"):
+    path = tmp_path / "leads.csv"
+    path.write_text("# a comment line\n" + "\n".join((header,) + rows) + "\n")
+    return path
+
+
+def test_the_committed_lead_list_reads():
+    leads = read_leads(LEAD_LIST, NETS)
+    assert leads[("inv_4_m1_3mm_bare", "fall")] == pytest.approx((283e-12, 377e-12, 471e-12), rel=1e-12)
+    assert leads[("inv_4_m1_3mm", "fall")] == pytest.approx((796e-12, 929e-12), rel=1e-12)
+    assert sum(len(values) for values in leads.values()) == 6
+
+
+@pytest.mark.parametrize("row, message", [
+    ("a222oi_1_m1_1mm,fall,100", "not a timed net"),
+    ("nokit_net,fall,100", "not a timed net"),
+    ("inv_4_m1_1mm,down,100", "wire_edge 'down'"),
+    ("inv_4_m1_1mm,fall,0", "must be positive"),
+    ("inv_4_m1_1mm,fall,-5", "must be positive"),
+    ("inv_4_m1_1mm,fall,soon", "not a number"),
+    ("inv_4_m1_1mm,fall", "2 fields"),
+])
+def test_a_garbled_lead_row_fails(tmp_path, row, message):
+    with pytest.raises(NetListError, match=message):
+        read_leads(write_leads(tmp_path, row), NETS)
+
+
+def test_a_lead_listed_twice_fails(tmp_path):
+    with pytest.raises(NetListError, match="listed twice"):
+        read_leads(write_leads(tmp_path, "inv_4_m1_1mm,fall,100", "inv_4_m1_1mm,fall,100.0"), NETS)
+    leads = read_leads(write_leads(tmp_path, "inv_4_m1_1mm,fall,100", "inv_4_m1_1mm,rise,100"), NETS)
+    assert set(leads) == {("inv_4_m1_1mm", "fall"), ("inv_4_m1_1mm", "rise")}
+
+
+def test_a_lead_file_that_is_missing_empty_or_misheaded_fails(tmp_path):
+    with pytest.raises(NetListError, match="cannot be read"):
+        read_leads(tmp_path / "absent.csv", NETS)
+    with pytest.raises(NetListError, match="holds no header"):
+        read_leads(write_leads(tmp_path, header="# only"), NETS)
+    with pytest.raises(NetListError, match="the header must be"):
+        read_leads(write_leads(tmp_path, "inv_4_m1_1mm,fall,100", header="net,edge,lead_ps"), NETS)
+    with pytest.raises(NetListError, match="holds no lead"):
+        read_leads(write_leads(tmp_path), NETS)

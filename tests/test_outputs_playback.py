@@ -148,8 +148,8 @@ def test_the_error_ratio_on_both_sides_of_each_bound():
     assert error_ratio(20.001e-12, 18e-12) > 1.0 > error_ratio(19.999e-12, 18e-12)
 
 
-def point(ratio, ngspice_back=False, playback_back=False):
-    return PointRow("n", "inv_4", "rise", "same", 0.5, "header", 16, 100.0, 100.0 + ratio * 5, ratio * 5, ratio,
+def point(ratio, ngspice_back=False, playback_back=False, kind="header"):
+    return PointRow("n", "inv_4", "rise", "same", "same", 0.5, kind, 16, 100.0, 100.0 + ratio * 5, ratio * 5, ratio,
                     ngspice_back, playback_back)
 
 
@@ -162,6 +162,26 @@ def net_row(held_high="holds", held_low="holds", played_high="holds", expected_h
 def test_figures_take_the_worst_point_in_either_order(ratios):
     values = figures(PlaybackOutcome(points=[point(value) for value in ratios], nets=[net_row()]))
     assert values["worst_error_ratio"] == 0.9 and values["points"] == 2
+
+
+@pytest.mark.parametrize("ratios", [(0.2, 0.9), (0.9, 0.2)])
+def test_the_output_points_have_their_own_worst(ratios):
+    points = [point(0.5), point(0.3, kind="own")] + [point(value, kind="output") for value in ratios]
+    values = figures(PlaybackOutcome(points=points, nets=[net_row()]))
+    assert values["worst_output_ratio"] == 0.9 and values["output_points"] == 2
+    assert values["worst_error_ratio"] == 0.5 and values["points"] == 2
+
+
+def test_an_output_point_past_the_bound_fails_the_output_figure_alone():
+    points = [point(0.5), point(1.0001, kind="output")]
+    values = figures(PlaybackOutcome(points=points, nets=[net_row()]))
+    assert values["worst_output_ratio"] > 1.0 > values["worst_error_ratio"]
+
+
+def test_lead_runs_are_counted_once_each():
+    points = [replace(point(0.1, kind=kind), run=run) for run in ("same", "lead_283ps", "lead_377ps")
+              for kind in ("own", "header", "output")]
+    assert figures(PlaybackOutcome(points=points, nets=[net_row()]))["lead_runs"] == 2
 
 
 def test_figures_count_class_mismatches_and_noise_classes():
@@ -268,3 +288,16 @@ def test_the_playback_instance_meets_the_receivers_nodes(tmp_path):
     assert kind == "NET.sub n.sub"
     with pytest.raises(OSError):
         playback.playback_interconnect(tmp_path / "absent.sub", "n", bare=False)
+
+
+def test_lead_runs_put_both_aggressors_ahead(monkeypatch):
+    net = NETS["inv_4_m1_3mm_bare"]
+    made = []
+    monkeypatch.setattr(playback, "net_case", lambda setup, net, edge, sections, side, thresholds, scenario, onsets,
+                        name=None: made.append((scenario, onsets, name)) or name)
+    cases, labels = playback.lead_cases(None, net, "fall", 64, (), (0.9, 0.5), (283e-12, 377e-12))
+    assert labels == ["lead_283ps", "lead_377ps"]
+    assert made == [("same", (-283e-12, -283e-12), "inv_4_m1_3mm_bare-lead_283ps-fall"),
+                    ("same", (-377e-12, -377e-12), "inv_4_m1_3mm_bare-lead_377ps-fall")]
+    with pytest.raises(ValueError, match="round to the same ps"):
+        playback.lead_cases(None, net, "fall", 64, (), (0.9, 0.5), (283e-12, 283.2e-12))

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from ..outputs.nets import NET_LIST, read_nets
+from ..outputs.nets import LEAD_LIST, NET_LIST, read_leads, read_nets
 from ..outputs.playback import NetRow, PointRow, figures, read_setup, run_playback
 from ..spice.errors import SimulationError
 from .rows import write_rows
@@ -13,6 +13,7 @@ from .rows import write_rows
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacrel.bench playback")
     parser.add_argument("--nets", default=str(NET_LIST))
+    parser.add_argument("--leads", default=str(LEAD_LIST), help="runs with same-direction aggressors ahead")
     parser.add_argument("--out", default="build/outputs")
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--rows", default=None, help="CSV of every compared point")
@@ -26,7 +27,7 @@ def main(argv=None):
 
     setup = read_setup(out_dir=arguments.out, workers=arguments.workers)
     nets = read_nets(arguments.nets, setup.record)
-    outcome = run_playback(nets, setup)
+    outcome = run_playback(nets, setup, leads=read_leads(arguments.leads, nets))
     if arguments.rows:
         write_rows(outcome.points, arguments.rows, PointRow)
         write_rows(outcome.nets, arguments.rows.replace(".csv", "_nets.csv"), NetRow)

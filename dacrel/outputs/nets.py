@@ -12,6 +12,7 @@ from ..lines.moments import CapacitorLoad, PiLoad
 from ..lines.quiet import FARAD_PER_FF_PER_UM, METRE_PER_UM
 
 NET_LIST = Path("tests/cases/outputs/nets.csv")
+LEAD_LIST = Path("tests/cases/outputs/leads.csv")
 
 COLUMNS = ("name", "cell", "geometry", "length_um", "load", "load_ohm", "near_load_ff", "far_load_ff",
            "input_slew_ps", "same_st1", "same_st3", "opposite_st1", "opposite_st3", "held_high", "held_low",
@@ -154,6 +155,45 @@ def read_nets(path, record):
     if len(set(names)) != len(names):
         raise NetListError(f"{path}: a net name is used twice")
     return nets
+
+
+LEAD_COLUMNS = ("net", "wire_edge", "lead_ps")
+WIRE_EDGES = ("rise", "fall")
+
+
+def read_leads(path, nets):
+    """{(net name, wire edge): (lead in s, ...)} of a lead list: runs in which both aggressors switch in the
+    victim's direction with their input's 50% point that many ps ahead of the victim input's. Each net must be a
+    timed net of `nets`, each lead positive and each (net, edge, lead) listed once."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetListError(f"lead list {path} cannot be read: {error}") from None
+    numbered = [(index, row) for index, row in enumerate(text.splitlines(), start=1)
+                if row.strip() and not row.startswith("#")]
+    if not numbered:
+        raise NetListError(f"{path} holds no header")
+    rows = list(csv.reader(row for _, row in numbered))
+    if tuple(column.strip() for column in rows[0]) != LEAD_COLUMNS:
+        raise NetListError(f"{path}: the header must be {','.join(LEAD_COLUMNS)}")
+    timed = {net.name for net in nets if net.timed}
+    leads = {}
+    for (line, _), row in zip(numbered[1:], rows[1:]):
+        if len(row) != len(LEAD_COLUMNS):
+            raise NetListError(f"{path}:{line}: {len(row)} fields where {len(LEAD_COLUMNS)} are needed")
+        name, edge, lead = (value.strip() for value in row)
+        if name not in timed:
+            raise NetListError(f"{path}:{line}: {name!r} is not a timed net of the net list")
+        _choice(path, line, "wire_edge", edge, WIRE_EDGES)
+        value = _number(path, line, "lead_ps", lead, positive=True) * 1e-12
+        listed = leads.setdefault((name, edge), ())
+        if value in listed:
+            raise NetListError(f"{path}:{line}: {name} {edge} {lead} ps is listed twice")
+        leads[(name, edge)] = listed + (value,)
+    if not leads:
+        raise NetListError(f"{path} holds no lead")
+    return leads
 
 
 def design_rule_violation(net, library):

@@ -41,10 +41,13 @@ class PlaybackSetup:
 
 @dataclass
 class PointRow:
+    """One compared point: the receiver's input at a threshold (threshold_set own or header) or its output at
+    50% (threshold_set output), in the run labelled run (the scenario, or lead_<ps>ps of a lead run)."""
     net: str
     cell: str
     edge: str
     scenario: str
+    run: str
     threshold: float
     threshold_set: str
     sections: int
@@ -88,6 +91,8 @@ class PlaybackOutcome:
     quiet_delays: dict = field(default_factory=dict)
     # {(net, wire edge): (sections, side state, thresholds)} of every timed net's decks
     plans: dict = field(default_factory=dict)
+    # {(net, wire edge): (ladder, playback)}, each {label: ScenarioResult} of that edge's lead runs
+    lead_results: dict = field(default_factory=dict)
     decks: int = 0
     decks_run: int = 0
     cpu_s: float = 0.0
@@ -277,8 +282,24 @@ def align_and_count(nets, setup, log):
     return delays, sections, failed
 
 
-def run_playback(nets, setup, log=None):
-    """Every timed net of the list, reference and playback, both edges; design-rule violations reported."""
+def lead_label(lead_s):
+    return f"lead_{lead_s * 1e12:.0f}ps"
+
+
+def lead_cases(setup, net, edge, sections, side, thresholds, leads):
+    """(cases, labels) of one edge's lead runs: both aggressors switch in the victim's direction, their inputs'
+    50% points each lead ahead of the victim input's."""
+    cases = [net_case(setup, net, edge, sections, side, thresholds, "same", (-lead, -lead),
+                      name=f"{net.name}-{lead_label(lead)}-{edge}") for lead in leads]
+    labels = [lead_label(lead) for lead in leads]
+    if len(set(labels)) != len(labels):
+        raise ValueError(f"{net.name} {edge}: two leads round to the same ps, {labels}")
+    return cases, labels
+
+
+def run_playback(nets, setup, log=None, leads=None):
+    """Every timed net of the list, reference and playback, both edges, and the lead runs of `leads`
+    ({(net, wire edge): (lead in s, ...)}); design-rule violations reported."""
     log = log or sys.stderr
     outcome = PlaybackOutcome()
     started, cpu = time.monotonic(), children_cpu_s()
@@ -303,7 +324,7 @@ def run_playback(nets, setup, log=None):
             continue
         timed.append((net, total, limit))
 
-    plans = []
+    plans, lead_plans = [], []
     for net, total, limit in timed:
         if net.name in failed:
             continue
@@ -314,6 +335,13 @@ def run_playback(nets, setup, log=None):
             cases = net_cases(setup, net, edge, sections[(net.name, edge)], side, delays[net.name], thresholds)
             plans.append((net, edge, cases, sub))
             outcome.plans[(net.name, edge)] = (sections[(net.name, edge)], side, thresholds)
+            if (net.name, edge) in (leads or {}):
+                runs, labels = lead_cases(setup, net, edge, sections[(net.name, edge)], side, thresholds,
+                                          leads[(net.name, edge)])
+                lead_plans.append((net, edge, runs, labels, sub))
+    unknown = set(leads or {}) - {(net.name, edge) for net, edge, *_ in plans}
+    for name, edge in sorted(unknown):
+        outcome.failed[f"{name}-{edge}-leads"] = "the lead list names a net that is not timed here"
 
     jobs = []
     for net, edge, cases, sub in plans:
@@ -321,6 +349,12 @@ def run_playback(nets, setup, log=None):
         jobs.append(Job(f"{net.name}-{edge}-playback", playback_run,
                         {"cases": cases, "sub_path": str(sub), "net_name": net.name, "bare": not net.pi,
                          "cache_dir": setup.cache_dir}))
+    for net, edge, cases, labels, sub in lead_plans:
+        jobs.append(Job(f"{net.name}-{edge}-leads-ladder", reference_run,
+                        {"cases": cases, "cache_dir": setup.cache_dir, "labels": labels}))
+        jobs.append(Job(f"{net.name}-{edge}-leads-playback", playback_run,
+                        {"cases": cases, "sub_path": str(sub), "net_name": net.name, "bare": not net.pi,
+                         "cache_dir": setup.cache_dir, "labels": labels}))
     answers = run_jobs(jobs, workers=setup.workers, run_root=setup.run_root, keep_errors=True,
                        label="playback: net decks", log=log)
     outcome.decks = len(jobs)
@@ -336,7 +370,7 @@ def run_playback(nets, setup, log=None):
     for net, total, limit in timed:
         if net.name in failed:
             continue
-        collect(setup, net, total, limit, plans, measured, outcome)
+        collect(setup, net, total, limit, plans, lead_plans, measured, outcome)
     outcome.cpu_s = children_cpu_s() - cpu
     outcome.wall_s = time.monotonic() - started
     return outcome
@@ -346,7 +380,25 @@ def hold_class(found):
     return "fails" if found else "holds"
 
 
-def collect(setup, net, total, limit, plans, measured, outcome):
+def compared_points(net, edge, cases, labels, reference, playback):
+    """The PointRows of one deck's switching runs: the receiver's input at each of the case's thresholds, and
+    its output at 50%."""
+    rows = []
+    for case, label in zip(cases, labels):
+        if case.held:
+            continue
+        ours, theirs = playback[label], reference[label]
+        pairs = [(ours.result.stage_s[x], theirs.result.stage_s[x], x, kind)
+                 for x, kind in zip(case.thresholds, ("own", "header"))]
+        pairs.append((ours.result.path_s, theirs.result.path_s, 0.5, "output"))
+        for model, truth, x, kind in pairs:
+            rows.append(PointRow(net.name, net.cell, edge, case.scenario, label, x, kind, case.sections,
+                                 truth * 1e12, model * 1e12, (model - truth) * 1e12, error_ratio(model, truth),
+                                 theirs.switched_back, ours.switched_back))
+    return rows
+
+
+def collect(setup, net, total, limit, plans, lead_plans, measured, outcome):
     rows = []
     held = {}
     played_held = {}
@@ -366,15 +418,16 @@ def collect(setup, net, total, limit, plans, measured, outcome):
         for scenario in SWITCHING:
             outcome.paths[(net.name, edge, scenario)] = (reference[scenario].result.path_s,
                                                          playback[scenario].result.path_s)
-        for case in cases:
-            if case.held:
-                continue
-            ours, theirs = playback[case.scenario], reference[case.scenario]
-            for x, label in zip(case.thresholds, ("own", "header")):
-                model, truth = ours.result.stage_s[x], theirs.result.stage_s[x]
-                rows.append(PointRow(net.name, net.cell, edge, case.scenario, x, label, case.sections,
-                                     truth * 1e12, model * 1e12, (model - truth) * 1e12, error_ratio(model, truth),
-                                     theirs.switched_back, ours.switched_back))
+        rows += compared_points(net, edge, cases, [case.scenario for case in cases], reference, playback)
+    for plan_net, edge, cases, labels, _ in lead_plans:
+        if plan_net is not net:
+            continue
+        reference = measured.get(f"{net.name}-{edge}-leads-ladder")
+        playback = measured.get(f"{net.name}-{edge}-leads-playback")
+        if reference is None or playback is None:
+            return
+        outcome.lead_results[(net.name, edge)] = (reference, playback)
+        rows += compared_points(net, edge, cases, labels, reference, playback)
     outcome.points += rows
     outcome.nets.append(NetRow(net.name, net.cell, "timed", total * 1e15, limit * 1e15, net_sections,
                                held["held_high"], held["held_low"], net.held["high"], net.held["low"],
@@ -382,16 +435,26 @@ def collect(setup, net, total, limit, plans, measured, outcome):
                                max(row.ratio for row in rows)))
 
 
+INPUT_POINTS = ("own", "header")
+
+
 def figures(outcome):
+    """The bench's figures. worst_error_ratio, worst_error_ps, points and class_mismatches count the receiver's
+    input points; worst_output_ratio and output_points its output at 50%."""
     timed = [row for row in outcome.nets if row.status == "timed"]
-    mismatches = sum(row.ngspice_switched_back != row.playback_switched_back for row in outcome.points)
+    inputs = [row for row in outcome.points if row.threshold_set in INPUT_POINTS]
+    outputs = [row for row in outcome.points if row.threshold_set == "output"]
+    mismatches = sum(row.ngspice_switched_back != row.playback_switched_back for row in inputs)
     mismatches += sum((row.held_high != row.playback_held_high) + (row.held_low != row.playback_held_low)
                       for row in timed)
     return {
-        "worst_error_ratio": max((row.ratio for row in outcome.points), default=math.nan),
-        "worst_error_ps": max((abs(row.error_ps) for row in outcome.points), default=math.nan),
+        "worst_error_ratio": max((row.ratio for row in inputs), default=math.nan),
+        "worst_error_ps": max((abs(row.error_ps) for row in inputs), default=math.nan),
+        "worst_output_ratio": max((row.ratio for row in outputs), default=math.nan),
         "class_mismatches": mismatches,
-        "points": len(outcome.points),
+        "points": len(inputs),
+        "output_points": len(outputs),
+        "lead_runs": len({(row.net, row.edge, row.run) for row in outcome.points if row.run.startswith("lead_")}),
         "nets": len(timed),
         "design_rule_violations": sum(row.status == "design_rule_violation" for row in outcome.nets),
         "noise_failures": sum(row.held_high == "fails" or row.held_low == "fails" for row in timed),
