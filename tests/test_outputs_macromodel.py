@@ -9,14 +9,14 @@ from dacrel.geometry.record import load_record
 from dacrel.lines.coupled import line_resistance, maxwell_matrix, modes
 from dacrel.lines.moments import CapacitorLoad, PiLoad
 from dacrel.lines.reduce import PoleResidue
-from dacrel.outputs.macromodel import (MacromodelError, admittance_branches, line_branches, reduce_lines,
-                                       subckt_name, subckt_text)
+from dacrel.outputs.macromodel import (MacromodelError, admittance_branches, impedance_sections, line_branches,
+                                       reduce_lines, subckt_name, subckt_text)
 from dacrel.spice.coupled import line_lines
 
 RECORD = load_record()
 MET1 = RECORD["met1_s0p14"]
-# inv_4_m1_1mm of the net list, the receiver pin's 8.23 fF in the far capacitor
-LOAD = PiLoad(150e-15, 100.0, 158.23e-15)
+# the pi of inv_4_m1_1mm of the net list; the receiver is not in NET.sub
+LOAD = PiLoad(150e-15, 100.0, 150e-15)
 
 
 def run(deck, folder):
@@ -55,39 +55,66 @@ def moments_from_response(omega, response, count):
     return np.array([solution[n] / scale ** n for n in range(count)])
 
 
+def line_matrices(model, name):
+    """m_0 to m_3 of each line-to-line term of the modes' moments `name`: T diag(m) T^-1."""
+    moments = np.array([m[:4] for m in getattr(model, name)])
+    return np.einsum("ik,kj,kn->ijn", model.forward, model.inverse, moments)
+
+
+def assert_moments(fitted, expected, omega0, where):
+    """A term whose expected moment is nil next to the response's size (y_0, a coupling term's m_0) is judged
+    against that size; every other moment against its own value."""
+    powers = omega0 ** np.arange(4)
+    size = np.max(np.abs(expected * powers))
+    for n in range(4):
+        if abs(expected[n]) * powers[n] < 1e-9 * size:
+            assert abs(fitted[n]) * powers[n] <= 1e-4 * size, (where, n, fitted, expected)
+        else:
+            assert fitted[n] == pytest.approx(expected[n], rel=1e-5), (where, n, fitted, expected)
+
+
+def ac_table(model, sources, frequencies, folder):
+    deck = (f"ac response of {subckt_name(model.name)}\n{subckt_text(model)}\n{sources}\n"
+            f"X1 n1 n2 n3 f1 f2 f3 0 {subckt_name(model.name)}\n.control\nset num_threads=1\nset numdgt=15\n"
+            f"ac lin {len(frequencies)} {frequencies[0]:.15g} {frequencies[-1]:.15g}\n"
+            "print real(i(Vn1)) imag(i(Vn1)) real(i(Vn2)) imag(i(Vn2)) real(i(Vn3)) imag(i(Vn3))\n"
+            "print real(v(f1)) imag(v(f1)) real(v(f2)) imag(v(f2)) real(v(f3)) imag(v(f3))\nquit\n.endc\n.end\n")
+    return printed_columns(run(deck, folder), 12)
+
+
 def test_ac_response_gives_the_moments_it_was_built_from(tmp_path):
+    """Each near end driven in turn with the far nodes open gives Y and H; each far node fed a current in turn
+    with the near ends grounded gives Z at the far nodes and -H at the near ends."""
     model = reduce_lines("ac_net", MET1, 1000.0, LOAD)
-    forward, inverse = model.forward, model.inverse
-    y_moments = np.einsum("ik,kj,kn->ijn", forward, inverse, np.array([m[:4] for m in model.admittance_moments]))
-    h_moments = np.einsum("ik,kj,kn->ijn", forward, inverse, np.array([m[:4] for m in model.transfer_moments]))
-    slowest = max(1.0 / min(m.poles) for m in model.transfers)
+    y_moments, h_moments, z_moments = (line_matrices(model, name) for name in
+                                       ("admittance_moments", "transfer_moments", "impedance_moments"))
+    slowest = max(1.0 / min(m.poles) for m in model.transfers + model.impedances)
     frequencies = np.linspace(0.01, 0.08, 12) / (2 * np.pi * slowest)
 
     for driven in (1, 2):
-        sources = "\n".join(f"Vn{line} n{line} 0 DC 0 AC {1 if line == driven else 0}" for line in (1, 2, 3))
-        deck = (f"ac response of {subckt_name('ac_net')}\n{subckt_text(model)}\n{sources}\n"
-                f"X1 n1 n2 n3 f1 f2 f3 0 {subckt_name('ac_net')}\n.control\nset num_threads=1\nset numdgt=15\n"
-                f"ac lin {len(frequencies)} {frequencies[0]:.15g} {frequencies[-1]:.15g}\n"
-                "print real(i(Vn1)) imag(i(Vn1)) real(i(Vn2)) imag(i(Vn2)) real(i(Vn3)) imag(i(Vn3))\n"
-                "print real(v(f1)) imag(v(f1)) real(v(f2)) imag(v(f2)) real(v(f3)) imag(v(f3))\nquit\n.endc\n.end\n")
-        table = printed_columns(run(deck, tmp_path), 12)
+        near = "\n".join(f"Vn{line} n{line} 0 DC 0 AC {1 if line == driven else 0}" for line in (1, 2, 3))
+        table = ac_table(model, near, frequencies, tmp_path)
         omega = 2 * np.pi * table[:, 0]
         for line in (1, 2, 3):
             # a voltage source's current flows into its positive node, so the line draws minus it
             current = -(table[:, 2 * line - 1] + 1j * table[:, 2 * line])
             voltage = table[:, 5 + 2 * line] + 1j * table[:, 6 + 2 * line]
-            y = moments_from_response(omega, current, 4).real
-            h = moments_from_response(omega, voltage, 4).real
-            # y_0 and a coupling term's m_0 are zero, so they are judged against the size of the response's
-            # first-order term; every other moment against its own value
-            powers = omega[0] ** np.arange(4)
-            for fitted, expected in ((y, y_moments[line - 1, driven - 1]), (h, h_moments[line - 1, driven - 1])):
-                size = np.max(np.abs(expected * powers))
-                for n in range(4):
-                    if abs(expected[n]) * powers[n] < 1e-9 * size:
-                        assert abs(fitted[n]) * powers[n] <= 1e-4 * size, (line, driven, n, fitted, expected)
-                    else:
-                        assert fitted[n] == pytest.approx(expected[n], rel=1e-5), (line, driven, n, fitted, expected)
+            assert_moments(moments_from_response(omega, current, 4).real, y_moments[line - 1, driven - 1], omega[0],
+                           ("Y", line, driven))
+            assert_moments(moments_from_response(omega, voltage, 4).real, h_moments[line - 1, driven - 1],
+                           omega[0], ("H", line, driven))
+
+        far = "\n".join([f"Vn{line} n{line} 0 DC 0 AC 0" for line in (1, 2, 3)]
+                        + [f"If{driven} 0 f{driven} DC 0 AC 1"])
+        table = ac_table(model, far, frequencies, tmp_path)
+        for line in (1, 2, 3):
+            # the near end's source takes in the current that leaves the line there: i_near = -H i_far
+            returned = table[:, 2 * line - 1] + 1j * table[:, 2 * line]
+            voltage = table[:, 5 + 2 * line] + 1j * table[:, 6 + 2 * line]
+            assert_moments(moments_from_response(omega, voltage, 4).real, z_moments[line - 1, driven - 1],
+                           omega[0], ("Z", line, driven))
+            assert_moments(moments_from_response(omega, returned, 4).real, h_moments[line - 1, driven - 1],
+                           omega[0], ("-H", line, driven))
 
 
 def test_hand_case_near_end_delay(tmp_path):
@@ -130,6 +157,22 @@ def test_a_branch_forced_negative_raises(poles, residues):
         admittance_branches("neg_net", 1, PoleResidue(poles, residues))
 
 
+@pytest.mark.parametrize("poles, residues", [((1e9, 2e10, 3e11), (1e3, -1e2, 2e3)),
+                                             ((1e9, -2e10, 3e11), (1e3, 1e2, 2e3))])
+def test_a_far_section_forced_negative_raises(poles, residues):
+    with pytest.raises(MacromodelError, match=r"neg_net: mode 3 gives a far-node section"):
+        impedance_sections("neg_net", 2, PoleResidue(poles, residues))
+
+
+def test_positive_far_sections_are_parallel_rc():
+    # k / (s + p) is R = k/p in parallel with C = 1/k
+    sections = impedance_sections("pos_net", 0, PoleResidue((1e9, 2e10), (2e12, 4e13)))
+    assert sections[0].resistance == pytest.approx(2000.0)
+    assert sections[0].capacitance == pytest.approx(5e-13)
+    assert sections[1].resistance == pytest.approx(2000.0)
+    assert sections[1].capacitance == pytest.approx(2.5e-14)
+
+
 def test_positive_branches_are_series_rc():
     branches = admittance_branches("pos_net", 0, PoleResidue((1e9, 2e10), (1e-3, 4e-3)))
     assert branches[0].resistance == pytest.approx(1000.0)
@@ -143,6 +186,10 @@ def test_subckt_ports_and_names():
     assert text.startswith("* a header line\n")
     assert ".subckt port_net_lines near1 near2 near3 far1 far2 far3 gnd" in text
     assert text.rstrip().endswith(".ends port_net_lines")
-    # three branches and three transfer states in each of the three modes
-    assert sum(line.startswith("Ry") for line in text.splitlines()) == 9
-    assert sum(line.startswith("Cx") for line in text.splitlines()) == 9
+    # in each of the three modes: three admittance branches, three transfer states, three states of the far
+    # current's share of the near-end current, and three far-node sections
+    for prefix in ("Ry", "Cx", "Cq", "Cz", "Rz"):
+        assert sum(line.startswith(prefix) for line in text.splitlines()) == 9, prefix
+    # each far node behind a source that senses its current
+    for line in (1, 2, 3):
+        assert f"Vs{line} far{line} s{line} 0" in text

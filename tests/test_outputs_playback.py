@@ -260,6 +260,45 @@ def test_each_edge_takes_the_most_sections_of_its_scenarios(monkeypatch, counts)
     assert same[0].onsets_s == tuple(value * 1e-9 for value in net.separation["same"])
 
 
+@pytest.mark.parametrize("lead_counts", [(32, 16), (16, 32)])
+def test_lead_decks_take_the_most_sections_of_their_ladders_and_the_edges(monkeypatch, lead_counts):
+    net = NETS["inv_4_m1_3mm_bare"]
+    calls = []
+
+    def fake(cases, **options):
+        calls.append(cases)
+        if len(calls) == 1:
+            return [SimpleNamespace(delays_s={0.5: 1e-9}, sections=8)]
+        # rise: quiet, same, opposite; fall: quiet, same, opposite, then the two fall leads
+        return [SimpleNamespace(sections=count) for count in (8, 8, 8, 8, 16, 8) + lead_counts]
+
+    monkeypatch.setattr(playback, "run_coupled_cases", fake)
+    setup = SimpleNamespace(header_threshold=0.5, workers=1, cache_dir="unused", run_root="unused",
+                            thresholds={"inv_4": SimpleNamespace(v_il=0.7, v_ih=1.0)})
+    delays, sections, failed = playback.align_and_count([net], setup, None, {(net.name, "fall"): (283e-12, 377e-12)})
+    assert sections == {(net.name, "rise"): 8, (net.name, "fall"): 16, (net.name, "fall", "leads"): 32}
+    leads = calls[1][-2:]
+    assert [case.onsets_s for case in leads] == [(-283e-12, -283e-12), (-377e-12, -377e-12)]
+    assert {case.scenario for case in leads} == {"same"}
+
+
+def test_lead_decks_take_the_edges_count_where_their_ladders_settle_sooner(monkeypatch):
+    net = NETS["inv_4_m1_3mm_bare"]
+    calls = []
+
+    def fake(cases, **options):
+        calls.append(cases)
+        if len(calls) == 1:
+            return [SimpleNamespace(delays_s={0.5: 1e-9}, sections=8)]
+        return [SimpleNamespace(sections=count) for count in (8, 8, 8, 64, 8, 8, 16)]
+
+    monkeypatch.setattr(playback, "run_coupled_cases", fake)
+    setup = SimpleNamespace(header_threshold=0.5, workers=1, cache_dir="unused", run_root="unused",
+                            thresholds={"inv_4": SimpleNamespace(v_il=0.7, v_ih=1.0)})
+    _, sections, _ = playback.align_and_count([net], setup, None, {(net.name, "fall"): (283e-12,)})
+    assert sections[(net.name, "fall", "leads")] == 64
+
+
 def test_a_failed_alignment_ladder_is_reported_with_its_net(monkeypatch):
     from dacrel.spice.errors import JobError
 
@@ -270,7 +309,7 @@ def test_a_failed_alignment_ladder_is_reported_with_its_net(monkeypatch):
 
 
 def test_a_list_that_misjudges_a_design_rule_violation_fails_the_net(monkeypatch):
-    monkeypatch.setattr(playback, "align_and_count", lambda nets, setup, log: ({}, {}, {}))
+    monkeypatch.setattr(playback, "align_and_count", lambda nets, setup, log, leads: ({}, {}, {}))
     monkeypatch.setattr(playback, "design_rule_violation", lambda net, library: (True, 400e-15, 312e-15))
     outcome = playback.run_playback([NETS["a222oi_1_m1r_1mm"], NETS["a222oi_1_m1_1mm"]],
                                     SimpleNamespace(workers=1, run_root="unused", library=None), log=None)

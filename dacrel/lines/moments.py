@@ -90,3 +90,67 @@ def input_admittance_moments(resistance, capacitance, length, load=None, count=4
     y_0 is zero, y_1 the total capacitance, y_2 negative.
     """
     return _recursion(resistance, capacitance, length, load, count)[1]
+
+
+def _series_product(a, b, count):
+    return np.convolve(a, b)[:count]
+
+
+def _series_quotient(numerator, denominator, count):
+    """Coefficients of numerator / denominator as a power series in s, denominator[0] nonzero."""
+    quotient = np.zeros(count)
+    for k in range(count):
+        quotient[k] = (numerator[k] - np.dot(quotient[:k], denominator[k:0:-1])) / denominator[0]
+    return quotient
+
+
+def chain_moments(resistance, capacitance, length, load=None, count=4):
+    """(A, B, C) of the chain matrix [[A, B], [C, D]] from the near end to the load's far node, as power series
+    in s: the line, then a capacitor load at its end, or a pi's near capacitor, resistor and far capacitor.
+
+    The line's own matrix is [[cosh q, r l sinh(q)/q], [s c l sinh(q)/q, cosh q]] with q^2 = s r c l^2.
+    """
+    if not (resistance > 0 and capacitance > 0 and length > 0):
+        raise ValueError("line resistance, capacitance and length must be positive")
+    if count < 1:
+        raise ValueError("at least one moment is needed")
+    total = resistance * capacitance * length ** 2
+    factorial = [float(np.prod(np.arange(1, n + 1))) for n in range(2 * count + 2)]
+    even = np.array([total ** n / factorial[2 * n] for n in range(count)])
+    odd = np.array([total ** n / factorial[2 * n + 1] for n in range(count)])
+    shifted = np.concatenate([[0.0], odd[:-1]])
+    matrix = [[even, resistance * length * odd], [capacitance * length * shifted, even]]
+
+    def times(section):
+        return [[_series_product(matrix[i][0], section[0][j], count) + _series_product(matrix[i][1], section[1][j], count)
+                 for j in range(2)] for i in range(2)]
+
+    one, zero = np.eye(1, count)[0], np.zeros(count)
+
+    def shunt(farad):
+        return [[one, zero], [farad * np.eye(1, count, 1)[0], one]]
+
+    if isinstance(load, CapacitorLoad):
+        matrix = times(shunt(load.capacitance))
+    elif isinstance(load, PiLoad):
+        for section in (shunt(load.near_capacitance), [[one, load.resistance * one], [zero, one]],
+                        shunt(load.far_capacitance)):
+            matrix = times(section)
+    elif load is not None:
+        raise TypeError(f"unknown load {load!r}")
+    return matrix[0][0], matrix[0][1], matrix[1][0]
+
+
+def far_port_moments(resistance, capacitance, length, load=None, count=4):
+    """Moments of the line with its load as a two-port from the near end to the load's far node, in the hybrid
+    form that a near end held at a voltage and a far node fed by a current take:
+
+        i_near = Y(s) v_near - H(s) i_far,    v_far = H(s) v_near + Z(s) i_far,
+
+    i_near flowing into the line at the near end and i_far into the far node. Returns (H, Y, Z): the far node's
+    transfer with the far node open, the near end's admittance with the far node open, and the far node's
+    impedance with the near end grounded. The two H are one by reciprocity (the chain matrix's determinant is 1).
+    """
+    a, b, c = chain_moments(resistance, capacitance, length, load, count)
+    return (_series_quotient(np.eye(1, count)[0], a, count), _series_quotient(c, a, count),
+            _series_quotient(b, a, count))

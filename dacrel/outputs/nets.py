@@ -211,7 +211,8 @@ def design_rule_violation(net, library):
 
 
 def receiver_pin_capacitance(library, net):
-    """The receiver pin's capacitance in F that the reduced lines carry at their far node: the mean of its rise
-    and fall capacitance in our Liberty, because one model serves both edges and every neighbour."""
+    """The receiver pin's capacitance in F that the driver's lookups and the search's seed carry at the far node:
+    the mean of its rise and fall capacitance in our Liberty, because one load serves both edges and every
+    neighbour. NET.sub does not carry it; the receiver's cell loads its far node."""
     rise, fall = library[net.cell].capacitances[net.pin]
     return 0.5 * (rise + fall)
