@@ -32,8 +32,10 @@ def commit():
 
 def block_text(run_text, rows, values):
     lines = [BEGIN, "", run_text, "",
-             f"Playback figures of this run: worst ratio {values['worst_error_ratio']:.3f} of the bound over "
-             f"{values['points']} points on {values['nets']} nets, {values['class_mismatches']} class mismatches, "
+             f"Playback figures of this run, at the list's own onsets (the lead runs are the playback bench's): "
+             f"worst ratio {values['worst_error_ratio']:.3f} of the bound over {values['points']} points at the "
+             f"receiver's input and {values['worst_output_ratio']:.3f} over {values['output_points']} at its "
+             f"output, on {values['nets']} nets, {values['class_mismatches']} class mismatches, "
              f"{values['noise_failures']} noise failure and {values['design_rule_violations']} design-rule "
              "violation.", "",
              "| net | wire | ngspice quiet | playback quiet | OpenSTA NET.spef | OpenSTA x0 / x2 | ngspice same | "
