@@ -89,38 +89,38 @@ The table below compares the quiet path from OpenSTA with `NET.spef` with ngspic
 
 <!-- outputs: written by python3 -m dacrel.outputs --doc, do not edit by hand -->
 
-Written by `python3 -m dacrel.outputs --doc` at c719540 with ngspice-45 and OpenSTA (`sta`), on the 13 nets of tests/cases/outputs/nets.csv: 48 scenario decks (0 run, 48 from the deck cache), 7 s of CPU in ngspice, 1 s wall.
+Written by `python3 -m dacrel.outputs --doc` at c078950 with ngspice-45 and OpenSTA (`sta`), on the 13 nets of tests/cases/outputs/nets.csv: 48 scenario decks (0 run, 48 from the deck cache), 9 s of CPU in ngspice, 2 s wall.
 
-Playback figures of this run: worst ratio 0.322 of the bound over 144 points on 12 nets, 0 class mismatches, 1 noise failure and 1 design-rule violation.
+Playback figures of this run, at the list's own onsets (the lead runs are the playback bench's): worst ratio 0.032 of the bound over 144 points at the receiver's input and 0.020 over 72 at its output, on 12 nets, 0 class mismatches, 1 noise failure and 1 design-rule violation.
 
 | net | wire | ngspice quiet | playback quiet | OpenSTA NET.spef | OpenSTA x0 / x2 | ngspice same | ngspice opposite | playback worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| inv_4_m1_1mm | rise | 1162.7 | 1161.7 | 1130.4 | 681.2 / 1555.1 | 755.0 | 1934.8 | 0.084 |
-| inv_4_m1_1mm | fall | 788.2 | 789.1 | 820.1 | 550.7 / 1082.5 | 541.0 | 937.3 | 0.084 |
-| buf_8_m1_1mm | rise | 884.5 | 884.0 | 858.6 | 583.8 / 1108.3 | 629.6 | 1279.5 | 0.050 |
-| buf_8_m1_1mm | fall | 818.1 | 818.7 | 851.1 | 652.8 / 1036.6 | 645.8 | 969.8 | 0.050 |
-| nand3_2_m1_1mm | rise | 2148.3 | 2147.8 | 2204.3 | 1338.8 / 3029.8 | 1415.9 | 3450.8 | 0.046 |
-| nand3_2_m1_1mm | fall | 2631.9 | 2633.9 | 2742.9 | 1648.7 / 3801.8 | 1702.3 | 4096.0 | 0.046 |
-| mux2i_2_m1_1mm | rise | 4027.9 | 4026.2 | 4151.7 | 2528.8 / 5730.0 | 2577.4 | 7252.8 | 0.046 |
-| mux2i_2_m1_1mm | fall | 2064.6 | 2066.4 | 2186.3 | 1356.5 / 2982.6 | 1374.7 | 2316.8 | 0.046 |
-| clkinv_1_m1_1mm | rise | 2611.1 | 2609.4 | 2693.9 | 1632.8 / 3708.6 | 1679.7 | 3947.2 | 0.041 |
-| clkinv_1_m1_1mm | fall | 3348.9 | 3351.7 | 3460.3 | 2072.0 / 4800.7 | 2118.4 | 5414.8 | 0.041 |
+| inv_4_m1_1mm | rise | 1162.7 | 1162.7 | 1130.4 | 681.2 / 1555.1 | 755.0 | 1934.8 | 0.001 |
+| inv_4_m1_1mm | fall | 788.2 | 788.1 | 820.1 | 550.7 / 1082.5 | 541.0 | 937.3 | 0.001 |
+| buf_8_m1_1mm | rise | 884.5 | 884.4 | 858.6 | 583.8 / 1108.3 | 629.6 | 1279.5 | 0.002 |
+| buf_8_m1_1mm | fall | 818.1 | 818.1 | 851.1 | 652.8 / 1036.6 | 645.8 | 969.8 | 0.002 |
+| nand3_2_m1_1mm | rise | 2148.3 | 2148.2 | 2204.3 | 1338.8 / 3029.8 | 1415.9 | 3450.8 | 0.000 |
+| nand3_2_m1_1mm | fall | 2631.9 | 2631.8 | 2742.9 | 1648.7 / 3801.8 | 1702.3 | 4096.0 | 0.000 |
+| mux2i_2_m1_1mm | rise | 4027.9 | 4027.9 | 4151.7 | 2528.8 / 5730.0 | 2577.4 | 7252.8 | 0.000 |
+| mux2i_2_m1_1mm | fall | 2064.6 | 2064.5 | 2186.3 | 1356.5 / 2982.6 | 1374.7 | 2316.8 | 0.000 |
+| clkinv_1_m1_1mm | rise | 2611.1 | 2611.1 | 2693.9 | 1632.8 / 3708.6 | 1679.7 | 3947.2 | 0.000 |
+| clkinv_1_m1_1mm | fall | 3348.9 | 3348.8 | 3460.3 | 2072.0 / 4800.7 | 2118.4 | 5414.8 | 0.000 |
 | a222oi_1_m1_1mm | rise | design-rule violation, not run | | 12229.2 | 7376.7 / 17062.3 | | | |
 | a222oi_1_m1_1mm | fall | design-rule violation, not run | | 4303.0 | 2693.8 / 5855.5 | | | |
-| a222oi_1_m1r_1mm | rise | 5926.5 | 5924.6 | 6081.6 | 3191.4 / 8894.2 | 3421.2 | 11654.3 | 0.052 |
-| a222oi_1_m1r_1mm | fall | 2077.1 | 2078.8 | 2279.9 | 1301.6 / 3210.4 | 1307.0 | 2298.7 | 0.052 |
-| a222oi_1_m1r_0p5mm | rise | 4383.3 | 4382.0 | 4471.5 | 3012.2 / 5894.9 | 3069.8 | 7274.8 | 0.059 |
-| a222oi_1_m1r_0p5mm | fall | 1594.2 | 1596.0 | 1721.9 | 1232.6 / 2195.6 | 1178.6 | 1727.5 | 0.059 |
-| inv_4_m1_3mm | rise | 1784.9 | 1780.2 | 1895.1 | 438.0 / 3277.1 | 648.6 | 4173.4 | 0.137 |
-| inv_4_m1_3mm | fall | 1447.3 | 1446.8 | 1710.6 | 470.0 / 2904.6 | 569.0 | 2872.0 | 0.137 |
-| clkinv_1_m1_5mm | rise | 5458.9 | 5453.6 | 6733.5 | 984.1 / 12316.2 | 1796.3 | 14752.6 | 0.031 |
-| clkinv_1_m1_5mm | fall | 7121.3 | 7122.1 | 8619.3 | 1197.2 / 15880.3 | 2083.7 | 17621.3 | 0.031 |
-| inv_4_m2_4mm | rise | 3154.2 | 3149.4 | 3160.2 | 1084.9 / 5181.2 | 1305.5 | 6557.7 | 0.078 |
-| inv_4_m2_4mm | fall | 2896.9 | 2896.8 | 3271.3 | 1300.5 / 5196.7 | 1347.0 | 5091.0 | 0.078 |
-| buf_8_m2_4mm | rise | 2679.0 | 2676.0 | 2750.7 | 1167.3 / 4253.4 | 1782.3 | 4417.3 | 0.038 |
-| buf_8_m2_4mm | fall | 2989.6 | 2989.2 | 3259.5 | 1488.4 / 4957.6 | 1896.7 | 4600.8 | 0.038 |
-| inv_4_m1_3mm_bare | rise | 1448.9 | 1440.9 | 1633.4 | 165.3 / 3026.8 | 343.3 | 3804.2 | 0.322 |
-| inv_4_m1_3mm_bare | fall | 1163.1 | 1159.0 | 1419.4 | 149.8 / 2617.7 | 278.2 | 2704.7 | 0.322 |
+| a222oi_1_m1r_1mm | rise | 5926.5 | 5926.4 | 6081.6 | 3191.4 / 8894.2 | 3421.2 | 11654.3 | 0.000 |
+| a222oi_1_m1r_1mm | fall | 2077.1 | 2077.1 | 2279.9 | 1301.6 / 3210.4 | 1307.0 | 2298.7 | 0.000 |
+| a222oi_1_m1r_0p5mm | rise | 4383.3 | 4383.2 | 4471.5 | 3012.2 / 5894.9 | 3069.8 | 7274.8 | 0.000 |
+| a222oi_1_m1r_0p5mm | fall | 1594.2 | 1594.2 | 1721.9 | 1232.6 / 2195.6 | 1178.6 | 1727.5 | 0.000 |
+| inv_4_m1_3mm | rise | 1784.9 | 1784.4 | 1895.1 | 438.0 / 3277.1 | 648.6 | 4173.4 | 0.013 |
+| inv_4_m1_3mm | fall | 1447.3 | 1446.9 | 1710.6 | 470.0 / 2904.6 | 569.0 | 2872.0 | 0.013 |
+| clkinv_1_m1_5mm | rise | 5458.9 | 5458.5 | 6733.5 | 984.1 / 12316.2 | 1796.3 | 14752.6 | 0.003 |
+| clkinv_1_m1_5mm | fall | 7121.3 | 7120.8 | 8619.3 | 1197.2 / 15880.3 | 2083.7 | 17621.3 | 0.003 |
+| inv_4_m2_4mm | rise | 3154.2 | 3153.5 | 3160.2 | 1084.9 / 5181.2 | 1305.5 | 6557.7 | 0.007 |
+| inv_4_m2_4mm | fall | 2896.9 | 2896.4 | 3271.3 | 1300.5 / 5196.7 | 1347.0 | 5091.0 | 0.007 |
+| buf_8_m2_4mm | rise | 2679.0 | 2678.4 | 2750.7 | 1167.3 / 4253.4 | 1782.3 | 4417.3 | 0.032 |
+| buf_8_m2_4mm | fall | 2989.6 | 2988.2 | 3259.5 | 1488.4 / 4957.6 | 1896.7 | 4600.8 | 0.032 |
+| inv_4_m1_3mm_bare | rise | 1448.9 | 1448.8 | 1633.4 | 165.3 / 3026.8 | 343.3 | 3804.2 | 0.011 |
+| inv_4_m1_3mm_bare | fall | 1163.1 | 1162.8 | 1419.4 | 149.8 / 2617.7 | 278.2 | 2704.7 | 0.011 |
 
 Paths run from the victim driver's input at 50% to its receiver's output at 50%, in ps. OpenSTA reads our Liberty, NET.v and the SPEF named, with the inputs' 20 to 80% slew and 5 fF on each receiver output; x0 / x2 is `read_spef -min` of NET_x0.spef and `-max` of NET_x2.spef.
 
