@@ -139,7 +139,7 @@ A second reading of the plan raised three cases. Cases 17 and 18 were run as the
      - A macromodel that realises only H_ij draws no current, so the driver switches unloaded and feels no aggressor. With inv_4 driving 1 mm (125 ps ramp), the ladder gives a driver delay of 307 ps quiet and 1065 ps opposite on the rising output, while the macromodel's driver takes 33 ps in every case; driver input to receiver output comes out 38 to 83% short. The plan's 403 and 809 ps were not reproduced for either edge.
      - high
      - Reduce the near-end admittance Y_ij(s) from the same recursion and place it in NET.sub; compare playback with the ladder from driver input to receiver output.
-     - ``tests/test_outputs_macromodel.py`` (the subcircuit's AC response against its moments); the playback bench (``signoff/gates/playback.toml``) and its planted fault ``admittance_dropped``, which the gate catches at 19.4 times the bound
+     - ``tests/test_outputs_macromodel.py`` (the subcircuit's AC response against its moments); the playback bench (``signoff/gates/playback.toml``) and its planted fault ``admittance_dropped``, which the gate catches at 107.0 times the bound (signoff's fault run at 5260afa, lead runs included)
      - now
    * - 19
      - The cache key held only the deck text and the ngspice version, so a netlist rewritten at the same included path returned stale measurements.
@@ -565,7 +565,7 @@ Rows 65 to 67 are findings 41 to 43 of the review of the library repair in the p
 Review of the outputs
 ---------------------
 
-Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classification and of the outputs in the plan, which ran three-line nets of real cells in ngspice, OpenSTA on hand-written SPEF and SDF files and 4800 reductions of the near-end admittance before this part was built. Rows 76 to 78 were found while building NET.sub, its playback and the SPEF, and rows 79 to 84 while building the SDF and the timed paths.
+Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classification and of the outputs in the plan, which ran three-line nets of real cells in ngspice, OpenSTA on hand-written SPEF and SDF files and 4800 reductions of the near-end admittance before this part was built. Rows 76 to 78 were found while building NET.sub, its playback and the SPEF, rows 79 to 83 while building the SDF and the timed paths, and row 84 by playback runs with both aggressors switching well ahead of the victim.
 
 .. list-table:: Review of the outputs
    :header-rows: 1
@@ -587,13 +587,13 @@ Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classifi
      - The SDF summed a driver extreme and a wire extreme taken at different alignments: inv_4 into 1 mm with a 100 ohm, 150/150 fF pi came out at 2627 ps against 1947 ps in ngspice (+35%), and buf_8 +23.5%.
      - high
      - Each aggressor's onset is searched on the whole path, and the driver's IOPATH, the INTERCONNECT and the receiver's IOPATH of an extreme all come from that one deck (row 81).
-     - the paths bench on ``inv_4_m1_1mm``, the first net of CI's part: OpenSTA with NET.sdf 1963.9 ps against 1964.9 ps in ngspice on the rising wire, where the greatest driver, wire and receiver parts of the playback's search, taken at different lags, sum to 2194.1 ps (+11.7%); ``tests/test_outputs_sdf.py`` (OpenSTA's min and max paths are the sums of the slots as written)
+     - the paths bench on ``inv_4_m1_1mm``, the first net of CI's part: OpenSTA with NET.sdf 1964.9 ps against 1964.9 ps in ngspice on the rising wire, where the greatest driver, wire and receiver parts of the playback's search, taken at different lags, sum to 2189.4 ps (+11.4%); ``tests/test_outputs_sdf.py`` (OpenSTA's min and max paths are the sums of the slots as written)
      - now
    * - 72
      - The wire's greatest delay at 50% grows without end on a net that passes the noise check (inv_4 into 3 mm, 50 ohm, 50/50 fF: 8959 ps at 8 ns of lag while the path is back at its quiet 1647 ps).
      - high
      - The wire's time ends at the far node's crossing that belongs to the receiver output's last crossing (row 79), and the search ends where the receiver no longer switches back; a search at its deck count is undecided.
-     - ``tests/test_outputs_searches.py`` (that net: the playback's greatest path at 6.631 ns of lag, switched back, 7865.7 ps; at 6.703 ns the receiver holds and the path is 1657.0 ps); ``tests/test_outputs_alignment.py``
+     - ``tests/test_outputs_searches.py`` (that net: the playback's greatest path at 6.567 ns of lag, switched back, 7819.5 ps; at 6.638 ns the receiver holds and the path is 1660.6 ps, in the search's decks at c078950); ``tests/test_outputs_alignment.py``
      - now
    * - 73
      - The greatest path sits at a cliff, so a reference at the SDF's own alignment is decided by the sign of a 1% error (7807 ps at 6.55 ns of lag, 1647 ps at 6.60 ns).
@@ -659,5 +659,11 @@ Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classifi
      - Each aggressor's onset is searched as one lag shared by both aggressors, not as two. The listed geometries and cells are symmetric about the victim, so the extreme of a symmetric function of two onsets is taken on the diagonal; an extreme off the diagonal (a saddle there) would be missed.
      - medium
      - The search keeps one lag. After each playback search one deck runs its best lag with the two onsets moved apart by 0.5, 1 and 2 first steps (line 1 later, line 3 earlier; the other way gives the same path on these lines), and the bench prints how far past the extreme any of them went. Three spreads one way are a sample of the plane, not a search of it.
-     - the paths bench's ``off_diagonal_excess_ps`` and ``off_diagonal_beyond_bound``: over the whole list every probe fell short of its extreme, the nearest by 0.97 ps (``inv_4_m1_1mm``, falling wire, greatest), in the run that wrote doc/outputs.md
+     - the paths bench's ``off_diagonal_excess_ps`` and ``off_diagonal_beyond_bound``: over the whole list every probe fell short of its extreme, the nearest by 0.79 ps (``inv_4_m1_1mm``, falling wire, greatest), in the run that wrote doc/outputs.md
+     - now
+   * - 84
+     - NET.sub's far nodes were voltage sources, the receiver a linear capacitance: bare 3 mm net, aggressors 283 ps ahead, -8.32 against -4.31 ps.
+     - high
+     - Each mode a two-port; receivers draw current through Z(s).
+     - the playback bench's lead runs
      - now

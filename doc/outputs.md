@@ -4,7 +4,7 @@ The study's models leave the kit as files that other tools read. For each net of
 
 | file | content | reader |
 |---|---|---|
-| `build/outputs/NET.sub` | the three lines with their loads, reduced mode by mode: far-node transfers and near-end admittance | ngspice |
+| `build/outputs/NET.sub` | the three lines with their loads, reduced mode by mode as two-ports: far-node transfer, near-end admittance and far-node impedance | ngspice |
 | `build/outputs/NET.spef` | each line as N pi sections, ground capacitance on every node, coupling as `*CAP` between nets | OpenSTA `read_spef` |
 | `build/outputs/NET_x0.spef`, `NET_x2.spef` | the same lines with the coupling grounded at 0 and at twice its value | OpenSTA `read_spef -min`, `-max` |
 | `build/outputs/NET.v` | three drivers, three lines (`line1` to `line3`) and three receivers | OpenSTA, Yosys |
@@ -31,17 +31,21 @@ A net is a design-rule violation when the victim's driver drives more than its o
 
 ## NET.sub
 
-The subcircuit has seven ports: the three near ends, the three far nodes (the pi's far node, or the line's end on a bare net) and ground. The three lines share one load, which commutes with T, so every mode of R C is a single line of its own and is reduced alone, as the proximity model reduces it. The receiver pin's capacitance, the mean of its rise and fall capacitance in our Liberty, is added to the pi's far capacitor.
+The subcircuit has seven ports: the three near ends, the three far nodes (the pi's far node, or the line's end on a bare net) and ground. The three lines share one load, which commutes with T, so every mode of R C is a single line of its own and is reduced alone. The receivers are not in the model: their cells sit at the far nodes in the playback and in any deck that uses `NET.sub`, and draw their own current from it, so their input charge, which is not a linear capacitance, loads the lines as it does in the ladder (design review row 84).
 
-The far nodes carry each mode's transfer to the far node, three poles where the Pade fit of m0 to m5 gives real decaying ones and the paper's two poles otherwise. Modal inputs u = T^-1 v are B-sources on the near-end voltages, each pole is a state node (a current source k u into 1 pF with a conductance of p pF), and each far node is a B-source of T times the summed states. A subcircuit of transfers alone draws no current, so the drivers would switch unloaded (an H-only model left inv_4 into 1 mm 38 to 83% short, driver input to receiver output, design review row 18). The near ends therefore carry each mode's driving-point admittance. Y(s) itself has y_0 = 0 and its direct two-pole fit has no load at all, so we reduce Y(s)/s, whose m0 is the mode's whole capacitance, to three poles by the Pade fit of y_1 to y_6. Y = s sum k_i/(s + p_i) is then three series RC branches (R_i = 1/k_i, C_i = k_i/p_i) on the modal voltage, and the port currents are T times the modal branch currents. A branch with a negative R or C is an error that names the net and the mode.
+Each mode is the line with its load as a two-port from its near end to its far node, in the hybrid form that a near end held at a voltage and a far node fed by a current take: i_near = Y(s) v_near - H(s) i_far and v_far = H(s) v_near + Z(s) i_far, with i_far flowing into the far node. The moments of all three come from the chain matrix [[A, B], [C, D]] of the line and its load as power series in s (`far_port_moments` in `dacrel/lines/moments.py`): H = 1/A, the far node's transfer with the far node open; Y = C/A, the near end's admittance with the far node open; and Z = B/A, the far node's impedance with the near end grounded. The same H stands in both equations because the chain matrix's determinant is 1.
 
-Three checks hold the subcircuit to what it was built from (`tests/test_outputs_macromodel.py`). Its own AC response in ngspice, driven on lines 1 and 2 at twelve frequencies up to 0.08 of the slowest pole, gives m0 to m3 of every Y_ij and H_ij within 1e-5 of the moments the reduction started from (6e-7 in the run of this issue). The hand case of the plan, 1 mm of minimum-pitch met1 with its couplings grounded, 9 fF at the far end and a 700 ohm step source, gives a near-end delay of 72.429 ps through the three branches against 72.427 ps for a 256-section ladder. The plan's figures were 72.6 and 72.9 ps on an earlier record (r = 0.893 against today's 0.9 ohm/um). A branch forced negative raises.
+H is reduced as the proximity model reduces it, three poles where the Pade fit of m0 to m5 gives real decaying ones and the paper's two poles otherwise. Modal inputs u = T^-1 v are B-sources on the near-end voltages, and each pole is a state node (a current source k u into 1 pF with a conductance of p pF). A subcircuit of transfers alone draws no current, so the drivers would switch unloaded (an H-only model left inv_4 into 1 mm 38 to 83% short, driver input to receiver output, design review row 18). Y(s) itself has y_0 = 0 and its direct two-pole fit has no load at all, so we reduce Y(s)/s, whose m0 is the mode's whole capacitance, to three poles by the Pade fit of y_1 to y_6. Y = s sum k_i/(s + p_i) is then three series RC branches (R_i = 1/k_i, C_i = k_i/p_i) on the modal voltage. Z(s), whose z_0 is the line's and the pi's resistance, goes to three poles by the Pade fit of z_0 to z_5, and Z = sum k_i/(s + p_i) is three parallel RC sections in series (R_i = k_i/p_i, C_i = 1/k_i). Each far port sits behind a zero-volt source that senses its current; the modal far current j = T^-1 i_far flows through the mode's Z sections into a source of H u, and the far nodes are T times the modal nodes. Three more state nodes on j give H j, which leaves the mode's near-end current, and the near-end port currents are T times the modal currents. A branch or section with a negative R or C is an error that names the net and the mode.
+
+Three checks hold the subcircuit to what it was built from (`tests/test_outputs_macromodel.py`). Its own AC response in ngspice at twelve frequencies up to 0.08 of the slowest pole, driven in turn on lines 1 and 2 with the far nodes open, gives m0 to m3 of every Y_ij and H_ij, and fed a current in turn at far nodes 1 and 2 with the near ends grounded, every Z_ij at the far nodes and H_ij at the near ends; all lie within 1e-5 of the moments the reduction started from (7.7e-7 at 5260afa). The hand case of the plan, 1 mm of minimum-pitch met1 with its couplings grounded, 9 fF at the far end and a 700 ohm step source, gives a near-end delay of 72.429 ps through the three branches against 72.427 ps for a 256-section ladder. The plan's figures were 72.6 and 72.9 ps on an earlier record (r = 0.893 against today's 0.9 ohm/um). A branch or a section forced negative raises. `tests/test_moments.py` holds the two-port's H and Y to the moment recursion, and its Z to the tanh series of an open line and to a lumped ladder behind a pi.
 
 ## Playback
 
 The playback deck (`dacrel/spice/decks/net_scenarios.sp`) is the driver study's net deck with the interconnect left open: three drivers with their side inputs at the state that our Liberty records as slowest for the wire's edge, the interconnect, and three receivers. One deck per net and wire edge runs quiet, same, opposite and the hold that this edge's polarity would break (held high with the rising deck, held low with the falling one) in its `.control` block. Each scenario sets the three input ramps with `alter` and runs its own transient, so the kit's models load once. The reference deck is the same template with the three ladders, their coupling and their loads in place of `NET.sub`, at the section count on which the ideal-source ladders of that net and edge settled. A test holds the looped deck to the driver study's single decks on one net (`tests/test_outputs_playback.py`).
 
-The bench compares the playback with the reference from the victim driver's input at 50% to the receiver's input at 50% and at the cell's own V_il (rising wire) or V_ih (falling), over the larger of 5% and 2 ps. A point at which the receiver's output crosses 50% more than once in one deck and once in the other is a class mismatch, and so is a hold that fails in one deck only. The bench prints `worst_error_ratio`, `class_mismatches` and `points`, which signoff gates (`signoff/gates/playback.toml`), and `noise_class_misses`, the holds whose class differs from the list's, which `signoff/dacrel.toml` gates at zero. With the admittance taken out of `NET.sub` (`tests/faults/admittance_dropped.patch`) the worst ratio rose to 19.4 in a signoff run of this issue.
+Beside the list's own onsets, the bench runs the lead runs of `tests/cases/outputs/leads.csv`, in which both aggressors switch in the victim's direction with their inputs' 50% points ahead of the victim input's, which pulls the victim's delay near zero, where the bound's 2 ps floor binds: the bare 3 mm net's falling wire 283, 377 and 471 ps ahead and its rising wire 869 ps ahead, and `inv_4_m1_3mm`'s falling wire 796 and 929 ps ahead. Each lead edge runs in a playback and a reference deck of its own, at the most sections that the edge's scenario ladders and the ideal-source ladders at the lead onsets settled at.
+
+The bench compares the playback with the reference from the victim driver's input at 50% to the receiver's input at 50% and at the cell's own V_il (rising wire) or V_ih (falling), and to the receiver's output at 50%, each over the larger of 5% and 2 ps. A point at which the receiver's output crosses 50% more than once in one deck and once in the other is a class mismatch, and so is a hold that fails in one deck only. The bench prints `worst_error_ratio`, `class_mismatches` and `points` over the receiver's input, which signoff gates (`signoff/gates/playback.toml`); `worst_output_ratio` over its output, which `signoff/dacrel.toml` gates at 1 (`playback_output`); and `noise_class_misses`, the holds whose class differs from the list's, which `signoff/dacrel.toml` gates at zero. At 5260afa (`python3 -m dacrel.bench playback --workers 6`, 54 decks) the worst input ratio was 0.678, at `inv_4_m1_3mm`'s V_ih with the aggressors 929 ps ahead (40.53 ps in the ladder against 39.15 ps, where the far node lingers between 50% and V_ih), the worst on the list's own onsets 0.032, and the worst output ratio 0.042, with no class mismatch over 156 input and 78 output points. With the near-end currents taken out of `NET.sub` (`tests/faults/admittance_dropped.patch`) the worst ratio rose to 107.0 in signoff's fault run at 5260afa, at the lead runs.
 
 ## SPEF and Verilog
 
@@ -59,7 +63,7 @@ The first deck runs five lags, two steps either side of the seed, where the step
 
 The path is split at two crossings. Let T be the receiver output's last 50% crossing. The far node's crossing is its first crossing in the wire's direction after the last time before T at which it lay on the far side of 50% since its first crossing, and the driver output's crossing is found the same way. A glitch after T that the receiver ignores adds no wire time, while a pull-back before T that switched the receiver back is the crossing taken. The receiver's output often crosses 50% before its input does (inv_4's output crosses at an input of 0.79 V), so the receiver part is often negative, and the rule still finds the input's crossing (design review row 79).
 
-`inv_4_m1_3mm` shows the cliff. With opposite-direction aggressors on its rising wire, the playback's path grows from 4834 ps at 2.0 ns of lag to 7865.7 ps at 6.631 ns, each switching the receiver back, and at 6.703 ns the receiver holds and the path is 1657.0 ps, as with the neighbours resting high (the quiet deck, whose neighbours rest low, gives 1780.2 ps). The far node's dip keeps crossing 50% at every later lag, so a wire measured to the far node's last crossing would grow without end.
+`inv_4_m1_3mm` shows the cliff. With opposite-direction aggressors on its rising wire, the playback's path grows from 4951.6 ps at 2.231 ns of lag to 7819.5 ps at 6.567 ns, each switching the receiver back, and at 6.638 ns the receiver holds and the path is 1660.6 ps, as with the neighbours resting high (the quiet deck, whose neighbours rest low, gives 1784.4 ps; the search's decks at c078950). The far node's dip keeps crossing 50% at every later lag, so a wire measured to the far node's last crossing would grow without end.
 
 The ngspice reference searches its own extreme in the same way on the full ladder, from the playback's best lag with a step of half the playback's final bracket (at least 2% of the quiet path) and one narrowing deck. A 1% change in the coupling moves the cliff by more than the bracket, so comparing ngspice at the playback's own lag would let the sign of a 1% model error decide the result; extreme is compared with extreme (`tests/test_outputs_searches.py` holds that net with a reference whose c12 and c23 are 0.99 of the record's).
 
@@ -67,21 +71,21 @@ After each playback search, one deck runs the best lag with the two onsets moved
 
 ## SDF
 
-`NET.sdf` (SDF 3.0, times in ps) annotates the victim's path: the driver's IOPATH, the INTERCONNECT from the driver's output pin to the receiver's input pin, and the receiver's IOPATH, each as a (min:typ:max) triple for the rise and the fall of its output. The writer is given the path's parts from the deck of each extreme and never assumes which aggressor case is which. Every min slot takes its part from the deck whose path is least and every max slot from the deck whose path is greatest, so OpenSTA's sum along the path is a path that the circuit takes. Taking each part's own least and greatest would add parts of different alignments: on `inv_4_m1_1mm`'s rising wire that gave a min path of 681.3 ps against the least deck's 730.1 ps (design review row 81). A part's min slot can therefore exceed its max slot, and any slot may be negative. typ is the quiet playback's, which OpenSTA ignores.
+`NET.sdf` (SDF 3.0, times in ps) annotates the victim's path: the driver's IOPATH, the INTERCONNECT from the driver's output pin to the receiver's input pin, and the receiver's IOPATH, each as a (min:typ:max) triple for the rise and the fall of its output. The writer is given the path's parts from the deck of each extreme and never assumes which aggressor case is which. Every min slot takes its part from the deck whose path is least and every max slot from the deck whose path is greatest, so OpenSTA's sum along the path is a path that the circuit takes. Taking each part's own least and greatest would add parts of different alignments: on `inv_4_m1_1mm`'s rising wire that gives a min path of 681.2 ps against the least deck's 731.7 ps (design review row 81; the search's decks at c078950). A part's min slot can therefore exceed its max slot, and any slot may be negative. typ is the quiet playback's, which OpenSTA ignores.
 
 A triple is written whole or not at all, since OpenSTA reads an empty max slot such as `(-120.0:300.0:)` without a warning and falls back to its own wire delay. A net whose noise check fails on a polarity gets `()` for the edges that polarity breaks: held high breaks the rising wire's greatest and the falling wire's least, and a triple needs both, so the bare 3 mm net gets no entry and, with no cell left to annotate, no SDF (OpenSTA refuses an SDF without a cell). Its paths are printed as noise failures. sdf-timing reads every SDF that the tests write back to the values written, and OpenSTA reads it after the two SPEFs with no warning (`tests/test_outputs_sdf.py`).
 
 ## Timed paths
 
-For each net of the path list, OpenSTA reads our Liberty, `NET.v`, `read_spef -min NET_x0.spef`, `read_spef -max NET_x2.spef` and `read_sdf NET.sdf`, and reports the victim's min and max path from `a2` to `y2` for each output edge. The SDF gives every delay on that path; the SPEFs give only the slews that OpenSTA looks up with. Stock OpenSTA, for comparison, reads our Liberty and `NET.spef` alone. The bench holds OpenSTA with `NET.sdf` to ngspice's least and greatest on the full ladder with the real aggressor drivers and prints `worst_error_pct`, the largest |OpenSTA - ngspice| over ngspice in percent, which signoff gates at 10% (`signoff/gates/paths.toml`). It also prints `undecided` (gated at zero), `noise_failures`, `paths` and `off_axis_lookups`, the lookups on the victim's paths whose input slew or driven capacitance in OpenSTA's report lies outside the table's axes, which `signoff/dacrel.toml` gates at zero. With the writer's slots swapped (`tests/faults/sdf_min_max_swapped.patch`) the max path becomes the least, which `spec:timed_paths` must catch; signoff's fault run of this step caught it at 178.7%.
+For each net of the path list, OpenSTA reads our Liberty, `NET.v`, `read_spef -min NET_x0.spef`, `read_spef -max NET_x2.spef` and `read_sdf NET.sdf`, and reports the victim's min and max path from `a2` to `y2` for each output edge. The SDF gives every delay on that path; the SPEFs give only the slews that OpenSTA looks up with. Stock OpenSTA, for comparison, reads our Liberty and `NET.spef` alone. The bench holds OpenSTA with `NET.sdf` to ngspice's least and greatest on the full ladder with the real aggressor drivers and prints `worst_error_pct`, the largest |OpenSTA - ngspice| over ngspice in percent, which signoff gates at 10% (`signoff/gates/paths.toml`). It also prints `undecided` (gated at zero), `noise_failures`, `paths` and `off_axis_lookups`, the lookups on the victim's paths whose input slew or driven capacitance in OpenSTA's report lies outside the table's axes, which `signoff/dacrel.toml` gates at zero. With the writer's slots swapped (`tests/faults/sdf_min_max_swapped.patch`) the max path becomes the least, which `spec:timed_paths` must catch; signoff's fault run at 5260afa caught it at 178.6%.
 
 The path list gives every cell a net within its max_capacitance at x2: the five 1 mm nets, a222oi_1's 0.5 mm net, the two 4 mm met2 nets, inv_4 on 3 mm and the bare 3 mm net. CI times its first three (`inv_4_m1_1mm`, the weak `clkinv_1_m1_1mm` and the bare noise failure), and `make` all ten.
 
 ## A worked net
 
-`inv_4_m1_1mm` is three inv_4 driving 1 mm of met1_s0p14, each line ending in a 100 ohm, 150/150 fF pi, into three more inv_4 (figures from `python3 -m dacrel.outputs --doc` at cbfe63d). The receiver pin's 8.23 fF joins the far capacitor. The three modes of R C carry 340, 467 and 668 fF in all, and their slowest poles are 3.39, 3.00 and 2.52 per ns in the transfer and in the admittance alike. The first mode's admittance is three branches of 896 ohm with 329 fF, 2514 ohm with 2.5 fF and 141 ohm with 8.6 fF. The ideal-source ladders of the net settled at 16 sections, so each line of `inv_4_m1_1mm.spef` has 17 nodes and the far node, and line 2 totals 532.97 fF: (0.00733 + 2 x 0.11282) fF/um over 1000 um, and the pi's 300 fF.
+`inv_4_m1_1mm` is three inv_4 driving 1 mm of met1_s0p14, each line ending in a 100 ohm, 150/150 fF pi, into three more inv_4 (NET.sub's figures from `reduce_lines` at 5260afa, the paths from `python3 -m dacrel.outputs --doc` and `python3 -m dacrel.bench paths --doc` as their blocks below name). The three modes of R C carry 332, 459 and 660 fF of line and pi, and their slowest poles are 3.48, 3.07 and 2.57 per ns in the transfer, the admittance and the far-node impedance alike. The first mode's admittance is three branches of 894 ohm with 321 fF, 2331 ohm with 2.5 fF and 140 ohm with 8.5 fF, and its far-node impedance, 1000 ohm at DC (900 ohm of line and the pi's 100 ohm), three sections of 975 ohm with 294 fF, 24.9 ohm with 308 fF and 0.1 ohm with 44 pF. The ideal-source ladders of the net settled at 16 sections, so each line of `inv_4_m1_1mm.spef` has 17 nodes and the far node, and line 2 totals 532.97 fF: (0.00733 + 2 x 0.11282) fF/um over 1000 um, and the pi's 300 fF.
 
-On a rising victim wire the quiet path, from the victim driver's input at 50% to its receiver's output at 50%, is 1162.7 ps in ngspice with the full ladder, 1161.7 ps in the playback and 1130.4 ps in OpenSTA with `NET.spef`. Same-direction neighbours at the list's onsets take ngspice to 755.0 ps and opposite ones to 1934.8 ps. OpenSTA's `read_spef -min` of `NET_x0.spef` and `-max` of `NET_x2.spef` give 681.2 and 1555.1 ps, so grounded coupling misses the opposite-direction path by 20%. Over the net's twelve points the playback lands within 0.084 of the bound. The playback's search puts the least path at 730.1 ps (aggressors 387 ps early) and the greatest at 1963.9 ps (597 ps late), and OpenSTA with `NET.sdf` gives exactly those, against 731.7 and 1964.9 ps from ngspice's own search (the paths bench in this step's runs). Summing the greatest driver, wire and receiver parts that the playback's search met at different lags (436, 1017 and 1307 ps) would give 2194.1 ps, 11.7% long.
+On a rising victim wire the quiet path, from the victim driver's input at 50% to its receiver's output at 50%, is 1162.7 ps in ngspice with the full ladder and in the playback and 1130.4 ps in OpenSTA with `NET.spef`. Same-direction neighbours at the list's onsets take ngspice to 755.0 ps and opposite ones to 1934.8 ps. OpenSTA's `read_spef -min` of `NET_x0.spef` and `-max` of `NET_x2.spef` give 681.2 and 1555.1 ps, so grounded coupling misses the opposite-direction path by 20%. Over the net's twelve points at the receiver's input and six at its output the playback lands within 0.001 of the bound. The playback's search puts the least path at 731.7 ps (aggressors 388 ps early) and the greatest at 1964.9 ps (597 ps late), OpenSTA with `NET.sdf` gives 731.7 and 1964.9 ps, and ngspice's own search 731.7 and 1964.9 ps. Summing the greatest driver, wire and receiver parts that the playback's search met at different lags (436, 1017 and 1308 ps) would give 2189.4 ps, 11.4% long.
 
 ## Results
 
@@ -128,7 +132,7 @@ Paths run from the victim driver's input at 50% to its receiver's output at 50%,
 
 ### Timed paths
 
-The first table below holds OpenSTA with `NET.sdf` and the x0 / x2 SPEFs against ngspice's least and greatest path over the whole path list. In the run below the worst error is 1.09% (inv_4 on 3 mm, the rising wire's least path) and every other path lands within 0.5%, because OpenSTA's sum along the SDF's slots is the playback's extreme path and the playback tracks the ladder. Stock OpenSTA gives one figure for min and max, 33 to 484% past ngspice's least path and 9 to 76% short of its greatest, while it lands within 19% of the quiet playback path (within 8% on the nets of 1 mm and less). The bare 3 mm net is a noise failure and gets no SDF. From a cold deck cache the whole list took 5860 s of CPU in ngspice and sta and 1223 s wall on 6 workers, and the off-diagonal probes 760 s of CPU more, in the runs of this step; the block below, on a warm cache, names its own cost. The second table gives the searches behind each triple: the lags, the wire alone, and the stage in the playback beside the proximity model with our Liberty's exponentials.
+The first table below holds OpenSTA with `NET.sdf` and the x0 / x2 SPEFs against ngspice's least and greatest path over the whole path list. In the run below the worst error is 0.16% (buf_8 on 4 mm of met2, the falling wire's least path) and every other path lands within 0.1%, because OpenSTA's sum along the SDF's slots is the playback's extreme path and the playback tracks the ladder. Stock OpenSTA gives one figure for min and max, 33 to 484% past ngspice's least path and 9 to 76% short of its greatest, while it lands within 18.2% of the quiet playback path (within 8.1% on the nets of 1 mm and less). The bare 3 mm net is a noise failure and gets no SDF. With every playback deck cold, the whole list with its off-diagonal probes took 4792 s of CPU in ngspice and sta and 931 s wall on 6 workers at 5260afa (`python3 -m dacrel.bench paths --workers 6`; ngspice's ladder decks at lags that an earlier run had met came from the deck cache); the block below, on a warm cache, names its own cost. The second table gives the searches behind each triple: the lags, the wire alone, and the stage in the playback beside the proximity model with our Liberty's exponentials.
 
 <!-- paths: written by python3 -m dacrel.bench paths --doc, do not edit by hand -->
 
