@@ -122,8 +122,8 @@ def chain_moments(resistance, capacitance, length, load=None, count=4):
     matrix = [[even, resistance * length * odd], [capacitance * length * shifted, even]]
 
     def times(section):
-        return [[_series_product(matrix[i][0], section[0][j], count) + _series_product(matrix[i][1], section[1][j], count)
-                 for j in range(2)] for i in range(2)]
+        return [[_series_product(matrix[i][0], section[0][j], count)
+                 + _series_product(matrix[i][1], section[1][j], count) for j in range(2)] for i in range(2)]
 
     one, zero = np.eye(1, count)[0], np.zeros(count)
 

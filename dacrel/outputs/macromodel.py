@@ -136,7 +136,8 @@ def subckt_name(name):
 
 
 def _states(prefix, mode, model, source):
-    """One state node a pole of model, driven by the node expression source: sum of v(<prefix>) = H source."""
+    """One state node a pole of model, driven by the node expression source; the state nodes' voltages sum to
+    model(s) times source."""
     lines = []
     for index, (pole, residue) in enumerate(zip(model.poles, model.residues), start=1):
         tag = f"{mode + 1}_{index}"
@@ -168,7 +169,8 @@ def admittance_lines(model):
         terms = []
         for mode, branches in enumerate(model.branches):
             currents = " + ".join(f"i(Vy{mode + 1}_{index})" for index in range(1, len(branches) + 1))
-            terms.append((model.forward[line, mode], f"({currents} - ({_state_sum('q', mode, model.transfers[mode])}))"))
+            shared = _state_sum("q", mode, model.transfers[mode])
+            terms.append((model.forward[line, mode], f"({currents} - ({shared}))"))
         lines.append(f"Bi{line + 1} near{line + 1} gnd I = {_sum(terms)}")
     return lines
 

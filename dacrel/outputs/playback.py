@@ -91,8 +91,6 @@ class PlaybackOutcome:
     quiet_delays: dict = field(default_factory=dict)
     # {(net, wire edge): (sections, side state, thresholds)} of every timed net's decks
     plans: dict = field(default_factory=dict)
-    # {(net, wire edge): (ladder, playback)}, each {label: ScenarioResult} of that edge's lead runs
-    lead_results: dict = field(default_factory=dict)
     decks: int = 0
     decks_run: int = 0
     cpu_s: float = 0.0
@@ -435,7 +433,6 @@ def collect(setup, net, total, limit, plans, lead_plans, measured, outcome):
         playback = measured.get(f"{net.name}-{edge}-leads-playback")
         if reference is None or playback is None:
             return
-        outcome.lead_results[(net.name, edge)] = (reference, playback)
         rows += compared_points(net, edge, cases, labels, reference, playback)
     outcome.points += rows
     outcome.nets.append(NetRow(net.name, net.cell, "timed", total * 1e15, limit * 1e15, net_sections,
