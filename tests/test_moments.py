@@ -74,15 +74,17 @@ def test_pi_load_second_moment_against_lumped_ladder():
     assert moments[2] == pytest.approx(v2[far], rel=1e-5, abs=0)
 
 
+@pytest.mark.parametrize("moments", [line_moments, far_port_moments])
 @pytest.mark.parametrize("r, c, length", [(0.0, 1.0, 1.0), (1.0, -1.0, 1.0), (1.0, 1.0, 0.0)])
-def test_bad_line_is_refused(r, c, length):
+def test_bad_line_is_refused(moments, r, c, length):
     with pytest.raises(ValueError):
-        line_moments(r, c, length)
+        moments(r, c, length)
 
 
-def test_unknown_load_is_refused():
+@pytest.mark.parametrize("moments", [line_moments, far_port_moments])
+def test_unknown_load_is_refused(moments):
     with pytest.raises(TypeError):
-        line_moments(1.0, 1.0, 1.0, load="150f", count=3)
+        moments(1.0, 1.0, 1.0, load="150f", count=3)
 
 
 @pytest.mark.parametrize("load", [CapacitorLoad(0.0), CapacitorLoad(8e-15), PiLoad(50e-15, 50.0, 58e-15)])
@@ -130,13 +132,3 @@ def test_far_impedance_behind_a_pi_against_a_lumped_ladder():
     assert z[1] == pytest.approx(v1[-1], rel=1e-5, abs=0)
     assert z[2] == pytest.approx(v2[-1], rel=1e-5, abs=0)
 
-
-@pytest.mark.parametrize("r, c, length", [(0.0, 1.0, 1.0), (1.0, -1.0, 1.0), (1.0, 1.0, 0.0)])
-def test_a_bad_line_is_refused_by_the_two_port(r, c, length):
-    with pytest.raises(ValueError):
-        far_port_moments(r, c, length)
-
-
-def test_an_unknown_load_is_refused_by_the_two_port():
-    with pytest.raises(TypeError):
-        far_port_moments(1.0, 1.0, 1.0, load="150f", count=3)

@@ -237,22 +237,31 @@ def test_another_failure_is_not_retried(monkeypatch):
         playback.settled_scenarios([net_case("quiet")])
 
 
-@pytest.mark.parametrize("counts", [(16, 32, 8), (32, 8, 16), (8, 16, 32)])
-def test_each_edge_takes_the_most_sections_of_its_scenarios(monkeypatch, counts):
-    net = NETS["inv_4_m1_1mm"]
+LADDER_SETUP = SimpleNamespace(header_threshold=0.5, workers=1, cache_dir="unused", run_root="unused",
+                               thresholds={"inv_4": SimpleNamespace(v_il=0.7, v_ih=1.0)})
+
+
+def fake_ladders(monkeypatch, counts):
+    """run_coupled_cases answering the alignment ladder with 1 ns and the section ladders, in the order asked,
+    with `counts` sections; returns the cases of each call."""
     calls = []
 
     def fake(cases, **options):
         calls.append(cases)
         if len(calls) == 1:
             return [SimpleNamespace(delays_s={0.5: 1e-9}, sections=8)]
-        # rise: quiet, same, opposite, then fall
-        return [SimpleNamespace(sections=count) for count in counts] + [SimpleNamespace(sections=8)] * 3
+        return [SimpleNamespace(sections=count) for count in counts]
 
     monkeypatch.setattr(playback, "run_coupled_cases", fake)
-    setup = SimpleNamespace(header_threshold=0.5, workers=1, cache_dir="unused", run_root="unused",
-                            thresholds={"inv_4": SimpleNamespace(v_il=0.7, v_ih=1.0)})
-    delays, sections, failed = playback.align_and_count([net], setup, log=None)
+    return calls
+
+
+@pytest.mark.parametrize("counts", [(16, 32, 8), (32, 8, 16), (8, 16, 32)])
+def test_each_edge_takes_the_most_sections_of_its_scenarios(monkeypatch, counts):
+    net = NETS["inv_4_m1_1mm"]
+    # rise: quiet, same, opposite, then fall
+    calls = fake_ladders(monkeypatch, counts + (8, 8, 8))
+    delays, sections, failed = playback.align_and_count([net], LADDER_SETUP, log=None)
     assert sections == {(net.name, "rise"): 32, (net.name, "fall"): 8} and not failed
     assert delays == {net.name: 1e-9}
     # the onsets are st/Delta(1) of the aligned quiet delay
@@ -263,19 +272,10 @@ def test_each_edge_takes_the_most_sections_of_its_scenarios(monkeypatch, counts)
 @pytest.mark.parametrize("lead_counts", [(32, 16), (16, 32)])
 def test_lead_decks_take_the_most_sections_of_their_ladders_and_the_edges(monkeypatch, lead_counts):
     net = NETS["inv_4_m1_3mm_bare"]
-    calls = []
-
-    def fake(cases, **options):
-        calls.append(cases)
-        if len(calls) == 1:
-            return [SimpleNamespace(delays_s={0.5: 1e-9}, sections=8)]
-        # rise: quiet, same, opposite; fall: quiet, same, opposite, then the two fall leads
-        return [SimpleNamespace(sections=count) for count in (8, 8, 8, 8, 16, 8) + lead_counts]
-
-    monkeypatch.setattr(playback, "run_coupled_cases", fake)
-    setup = SimpleNamespace(header_threshold=0.5, workers=1, cache_dir="unused", run_root="unused",
-                            thresholds={"inv_4": SimpleNamespace(v_il=0.7, v_ih=1.0)})
-    delays, sections, failed = playback.align_and_count([net], setup, None, {(net.name, "fall"): (283e-12, 377e-12)})
+    # rise: quiet, same, opposite; fall: quiet, same, opposite, then the two fall leads
+    calls = fake_ladders(monkeypatch, (8, 8, 8, 8, 16, 8) + lead_counts)
+    delays, sections, failed = playback.align_and_count([net], LADDER_SETUP, None,
+                                                        {(net.name, "fall"): (283e-12, 377e-12)})
     assert sections == {(net.name, "rise"): 8, (net.name, "fall"): 16, (net.name, "fall", "leads"): 32}
     leads = calls[1][-2:]
     assert [case.onsets_s for case in leads] == [(-283e-12, -283e-12), (-377e-12, -377e-12)]
@@ -284,18 +284,8 @@ def test_lead_decks_take_the_most_sections_of_their_ladders_and_the_edges(monkey
 
 def test_lead_decks_take_the_edges_count_where_their_ladders_settle_sooner(monkeypatch):
     net = NETS["inv_4_m1_3mm_bare"]
-    calls = []
-
-    def fake(cases, **options):
-        calls.append(cases)
-        if len(calls) == 1:
-            return [SimpleNamespace(delays_s={0.5: 1e-9}, sections=8)]
-        return [SimpleNamespace(sections=count) for count in (8, 8, 8, 64, 8, 8, 16)]
-
-    monkeypatch.setattr(playback, "run_coupled_cases", fake)
-    setup = SimpleNamespace(header_threshold=0.5, workers=1, cache_dir="unused", run_root="unused",
-                            thresholds={"inv_4": SimpleNamespace(v_il=0.7, v_ih=1.0)})
-    _, sections, _ = playback.align_and_count([net], setup, None, {(net.name, "fall"): (283e-12,)})
+    fake_ladders(monkeypatch, (8, 8, 8, 64, 8, 8, 16))
+    _, sections, _ = playback.align_and_count([net], LADDER_SETUP, None, {(net.name, "fall"): (283e-12,)})
     assert sections[(net.name, "fall", "leads")] == 64
 
 

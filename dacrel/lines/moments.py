@@ -1,5 +1,6 @@
 """Exact moments of a uniform RC line, carried as polynomials in position."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -115,9 +116,8 @@ def chain_moments(resistance, capacitance, length, load=None, count=4):
     if count < 1:
         raise ValueError("at least one moment is needed")
     total = resistance * capacitance * length ** 2
-    factorial = [float(np.prod(np.arange(1, n + 1))) for n in range(2 * count + 2)]
-    even = np.array([total ** n / factorial[2 * n] for n in range(count)])
-    odd = np.array([total ** n / factorial[2 * n + 1] for n in range(count)])
+    even = np.array([total ** n / math.factorial(2 * n) for n in range(count)])
+    odd = np.array([total ** n / math.factorial(2 * n + 1) for n in range(count)])
     shifted = np.concatenate([[0.0], odd[:-1]])
     matrix = [[even, resistance * length * odd], [capacitance * length * shifted, even]]
 

@@ -54,10 +54,10 @@ class Macromodel:
     impedance_moments: tuple
 
 
-def _passive(name, mode, resistance, capacitance, pole, residue, what):
+def _passive(name, mode, resistance, capacitance, pole, residue, what, unit):
     if not (math.isfinite(resistance) and math.isfinite(capacitance) and resistance > 0 and capacitance > 0):
         raise MacromodelError(f"{name}: mode {mode + 1} gives {what} of R = {resistance:.4g} ohm and "
-                              f"C = {capacitance:.4g} F (pole {pole:.4g}/s, residue {residue:.4g}), which "
+                              f"C = {capacitance:.4g} F (pole {pole:.4g}/s, residue {residue:.4g} {unit}), which "
                               "no passive network has")
     return Branch(resistance, capacitance)
 
@@ -66,7 +66,7 @@ def admittance_branches(name, mode, model):
     """Series RC branches of Y(s) = s sum k_i / (s + p_i): R_i = 1/k_i, C_i = k_i/p_i, each positive."""
     if model.direct != 0.0:
         raise MacromodelError(f"{name}: mode {mode + 1}'s admittance fit has a direct term {model.direct:.4g}")
-    return tuple(_passive(name, mode, 1.0 / residue, residue / pole, pole, residue, "a branch")
+    return tuple(_passive(name, mode, 1.0 / residue, residue / pole, pole, residue, "a branch", "S")
                  for pole, residue in zip(model.poles, model.residues))
 
 
@@ -75,7 +75,8 @@ def impedance_sections(name, mode, model):
     positive."""
     if model.direct != 0.0:
         raise MacromodelError(f"{name}: mode {mode + 1}'s far-node impedance has a direct term {model.direct:.4g}")
-    return tuple(_passive(name, mode, residue / pole, 1.0 / residue, pole, residue, "a far-node section")
+    return tuple(_passive(name, mode, residue / pole, 1.0 / residue, pole, residue, "a far-node section",
+                          "ohm/s")
                  for pole, residue in zip(model.poles, model.residues))
 
 

@@ -101,25 +101,33 @@ def _choice(path, line, name, text, allowed):
     return text
 
 
-def read_nets(path, record):
-    """The nets of a list file, every field checked; the geometry must be in the record."""
+def _read_rows(path, columns, what):
+    """[(line number, {column: stripped field})] of a CSV case file whose comment lines start with #; a file
+    that cannot be read, has no header or the wrong one, or a row of the wrong width, fails."""
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
-        raise NetListError(f"net list {path} cannot be read: {error}") from None
+        raise NetListError(f"{what} {path} cannot be read: {error}") from None
     numbered = [(index, row) for index, row in enumerate(text.splitlines(), start=1)
                 if row.strip() and not row.startswith("#")]
     if not numbered:
         raise NetListError(f"{path} holds no header")
     rows = list(csv.reader(row for _, row in numbered))
-    if tuple(column.strip() for column in rows[0]) != COLUMNS:
-        raise NetListError(f"{path}: the header must be {','.join(COLUMNS)}")
-    nets = []
+    if tuple(column.strip() for column in rows[0]) != columns:
+        raise NetListError(f"{path}: the header must be {','.join(columns)}")
+    found = []
     for (line, _), row in zip(numbered[1:], rows[1:]):
-        if len(row) != len(COLUMNS):
-            raise NetListError(f"{path}:{line}: {len(row)} fields where {len(COLUMNS)} are needed")
-        fields = dict(zip(COLUMNS, (value.strip() for value in row)))
+        if len(row) != len(columns):
+            raise NetListError(f"{path}:{line}: {len(row)} fields where {len(columns)} are needed")
+        found.append((line, dict(zip(columns, (value.strip() for value in row)))))
+    return found
+
+
+def read_nets(path, record):
+    """The nets of a list file, every field checked; the geometry must be in the record."""
+    nets = []
+    for line, fields in _read_rows(path, COLUMNS, "net list"):
         name = fields["name"]
         if not name or not set(name) <= NAME_CHARACTERS or not name[0].isalpha():
             raise NetListError(f"{path}:{line}: net name {name!r} must start with a letter and hold only "
@@ -165,24 +173,10 @@ def read_leads(path, nets):
     """{(net name, wire edge): (lead in s, ...)} of a lead list: runs in which both aggressors switch in the
     victim's direction with their input's 50% point that many ps ahead of the victim input's. Each net must be a
     timed net of `nets`, each lead positive and each (net, edge, lead) listed once."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetListError(f"lead list {path} cannot be read: {error}") from None
-    numbered = [(index, row) for index, row in enumerate(text.splitlines(), start=1)
-                if row.strip() and not row.startswith("#")]
-    if not numbered:
-        raise NetListError(f"{path} holds no header")
-    rows = list(csv.reader(row for _, row in numbered))
-    if tuple(column.strip() for column in rows[0]) != LEAD_COLUMNS:
-        raise NetListError(f"{path}: the header must be {','.join(LEAD_COLUMNS)}")
     timed = {net.name for net in nets if net.timed}
     leads = {}
-    for (line, _), row in zip(numbered[1:], rows[1:]):
-        if len(row) != len(LEAD_COLUMNS):
-            raise NetListError(f"{path}:{line}: {len(row)} fields where {len(LEAD_COLUMNS)} are needed")
-        name, edge, lead = (value.strip() for value in row)
+    for line, fields in _read_rows(path, LEAD_COLUMNS, "lead list"):
+        name, edge, lead = (fields[column] for column in LEAD_COLUMNS)
         if name not in timed:
             raise NetListError(f"{path}:{line}: {name!r} is not a timed net of the net list")
         _choice(path, line, "wire_edge", edge, WIRE_EDGES)

@@ -287,6 +287,20 @@ def align_and_count(nets, setup, log, leads=None):
     return delays, sections, failed
 
 
+def deck_jobs(stem, net, cases, labels, sub, cache_dir):
+    """The reference deck's job and the playback deck's, <stem>-ladder and <stem>-playback, of the same runs."""
+    common = {"cases": cases, "cache_dir": cache_dir, "labels": labels}
+    return [Job(f"{stem}-ladder", reference_run, common),
+            Job(f"{stem}-playback", playback_run,
+                {**common, "sub_path": str(sub), "net_name": net.name, "bare": not net.pi})]
+
+
+def deck_pair(measured, stem):
+    """(reference, playback) results of deck_jobs' two decks, or None where either failed."""
+    reference, playback = measured.get(f"{stem}-ladder"), measured.get(f"{stem}-playback")
+    return None if reference is None or playback is None else (reference, playback)
+
+
 def lead_label(lead_s):
     return f"lead_{lead_s * 1e12:.0f}ps"
 
@@ -352,16 +366,9 @@ def run_playback(nets, setup, log=None, leads=None):
 
     jobs = []
     for net, edge, cases, sub in plans:
-        jobs.append(Job(f"{net.name}-{edge}-ladder", reference_run, {"cases": cases, "cache_dir": setup.cache_dir}))
-        jobs.append(Job(f"{net.name}-{edge}-playback", playback_run,
-                        {"cases": cases, "sub_path": str(sub), "net_name": net.name, "bare": not net.pi,
-                         "cache_dir": setup.cache_dir}))
+        jobs += deck_jobs(f"{net.name}-{edge}", net, cases, None, sub, setup.cache_dir)
     for net, edge, cases, labels, sub in lead_plans:
-        jobs.append(Job(f"{net.name}-{edge}-leads-ladder", reference_run,
-                        {"cases": cases, "cache_dir": setup.cache_dir, "labels": labels}))
-        jobs.append(Job(f"{net.name}-{edge}-leads-playback", playback_run,
-                        {"cases": cases, "sub_path": str(sub), "net_name": net.name, "bare": not net.pi,
-                         "cache_dir": setup.cache_dir, "labels": labels}))
+        jobs += deck_jobs(f"{net.name}-{edge}-leads", net, cases, labels, sub, setup.cache_dir)
     answers = run_jobs(jobs, workers=setup.workers, run_root=setup.run_root, keep_errors=True,
                        label="playback: net decks", log=log)
     outcome.decks = len(jobs)
@@ -413,10 +420,10 @@ def collect(setup, net, total, limit, plans, lead_plans, measured, outcome):
     for plan_net, edge, cases, _ in plans:
         if plan_net is not net:
             continue
-        reference = measured.get(f"{net.name}-{edge}-ladder")
-        playback = measured.get(f"{net.name}-{edge}-playback")
-        if reference is None or playback is None:
+        pair = deck_pair(measured, f"{net.name}-{edge}")
+        if pair is None:
             return
+        reference, playback = pair
         net_sections = max(net_sections, cases[0].sections)
         outcome.results[(net.name, edge)] = (reference, playback)
         hold = HELD_OF[edge]
@@ -429,11 +436,10 @@ def collect(setup, net, total, limit, plans, lead_plans, measured, outcome):
     for plan_net, edge, cases, labels, _ in lead_plans:
         if plan_net is not net:
             continue
-        reference = measured.get(f"{net.name}-{edge}-leads-ladder")
-        playback = measured.get(f"{net.name}-{edge}-leads-playback")
-        if reference is None or playback is None:
+        pair = deck_pair(measured, f"{net.name}-{edge}-leads")
+        if pair is None:
             return
-        rows += compared_points(net, edge, cases, labels, reference, playback)
+        rows += compared_points(net, edge, cases, labels, *pair)
     outcome.points += rows
     outcome.nets.append(NetRow(net.name, net.cell, "timed", total * 1e15, limit * 1e15, net_sections,
                                held["held_high"], held["held_low"], net.held["high"], net.held["low"],
