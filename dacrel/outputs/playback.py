@@ -362,7 +362,8 @@ def run_playback(nets, setup, log=None, leads=None):
                 lead_plans.append((net, edge, runs, labels, sub))
     unknown = set(leads or {}) - {(net.name, edge) for net, edge, *_ in plans}
     for name, edge in sorted(unknown):
-        outcome.failed[f"{name}-{edge}-leads"] = "the lead list names a net that is not timed here"
+        outcome.failed[f"{name}-{edge}-leads"] = ("the lead list names a net with no decks here: not a timed net "
+                                                  "of the list, or its ladders failed")
 
     jobs = []
     for net, edge, cases, sub in plans:
