@@ -51,7 +51,7 @@ The bench compares the playback with the reference from the victim driver's inpu
 
 Each line is split into the same pi sections as the reference ladder: R/N in series, the ground capacitance C/N at each node with halves at the ends, and the coupling between matching nodes of neighbouring lines. N is the most sections that the ideal-source ladders of the net settled at. The driver's output pin is the line's first node and the receiver's input pin its last (the pi's far node behind R_L). Names come through a `*NAME_MAP`, and the units are ns, fF and ohm. OpenSTA 3.1.0 grounds a coupling capacitor only on the node of the `*D_NET` that it is reading, so each coupling capacitor is listed in both of its nets (with it in one net only, line 2 of `inv_4_m1_1mm` read 420.2 fF of wire instead of 533.0 fF). The copies drop the coupling (`_x0`) or put twice each coupling capacitor to ground on both of its nodes (`_x2`).
 
-The Verilog ties each side input to its level in the victim's rising-wire state. Our arcs carry no `when`, so the ties decide no delay.
+The Verilog ties each side input to its level in the victim's rising-wire state. Our arcs carry no `when`, so the ties decide no delay that the Liberty gives. NET.sdf's slots come from the playback decks, whose cells sit at the slowest state for the wire's edge, so on the falling wire of the a222oi_1 and mux2i_2 nets the SDF times a222oi_1 at A2 = 1 with the rest low and mux2i_2 at A1 = 0, not NET.v's ties, with which ngspice's falling-wire paths are longer.
 
 `dacrel/outputs/paths.tcl` reads our Liberty, the Verilog and the SPEF (or `-min` x0 and `-max` x2), sets the inputs' slew and 5 fF on each output, and reports every driver's min and max path to its receiver's output, both edges, with `report_checks -unconstrained`. Any line with "warning" or "error" fails the run. A SPEF that names an unknown net fails it (`Warning 1650`), as `tests/test_outputs_sta.py` shows. At one section, OpenSTA's wire capacitance of line 2 on `inv_4_m1_1mm` is 307.331, 532.971 and 758.611 fF for x0, the base file and x2, as the record gives by hand.
 
@@ -132,7 +132,7 @@ Paths run from the victim driver's input at 50% to its receiver's output at 50%,
 
 ### Timed paths
 
-The first table below holds OpenSTA with `NET.sdf` and the x0 / x2 SPEFs against ngspice's least and greatest path over the whole path list. In the run below the worst error is 0.16% (buf_8 on 4 mm of met2, the falling wire's least path) and every other path lands within 0.1%, because OpenSTA's sum along the SDF's slots is the playback's extreme path and the playback tracks the ladder. Stock OpenSTA gives one figure for min and max, 33 to 484% past ngspice's least path and 9 to 76% short of its greatest, while it lands within 18.2% of the quiet playback path (within 8.1% on the nets of 1 mm and less). The bare 3 mm net is a noise failure and gets no SDF. With every playback deck cold, the whole list with its off-diagonal probes took 4792 s of CPU in ngspice and sta and 931 s wall on 6 workers at 5260afa (`python3 -m dacrel.bench paths --workers 6`; ngspice's ladder decks at lags that an earlier run had met came from the deck cache); the block below, on a warm cache, names its own cost. The second table gives the searches behind each triple: the lags, the wire alone, and the stage in the playback beside the proximity model with our Liberty's exponentials.
+The first table below holds OpenSTA with `NET.sdf` and the x0 / x2 SPEFs against ngspice's least and greatest path over the whole path list. In the run below the worst error is 0.16% (buf_8 on 4 mm of met2, the falling wire's least path) against ngspice with every cell at the playback's side state for the wire's edge and every other path lands within 0.1%, because OpenSTA's sum along the SDF's slots is the playback's extreme path and the playback tracks the ladder. Stock OpenSTA gives one figure for min and max, 33 to 484% past ngspice's least path and 9 to 76% short of its greatest, while it lands within 18.2% of the quiet playback path (within 8.1% on the nets of 1 mm and less). The bare 3 mm net is a noise failure and gets no SDF. With every playback deck cold, the whole list with its off-diagonal probes took 4792 s of CPU in ngspice and sta and 931 s wall on 6 workers at 5260afa (`python3 -m dacrel.bench paths --workers 6`; ngspice's ladder decks at lags that an earlier run had met came from the deck cache); the block below, on a warm cache, names its own cost. The second table gives the searches behind each triple: the lags, the wire alone, and the stage in the playback beside the proximity model with our Liberty's exponentials.
 
 <!-- paths: written by python3 -m dacrel.bench paths --doc, do not edit by hand -->
 
