@@ -668,7 +668,7 @@ Rows 70 to 75 are findings 35 to 40 of the reviews of the noise-failure classifi
      - the playback bench's lead runs
      - now
    * - 85
-     - doc/outputs.md claimed NET.sdf for NET.v's ties; on the a222oi_1 and mux2i_2 falling wires, ngspice with those ties gives min paths 5.8% and 4.2% past the SDF.
+     - doc/outputs.md claimed NET.sdf for NET.v's ties; on the a222oi_1 and mux2i_2 falling wires the slots hold the playback's side state, and with NET.v's ties ngspice's paths are longer.
      - low
      - The documents name the side state.
      - none; documents only

@@ -132,7 +132,7 @@ Paths run from the victim driver's input at 50% to its receiver's output at 50%,
 
 ### Timed paths
 
-The first table below holds OpenSTA with `NET.sdf` and the x0 / x2 SPEFs against ngspice's least and greatest path over the whole path list. In the run below the worst error is 0.16% (buf_8 on 4 mm of met2, the falling wire's least path) against ngspice with every cell at the playback's side state for the wire's edge and every other path lands within 0.1%, because OpenSTA's sum along the SDF's slots is the playback's extreme path and the playback tracks the ladder. Stock OpenSTA gives one figure for min and max, 33 to 484% past ngspice's least path and 9 to 76% short of its greatest, while it lands within 18.2% of the quiet playback path (within 8.1% on the nets of 1 mm and less). The bare 3 mm net is a noise failure and gets no SDF. With every playback deck cold, the whole list with its off-diagonal probes took 4792 s of CPU in ngspice and sta and 931 s wall on 6 workers at 5260afa (`python3 -m dacrel.bench paths --workers 6`; ngspice's ladder decks at lags that an earlier run had met came from the deck cache); the block below, on a warm cache, names its own cost. The second table gives the searches behind each triple: the lags, the wire alone, and the stage in the playback beside the proximity model with our Liberty's exponentials.
+The first table below holds OpenSTA with `NET.sdf` and the x0 / x2 SPEFs against ngspice's least and greatest path over the whole path list. In the run below the worst error is 0.16% (buf_8 on 4 mm of met2, the falling wire's least path) against ngspice with every cell at the playback's side state for the wire's edge, and every other path lands within 0.1%, because OpenSTA's sum along the SDF's slots is the playback's extreme path and the playback tracks the ladder. Stock OpenSTA gives one figure for min and max, 33 to 484% past ngspice's least path and 9 to 76% short of its greatest, while it lands within 18.2% of the quiet playback path (within 8.1% on the nets of 1 mm and less). The bare 3 mm net is a noise failure and gets no SDF. With every playback deck cold, the whole list with its off-diagonal probes took 4792 s of CPU in ngspice and sta and 931 s wall on 6 workers at 5260afa (`python3 -m dacrel.bench paths --workers 6`; ngspice's ladder decks at lags that an earlier run had met came from the deck cache); the block below, on a warm cache, names its own cost. The second table gives the searches behind each triple: the lags, the wire alone, and the stage in the playback beside the proximity model with our Liberty's exponentials.
 
 <!-- paths: written by python3 -m dacrel.bench paths --doc, do not edit by hand -->
 
